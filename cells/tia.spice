@@ -1,0 +1,52 @@
+* ============================================================================
+*  tia.spice    inverter-feedback RGC transimpedance amplifier
+* ============================================================================
+* M1 sits in an isolated p-well (deep n-well) with its body on IN, which
+* takes the body effect out of the gate stack IN + VGS(M1). Without it the
+* inverter PMOS is left under 0.2 V at ss_cold and the booster loses its gain.
+
+.subckt tia VDD VSS IN OUT NSINK PINV VLOAD PD
+
+* ----------------------------------------------------------------------------
+*  Common-gate input and MOS load
+* ----------------------------------------------------------------------------
+* 0.3 mA, weak to moderate inversion for gm/Id near 17 at low VGS
+xm1    OUT  G1    IN   IN   sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15 nf=12
++ ad=9.6   as=10.2  pd=75.6  ps=81.6
+* triode, 21 fingers matching the stacked diode copy that sets VLOAD
+xload  OUT  VLOAD VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=10.5 l=0.5  nf=21
++ ad=1.52  as=1.67  pd=27.8  ps=30.6
+* input sink, 30 unit fingers of the NSINK diode, 0.3 mA at VDSsat near 0.25 V
+xsink  IN   NSINK VSS  VSS  sky130_fd_pr__nfet_01v8      w=30   l=1    nf=30
++ ad=4.35  as=4.64  pd=45.1  ps=49.3
+
+* ----------------------------------------------------------------------------
+*  Booster inverter
+* ----------------------------------------------------------------------------
+* NMOS sets IN at its own VGS; wide, so IN stays near 0.6 V at ss_cold
+xni    G1   IN    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.15 nf=8
++ ad=6.4   as=7.25  pd=50.3  ps=58.0
+* 0.2 mA current source at DC, five times the PINV diode; long L
+* keeps the current at the 0.25 V of VSD left at ss_cold
+xpi    G1   PG    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=80   l=0.7  nf=20
++ ad=12.2  as=12.8  pd=90.3  ps=96.0
+* PMOS gate follows IN above 8 MHz, so both devices give gain
+xcc    PG   IN    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrb    PINV PG    VSS  sky130_fd_pr__res_high_po_0p35 l=19.5
+
+* ----------------------------------------------------------------------------
+*  Power-down
+* ----------------------------------------------------------------------------
+* the bias block cuts NSINK, PINV and VLOAD; this holds M1 off
+xpd    G1   PD    VSS  VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15
++ ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ----------------------------------------------------------------------------
+*  Wire loads
+* ----------------------------------------------------------------------------
+* estimated wire load, input route to the detector bump
+cwin   IN   VSS   20f
+* estimated wire load, output route to the postamp
+cwout  OUT  VSS   10f
+
+.ends tia

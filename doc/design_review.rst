@@ -1,0 +1,128 @@
+.. ===========================================================================
+..  design_review.rst    review findings of the channel plan
+.. ===========================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan of the channel was reviewed by reading and hand calculation before
+any circuit was drawn, and again in a second reading. Each finding below
+names the failing case, its severity, the fix built into the design, and the
+test or run that covers it. Findings R1 to R10 come from the first reading
+and S1 and S2 from the second. Where the covering run does not exist yet, the
+table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 25 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With its gate on VSS the MOS load falls to about 0.6 kohm at ff_cold,
+       which leaves 65 dBohm with a postamp gain of 3.
+     - Blocks the transimpedance row
+     - VLOAD comes from a diode-connected copy of two load fingers in
+       series fed by 10 uA, so the load follows the square root of the
+       mobility. Target 68 dBohm at every corner.
+     - ac bench at five corners, printing ``rload_ohm`` beside
+       ``zt_dbohm``.
+   * - R2
+     - A standard-VT triode load cannot carry 0.3 mA at ss_hot, so OUTM
+       falls and M1 leaves saturation.
+     - Blocks bandwidth and function at ss_hot
+     - pfet_01v8_lvt load with VSD near 0.4 of its overdrive.
+     - ac and step benches at five corners; startup bench prints
+       ``load_vsd_over_vov``. The crossings run (fast at 1.62 V and 85 C,
+       slow at 1.98 V and -40 C) is not run yet.
+   * - R3
+     - A booster inverter whose current is set by its own thresholds carries
+       26 uA at ss_cold, so the RGC input turns inductive.
+     - Blocks stability and bandwidth at ss_cold
+     - The booster PMOS is a current source mirrored from PINV and
+       AC-coupled to IN. Low-VT devices, and M1 low-VT in moderate
+       inversion. See also S2.
+     - startup bench prints ``inverter_ua``, ``m1_gate_v`` and the VDS less
+       VDSsat of each signal-path device; step bench at five corners.
+   * - R4
+     - A half-LSB pedestal present during the search and when armed
+       cancels, so the quantisation error is one-sided.
+     - Erodes margin
+     - A half-unit cell at INR turns on with HYST_EN.
+     - threshold bench at every corner over mismatch. The logic bench
+       sweep of the model's offset is not built yet (the model is not
+       built).
+   * - R5
+     - Adding 10 codes to a binary DAC switches up to 62 units near
+       mid-range.
+     - Erodes margin
+     - Seven thermometer segments of 8 units and a 3-bit binary part,
+       decoded in cal_ctrl, so at most 22 units switch.
+     - threshold bench prints ``dark_trip_code`` beside each error.
+   * - R6
+     - Dark trip codes of 54 to 62 overflow a 6-bit sum and arm at a
+       threshold below the dark level.
+     - Blocks the dark row for that channel
+     - 7-bit sum; a trip code of 0 or above 53 raises CAL_FAIL, holds
+       ARMED low and saturates CODE at 63.
+     - Icarus testbench of cal_ctrl with trip codes 0, 1, 26, 53, 54, 58
+       and 63. The channel run at tt with 14 uA at INR is not built yet.
+   * - R7
+     - ARMED rising on the edge that loads the final code passes the
+       comparator's settling glitch to STOP.
+     - Blocks the dark row
+     - One shared ending for a search and CAL_SKIP: code load, HYST_EN on
+       the next edge, ARMED on the edge after. EN falling clears ARMED
+       before PD.
+     - channel bench counts STOP edges from EN rising, arming included;
+       Icarus testbench checks that ARMED never rises within one cycle of a
+       DAC or HYST_EN change, and that ARMED falls before PD. The channel
+       run with CAL_SKIP at tt and ss_cold is not built yet.
+   * - R8
+     - Noise of 0.3 to 0.6 LSB rms moves the last search decisions, and no
+       transient run shows it.
+     - Erodes margin in silicon
+     - A switched MOS capacitor band-limits the comparator's first stage to
+       about 20 MHz while HYST_EN is low.
+     - threshold bench (the rising trip point is taken with the capacitor
+       released). The 200 calibrations around the model are not built yet.
+   * - R9
+     - IBIAS has no path in power-down, so the bench current either breaks
+       the operating point or returns through VDD.
+     - Blocks the sleep row
+     - PD shunts IBIAS to VSS and clamps every bias line to its off rail.
+       The bench feeds IBIAS from its own source.
+     - power bench at ff_hot prints ``sleep_vibias_v`` beside
+       ``sleep_ua``; startup bench starts from that state.
+   * - R10
+     - CI time was under-estimated about 2.6 times.
+     - Risks the CI time limit
+     - 8 mismatch samples, the clock held once ARMED, a slow ramp over
+       5 uA plus or minus 2 uA and a fast wide ramp for the nominal code,
+       CI printing its wall time.
+     - One threshold run timed at ss_hot, in the README; CI wall time in
+       the README's results table.
+   * - S1
+     - In power-down the clamp gate went to its off rail, so a 2 mA return
+       on a lit detector drives IN above VDD in about 1 ns.
+     - Overstress and well current in sleep
+     - VCLAMP goes to VSS in power-down, which leaves the clamp conducting
+       from IN to VSS and opens no path from VDD.
+     - overload bench sends 2 mA during power-down and prints
+       ``sleep_in_margin_mv``, held by the project row ``sleep_clamp``.
+   * - S2
+     - A bias device in series with the booster NMOS leaves two gate-source
+       voltages and a drain-source drop in 1.62 V at ss_cold.
+     - Blocks the RGC loop gain at ss_cold
+     - Low-VT booster devices with the NMOS source at VSS. The PMOS gate
+       is biased from PINV through 20 kohm and coupled to IN by 0.5 pF.
+       M1 sits in an isolated p-well with its body on IN, so IN + VGS(M1)
+       leaves the PMOS 0.25 V at ss_cold.
+     - startup bench prints ``inverter_ua``, held at 100 uA or more by the
+       project row ``booster_current``.

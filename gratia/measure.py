@@ -1,0 +1,168 @@
+# ============================================================================
+#  measure.py    figures from bench waveforms
+# ============================================================================
+
+import numpy as np
+
+from gratia.waves import MeasureError
+
+
+# ----------------------------------------------------------------------------
+#  Frequency domain
+# ----------------------------------------------------------------------------
+
+def low_frequency_db(frequency, magnitude):
+    """Gain in dB at the lowest frequency of the sweep."""
+    _sorted_axis(frequency, "frequency")
+    if magnitude[0] <= 0:
+        raise MeasureError("the low-frequency gain is not positive")
+    return 20 * np.log10(magnitude[0])
+
+
+def bandwidth_hz(frequency, magnitude):
+    """First frequency where the gain falls 3 dB under its low-frequency value."""
+    _sorted_axis(frequency, "frequency")
+    level = magnitude[0] / np.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if len(below) == 0:
+        raise MeasureError("the gain never falls 3 dB within the sweep")
+    index = below[0]
+    if index == 0:
+        raise MeasureError("the sweep starts below its own reference")
+    low, high = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    start, end = magnitude[index - 1], magnitude[index]
+    return 10 ** (low + (start - level) / (start - end) * (high - low))
+
+
+def integrated_rms(frequency, density, low, high):
+    """rms of a spectral density (per root hertz) from low to high.
+
+    The band edges are interpolated on the sweep, which must cover them.
+    """
+    _sorted_axis(frequency, "frequency")
+    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise MeasureError(f"the spectrum covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, not {low:.3g} to {high:.3g}")
+    power = np.asarray(density, dtype=float) ** 2
+    inside = (frequency > low) & (frequency < high)
+    band = np.concatenate(([low], frequency[inside], [high]))
+    values = np.interp(band, frequency, power)
+    return float(np.sqrt(np.sum((values[1:] + values[:-1]) / 2 * np.diff(band))))
+
+
+# ----------------------------------------------------------------------------
+#  Time domain
+# ----------------------------------------------------------------------------
+
+def value_at(time, value, at):
+    """Linear interpolation of a waveform at one time inside the record."""
+    _sorted_axis(time, "time")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:.4g} s lies outside the record")
+    return float(np.interp(at, time, value))
+
+
+def overshoot_pct(time, value, step_at, settle_from, settle_to):
+    """Peak past the final value over the step size, in per cent.
+
+    The base is the value at the step and the final value is the mean from
+    settle_from to settle_to. The peak is sought between the step and
+    settle_to.
+    """
+    _sorted_axis(time, "time")
+    if not time[0] < step_at < settle_from < settle_to <= time[-1]:
+        raise MeasureError("the step and settling window do not fit the record")
+    base = value_at(time, value, step_at)
+    final = mean_over(time, value, settle_from, settle_to)
+    size = final - base
+    if abs(size) < 1e-9:
+        raise MeasureError("the waveform shows no step")
+    after = value[(time > step_at) & (time <= settle_to)]
+    peak = np.max(after) if size > 0 else np.min(after)
+    return max(0.0, float((peak - final) / size * 100))
+
+
+def settle_time(time, value, start, tolerance=0.01):
+    """Time from start until the waveform stays within tolerance of its step.
+
+    The step runs from the value at start to the final sample. The last tenth
+    of the record must already lie in the band, else the signal has not
+    settled within the run.
+    """
+    _sorted_axis(time, "time")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("the start lies outside the record")
+    initial = value_at(time, value, start)
+    final = float(value[-1])
+    band = tolerance * abs(final - initial)
+    if band == 0:
+        raise MeasureError("the waveform does not move")
+    tail = time >= time[-1] - 0.1 * (time[-1] - start)
+    if np.any(np.abs(value[tail] - final) > band):
+        raise MeasureError("the waveform has not settled by the end of the run")
+    outside = np.nonzero((time >= start) & (np.abs(value - final) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    return float(time[outside[-1] + 1] - start)
+
+
+def rising_edges(time, value, low, high, start, end):
+    """Rising edges within [start, end], each a pass from under low to over high."""
+    _sorted_axis(time, "time")
+    if not low < high:
+        raise MeasureError("the low threshold must lie under the high one")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("the window lies outside the record")
+    window = (time >= start) & (time <= end)
+    state = value_at(time, value, start) > (low + high) / 2
+    edges = 0
+    for sample in value[window]:
+        if state and sample < low:
+            state = False
+        elif not state and sample > high:
+            state = True
+            edges += 1
+    return edges
+
+
+def crossing_time(time, value, level, rising=True, after=None):
+    """First time the waveform crosses level in the given direction."""
+    _sorted_axis(time, "time")
+    start = time[0] if after is None else after
+    sign = 1 if rising else -1
+    above = sign * (np.asarray(value) - level) > 0
+    candidates = np.nonzero((~above[:-1]) & above[1:] & (time[1:] > start))[0]
+    if len(candidates) == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {start:.4g} s")
+    index = candidates[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return float(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+
+
+def mean_over(time, value, start, end):
+    """Time average of a waveform over [start, end]."""
+    _sorted_axis(time, "time")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("the window lies outside the record")
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(points, time, value)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (end - start))
+
+
+def code_of(bits, vdd):
+    """Integer held by logic-level waveforms, least significant bit first."""
+    code = 0
+    for weight, level in enumerate(bits):
+        if not (level < 0.3 * vdd or level > 0.7 * vdd):
+            raise MeasureError(f"bit {weight} sits at {level:.3g} V, between logic levels")
+        code |= int(level > 0.5 * vdd) << weight
+    return code
+
+
+def _sorted_axis(axis, name):
+    axis = np.asarray(axis)
+    if axis.ndim != 1 or len(axis) < 2:
+        raise MeasureError(f"the {name} axis has fewer than two points")
+    if np.any(np.diff(axis) < 0):
+        raise MeasureError(f"the {name} axis is not sorted")

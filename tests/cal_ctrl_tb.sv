@@ -1,0 +1,294 @@
+// ============================================================================
+//  cal_ctrl_tb.sv    directed self-checking testbench for cal_ctrl
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module cal_ctrl_tb;
+
+    // edges are counted from the first rising edge that sees en
+    localparam real PERIOD        = 50.0;
+    localparam real CMP_SETTLE    = 60.0;
+    localparam int  WAKE_EDGE     = 2;
+    localparam int  ARM_EDGE      = 23;
+    localparam int  ARM_EDGE_SKIP = 11;
+
+    // ========================================================================
+    //  Stimulus and behavioural comparator
+    // ========================================================================
+
+    logic clk      = 1'b0;
+    logic clock_on = 1'b1;
+    logic en       = 1'b0;
+    logic cal_skip = 1'b0;
+    real  dark_trip = 26.5;
+
+    always #(PERIOD / 2) if (clock_on) clk = !clk;
+
+    wire       pd;
+    wire       hyst_en;
+    wire [9:0] dac;
+    wire       armed;
+    wire [5:0] code;
+    wire       cal_fail;
+    wire       cmp;
+
+    // The trip level sits half an LSB above the trip code, so the search
+    // must return the trip code itself. The comparator settles in 1.2
+    // cycles, so a decision taken before the 1.5-cycle sample sees the
+    // previous trial.
+    wire  settled;
+    logic near_rising = 1'b0;
+
+    assign #(CMP_SETTLE) settled = (real'(code) < dark_trip);
+
+    // cmp is x within 5 ns of a rising edge, so a rising-edge sample turns
+    // into an unknown code
+    always @(negedge clk) begin
+        #(PERIOD / 2 - 5.0) near_rising = 1'b1;
+        #10.0               near_rising = 1'b0;
+    end
+
+    assign cmp = near_rising ? 1'bx : settled;
+
+    cal_ctrl dut (
+        .clk      (clk),
+        .en       (en),
+        .cal_skip (cal_skip),
+        .cmp      (cmp),
+        .pd       (pd),
+        .hyst_en  (hyst_en),
+        .dac      (dac),
+        .armed    (armed),
+        .code     (code),
+        .cal_fail (cal_fail)
+    );
+
+    // ========================================================================
+    //  Bookkeeping
+    // ========================================================================
+
+    int passed = 0;
+    int failed = 0;
+    int offset = 10;
+
+    task automatic check(input bit condition, input string what);
+        if (condition) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL at %t: %s", $realtime, what);
+        end
+    endtask
+
+    function automatic logic [9:0] segments(input logic [5:0] value);
+        logic [9:0] lines;
+        lines[2:0] = value[2:0];
+        for (int k = 0; k < 7; k++)
+            lines[3 + k] = (value[5:3] > k);
+        return lines;
+    endfunction
+
+    // ========================================================================
+    //  Monitors
+    // ========================================================================
+
+    realtime first_edge;
+    realtime last_setting = 0;
+    realtime last_load    = 0;
+    realtime armed_rise;
+    realtime hyst_rise;
+    realtime pd_fall;
+    int      unknown_outputs = 0;
+    int      decode_errors   = 0;
+    int      arming_errors   = 0;
+    int      sleep_errors    = 0;
+    bit      watching        = 1'b0;
+
+    // $isunknown misreads concatenations of nets in Icarus, so the
+    // reduction is used instead
+    function automatic bit unknown(input logic [19:0] outputs);
+        return (^outputs) === 1'bx;
+    endfunction
+
+    function automatic int cycles_after_first(input realtime when);
+        return int'((when - first_edge) / PERIOD);
+    endfunction
+
+    // armed must be one full cycle clear of every DAC or hysteresis change
+    always @(dac or hyst_en) begin
+        last_setting = $realtime;
+        if (armed && $realtime - armed_rise < PERIOD)
+            arming_errors++;
+    end
+
+    always @(posedge armed) begin
+        armed_rise = $realtime;
+        if ($realtime - last_setting < PERIOD)
+            arming_errors++;
+    end
+
+    always @(dac)             last_load = $realtime;
+    always @(posedge hyst_en) hyst_rise = $realtime;
+    always @(negedge pd)      pd_fall   = $realtime;
+
+    always @(posedge pd)
+        if (armed !== 1'b0)
+            sleep_errors++;
+
+    always @(negedge clk)
+        if (watching) begin
+            if (unknown({pd, hyst_en, dac, armed, code, cal_fail}))
+                unknown_outputs++;
+            if (dac !== segments(code))
+                decode_errors++;
+        end
+
+    // ========================================================================
+    //  Sequences
+    // ========================================================================
+
+    task automatic check_reset_state(input string when);
+        check(pd === 1'b1 && hyst_en === 1'b0 && armed === 1'b0 &&
+              dac === '0 && code === '0 && cal_fail === 1'b0,
+              $sformatf("outputs not in the reset state %s", when));
+    endtask
+
+    // raise en at the given phase after a rising edge
+    task automatic wake(input real phase);
+        armed_rise = -1;
+        hyst_rise  = -1;
+        pd_fall    = -1;
+        @(posedge clk);
+        #(phase) en = 1'b1;
+        @(posedge clk);
+        first_edge = $realtime;
+    endtask
+
+    // drop en at the given phase and check the order of armed and pd
+    task automatic sleep(input real phase);
+        realtime fall;
+        @(posedge clk);
+        #(phase) en = 1'b0;
+        fall = $realtime;
+        #0.001;
+        check(armed === 1'b0, "armed still high after en fell");
+        check(pd === 1'b0, "pd rose together with en falling");
+        @(posedge pd);
+        check($realtime - fall > PERIOD && $realtime - fall < 2 * PERIOD,
+              "pd did not rise on the second edge after en fell");
+        repeat (2) @(posedge clk);
+        #1 check_reset_state("after en low for two cycles");
+    endtask
+
+    task automatic calibrate(input int trip, input bit skip, input real phase);
+        bit fail;
+        int expected;
+        int arm_edge;
+
+        fail     = !skip && (trip == 0 || trip + 10 > 63);
+        expected = skip ? 36 : (fail ? 63 : trip + offset);
+        arm_edge = skip ? ARM_EDGE_SKIP : ARM_EDGE;
+
+        dark_trip = trip + 0.5;
+        cal_skip  = skip;
+        wake(phase);
+        repeat (ARM_EDGE + 4) @(posedge clk);
+        #1;
+
+        check(pd === 1'b0 && cycles_after_first(pd_fall) == WAKE_EDGE,
+              $sformatf("trip %0d: pd did not fall on edge %0d", trip, WAKE_EDGE));
+        check(code === 6'(expected),
+              $sformatf("trip %0d skip %0b: code %0d, expected %0d",
+                        trip, skip, code, expected));
+        check(cal_fail === fail,
+              $sformatf("trip %0d: cal_fail %b, expected %b", trip, cal_fail, fail));
+        check(hyst_en === 1'b1 && cycles_after_first(hyst_rise) == arm_edge - 1,
+              $sformatf("trip %0d: hyst_en not raised on edge %0d", trip, arm_edge - 1));
+        if (fail) begin
+            check(armed === 1'b0 && armed_rise < 0,
+                  $sformatf("trip %0d: armed despite cal_fail", trip));
+        end else begin
+            check(armed === 1'b1 && cycles_after_first(armed_rise) == arm_edge,
+                  $sformatf("trip %0d skip %0b: armed on edge %0d, expected %0d",
+                            trip, skip, cycles_after_first(armed_rise), arm_edge));
+            check(cycles_after_first(last_load) == arm_edge - 2,
+                  $sformatf("trip %0d: code not loaded on edge %0d", trip, arm_edge - 2));
+        end
+    endtask
+
+    // ========================================================================
+    //  Cases
+    // ========================================================================
+
+    int  trips[7]  = '{0, 1, 26, 53, 54, 58, 63};
+    real phases[7] = '{3.0, 11.0, 24.0, 26.0, 37.0, 44.0, 49.5};
+
+    initial begin
+        logic [19:0] held;
+
+        $timeformat(-9, 1, " ns", 0);
+        if ($test$plusargs("wrong_sum"))
+            offset = 11;
+
+        // reset from unknown
+        repeat (2) @(posedge clk);
+        #1;
+        check(!unknown({pd, hyst_en, dac, armed, code, cal_fail}),
+              "unknown output after en low for two cycles");
+        check_reset_state("at start");
+        watching = 1'b1;
+
+        // dark trip codes across the range and both failure limits
+        foreach (trips[i]) begin
+            calibrate(trips[i], 1'b0, phases[i]);
+            sleep(phases[6 - i]);
+        end
+
+        // nominal code without a search
+        calibrate(60, 1'b1, 7.0);
+        sleep(30.0);
+
+        // state holds with the clock stopped
+        calibrate(26, 1'b0, 15.0);
+        held = {pd, hyst_en, dac, armed, code, cal_fail};
+        clock_on = 1'b0;
+        #(40 * PERIOD);
+        check({pd, hyst_en, dac, armed, code, cal_fail} === held,
+              "outputs moved while the clock was stopped");
+        clock_on = 1'b1;
+        sleep(20.0);
+
+        // en dropped in the middle of a search, then a full calibration
+        dark_trip = 40.5;
+        wake(5.0);
+        repeat (12) @(posedge clk);
+        sleep(12.0);
+        calibrate(40, 1'b0, 33.0);
+        sleep(8.0);
+
+        check(unknown_outputs == 0,
+              $sformatf("%0d clock cycles with an unknown output", unknown_outputs));
+        check(decode_errors == 0,
+              $sformatf("%0d clock cycles with dac not matching code", decode_errors));
+        check(arming_errors == 0,
+              $sformatf("armed rose within one cycle of a setting change %0d times",
+                        arming_errors));
+        check(sleep_errors == 0,
+              $sformatf("pd rose while armed %0d times", sleep_errors));
+
+        if (failed > 0)
+            $fatal(1, "cal_ctrl testbench failed");
+        $finish;
+    end
+
+    initial begin
+        #(400_000);
+        failed++;
+        $fatal(1, "testbench timed out");
+    end
+
+    // printed after $finish or $fatal so that it stays the last line
+    final $display("%0d passed, %0d failed", passed, failed);
+
+endmodule

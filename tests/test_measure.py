@@ -1,0 +1,155 @@
+# ============================================================================
+#  test_measure.py    known answers for the bench measurements
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from gratia import measure
+from gratia.waves import MeasureError
+
+
+# ----------------------------------------------------------------------------
+#  Frequency domain
+# ----------------------------------------------------------------------------
+
+def single_pole(gain, pole):
+    frequency = np.logspace(6, 10, 161)
+    return frequency, gain / np.sqrt(1 + (frequency / pole) ** 2)
+
+
+def test_low_frequency_gain_of_a_known_pole():
+    frequency, magnitude = single_pole(2000.0, 300e6)
+    assert measure.low_frequency_db(frequency, magnitude) == pytest.approx(66.02, abs=0.01)
+
+
+def test_bandwidth_of_a_single_pole():
+    frequency, magnitude = single_pole(2000.0, 300e6)
+    assert measure.bandwidth_hz(frequency, magnitude) == pytest.approx(300e6, rel=0.01)
+
+
+def test_bandwidth_that_never_falls_fails():
+    frequency = np.logspace(6, 8, 21)
+    with pytest.raises(MeasureError):
+        measure.bandwidth_hz(frequency, np.ones_like(frequency))
+
+
+def test_rms_of_a_flat_density():
+    frequency = np.logspace(6, np.log10(220e6), 200)
+    density = np.full_like(frequency, 10e-12)
+    expected = 10e-12 * np.sqrt(219e6)
+    assert measure.integrated_rms(frequency, density, 1e6, 220e6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_rms_stops_at_the_band_edge_of_a_longer_sweep():
+    frequency = np.logspace(6, np.log10(300e6), 400)
+    density = 1e-19 * frequency
+    expected = 1e-19 * np.sqrt((220e6 ** 3 - 1e6 ** 3) / 3)
+    assert measure.integrated_rms(frequency, density, 1e6, 220e6) == pytest.approx(expected, rel=0.01)
+
+
+def test_rms_needs_the_whole_band():
+    frequency = np.logspace(7, 8, 50)
+    with pytest.raises(MeasureError):
+        measure.integrated_rms(frequency, np.ones_like(frequency), 1e6, 220e6)
+
+
+# ----------------------------------------------------------------------------
+#  Time domain
+# ----------------------------------------------------------------------------
+
+def second_order_step(zeta, size=1.0, base=0.5):
+    time = np.linspace(0, 40e-9, 8001)
+    omega = 2 * np.pi * 300e6
+    damped = omega * np.sqrt(1 - zeta ** 2)
+    shifted = np.clip(time - 2e-9, 0, None)
+    response = 1 - np.exp(-zeta * omega * shifted) * (np.cos(damped * shifted) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * shifted))
+    return time, base + size * response
+
+
+@pytest.mark.parametrize("size", [1.0, -1.0])
+def test_overshoot_of_a_second_order_step(size):
+    zeta = 0.5
+    expected = 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+    time, value = second_order_step(zeta, size)
+    assert measure.overshoot_pct(time, value, 2e-9, 30e-9, 40e-9) == pytest.approx(expected, abs=0.2)
+
+
+def test_overshoot_of_a_flat_line_fails():
+    time = np.linspace(0, 40e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(time, np.full_like(time, 1.2), 2e-9, 30e-9, 40e-9)
+
+
+@pytest.mark.parametrize("start,end", [(0.2, 1.0), (1.0, 0.2)])
+def test_settle_time_of_an_exponential(start, end):
+    time = np.linspace(0, 500e-9, 50001)
+    tau = 20e-9
+    value = np.where(time < 50e-9, start, end + (start - end) * np.exp(-(time - 50e-9) / tau))
+    assert measure.settle_time(time, value, 50e-9) == pytest.approx(tau * np.log(100), rel=0.01)
+
+
+def test_settle_time_of_an_unsettled_wave_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.sin(time * 1e8), 10e-9)
+
+
+def pulses(times, width=5e-9, high=1.8):
+    time = np.linspace(0, 200e-9, 20001)
+    value = np.zeros_like(time)
+    for start in times:
+        value[(time >= start) & (time < start + width)] = high
+    return time, value
+
+
+def test_rising_edges_counted_in_a_window():
+    time, value = pulses([20e-9, 60e-9, 120e-9])
+    assert measure.rising_edges(time, value, 0.54, 1.26, 0, 100e-9) == 2
+    assert measure.rising_edges(time, value, 0.54, 1.26, 100e-9, 200e-9) == 1
+
+
+def test_rising_edges_ignore_chatter_inside_the_band():
+    time = np.linspace(0, 100e-9, 10001)
+    value = 0.9 + 0.2 * np.sin(2 * np.pi * time / 5e-9)
+    value[time > 50e-9] = 1.8
+    assert measure.rising_edges(time, value, 0.54, 1.26, 0, 100e-9) == 1
+
+
+def test_a_level_that_starts_high_is_no_edge():
+    time, value = pulses([0.0], width=50e-9)
+    assert measure.rising_edges(time, value, 0.54, 1.26, 10e-9, 100e-9) == 0
+
+
+def test_crossing_times_of_a_triangle():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.where(time < 50e-9, time / 50e-9, (100e-9 - time) / 50e-9)
+    assert measure.crossing_time(time, value, 0.25) == pytest.approx(12.5e-9, rel=1e-6)
+    assert measure.crossing_time(time, value, 0.25, rising=False) == pytest.approx(87.5e-9, rel=1e-6)
+
+
+def test_crossing_that_never_happens_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.crossing_time(time, np.zeros_like(time), 0.5)
+
+
+def test_mean_of_a_ramp():
+    time = np.linspace(0, 1e-6, 1001)
+    assert measure.mean_over(time, time * 1e6, 0.2e-6, 0.6e-6) == pytest.approx(0.4)
+
+
+def test_code_is_read_least_significant_bit_first():
+    assert measure.code_of([1.8, 0, 0, 0, 0, 0], 1.8) == 1
+    assert measure.code_of([0, 0, 0, 0, 0, 1.8], 1.8) == 32
+    assert measure.code_of([0, 0, 1.8, 0, 0, 1.8], 1.8) == 36
+
+
+def test_code_between_levels_fails():
+    with pytest.raises(MeasureError):
+        measure.code_of([0.9, 0, 0, 0, 0, 0], 1.8)
+
+
+def test_unsorted_time_fails():
+    with pytest.raises(MeasureError):
+        measure.value_at(np.array([0.0, 2.0, 1.0]), np.zeros(3), 0.5)
