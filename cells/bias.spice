@@ -12,15 +12,22 @@
 * ----------------------------------------------------------------------------
 *  Reference
 * ----------------------------------------------------------------------------
-* 10 uA from the bench, unit NMOS of every sink mirror below
-xnref  IBIAS IBIAS VSS VSS  sky130_fd_pr__nfet_01v8      w=1    l=1
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
+* 10 uA from the bench. The DAC LSB copies this diode, so it and its two
+* copies are large, long devices at 0.27 V of overdrive.
+xnref  IBIAS IBIAS VSS VSS  sky130_fd_pr__nfet_01v8      w=4    l=4
++ ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* PMOS reference, fed by one NMOS unit
-xnpr   PREF  IBIAS VSS VSS  sky130_fd_pr__nfet_01v8      w=1    l=1
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
+* PMOS reference
+xnpr   PREF  IBIAS VSS VSS  sky130_fd_pr__nfet_01v8      w=4    l=4
++ ad=1.16  as=1.16  pd=8.58  ps=8.58
 xpref  PREF  PREF  VDD VDD  sky130_fd_pr__pfet_01v8      w=2    l=1
 + ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* unit NMOS reference of the sink mirrors, kept small so that it settles fast
+xpn2   NREF  PREF  VDD VDD  sky130_fd_pr__pfet_01v8      w=2    l=1
++ ad=0.58  as=0.58  pd=4.58  ps=4.58
+xdn2   NREF  NREF  VSS VSS  sky130_fd_pr__nfet_01v8      w=1    l=1
++ ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 *  TIA lines
@@ -34,7 +41,7 @@ xdsk   NSINK NSINK VSS VSS  sky130_fd_pr__nfet_01v8      w=1    l=1
 * Booster PMOS diode, four unit fingers of its current source at 40 uA. The
 * extra current slews the coupling capacitors of both TIAs at wake-up, which
 * takes 150 ns at 10 uA.
-xnpi   PINV  IBIAS VSS VSS  sky130_fd_pr__nfet_01v8      w=4    l=1    nf=4
+xnpi   PINV  NREF  VSS VSS  sky130_fd_pr__nfet_01v8      w=4    l=1    nf=4
 + ad=0.58  as=0.87  pd=5.16  ps=7.74
 xdpi   PINV  PINV  VDD VDD  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.7  nf=4
 + ad=2.32  as=3.48  pd=18.3  ps=27.5
@@ -42,7 +49,7 @@ xdpi   PINV  PINV  VDD VDD  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.7  nf=4
 * Diode-connected copy of the MOS load, two load fingers in series. Its
 * overdrive is set by 10 uA, so the load resistance follows only the square
 * root of the mobility.
-xnld   VLOAD IBIAS VSS VSS  sky130_fd_pr__nfet_01v8      w=1    l=1
+xnld   VLOAD NREF  VSS VSS  sky130_fd_pr__nfet_01v8      w=1    l=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 xdld1  VLOAD VLOAD LDMID VDD sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.5
 + ad=0.15  as=0.15  pd=1.58  ps=1.58
@@ -62,7 +69,7 @@ xdcl   CLA   CLA   VSS VSS  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15
 + ad=0.58  as=0.58  pd=4.58  ps=4.58
 xrep   VCLAMP VCLAMP CLB VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5
 + ad=1.16  as=1.16  pd=8.58  ps=8.58
-xncl   VCLAMP IBIAS VSS VSS sky130_fd_pr__nfet_01v8      w=1    l=1
+xncl   VCLAMP NREF VSS VSS  sky130_fd_pr__nfet_01v8      w=1    l=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
@@ -78,9 +85,9 @@ xdtl   NTAIL NTAIL VSS VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.5
 xpcm   ICMP  PREF  VDD VDD  sky130_fd_pr__pfet_01v8      w=4    l=1
 + ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* 10 uA out of the DAC's own diode; long L, as the LSB follows this copy
-xndac  IDAC  IBIAS VSS VSS  sky130_fd_pr__nfet_01v8      w=1    l=1
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
+* 10 uA out of the DAC's own diode, a copy of the reference diode itself
+xndac  IDAC  IBIAS VSS VSS  sky130_fd_pr__nfet_01v8      w=4    l=4
++ ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
 *  Power-down
@@ -94,6 +101,8 @@ xpdbn  PDB   PD    VSS VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15
 xsib   IBIAS PD    VSS VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15
 + ad=0.58  as=0.58  pd=4.58  ps=4.58
 xspr   PREF  PDB   VDD VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15
++ ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsnr   NREF  PD    VSS VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 xssk   NSINK PD    VSS VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15
 + ad=0.29  as=0.29  pd=2.58  ps=2.58

@@ -9,17 +9,17 @@
 * ----------------------------------------------------------------------------
 
 * bias mirror
-xbias        ICMP        ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8     w=8    l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58    $ 20 uA reference, long for mirror accuracy
-xbias_off    ICMP        PD        VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42    $ minimum, carries no current
-xtail_p      source_p    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8     w=16   l=2     ad=4.64  as=4.64  pd=32.58  ps=32.58    $ twice the reference, 40 uA a side
-xtail_n      source_n    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8     w=16   l=2     ad=4.64  as=4.64  pd=32.58  ps=32.58    $ twice the reference, 40 uA a side
+xbias        ICMP        ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 20 uA reference, long for mirror accuracy
+xbias_off    ICMP        PD        VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum, carries no current
+xtail_p      source_p    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=16    l=2     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ twice the reference, 40 uA a side
+xtail_n      source_n    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=16    l=2     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ twice the reference, 40 uA a side
 
 * degenerated pair
-xdegen       source_p    source_n  VSS               sky130_fd_pr__res_high_po_0p69    l=2.8                                          $ about 1.85 kohm, sets the hysteresis
-xinput_p     load_p      VP        source_p     VSS  sky130_fd_pr__nfet_01v8     w=12   l=0.3   ad=3.48  as=3.48  pd=24.58  ps=24.58   $ moderate inversion, about 15 fF at the pin
-xinput_n     load_n      VN        source_n     VSS  sky130_fd_pr__nfet_01v8     w=12   l=0.3   ad=3.48  as=3.48  pd=24.58  ps=24.58   $ moderate inversion, about 15 fF at the pin
-xload_p      load_p      load_p    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ low VT keeps the pair saturated at ss_cold
-xload_n      load_n      load_n    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ low VT keeps the pair saturated at ss_cold
+xdegen       source_p    source_n  VSS               sky130_fd_pr__res_high_po_0p69 l=2.8                                                 $ about 1.85 kohm, sets the hysteresis
+xinput_p     load_p      VP        source_p     VSS  sky130_fd_pr__nfet_01v8        w=12    l=0.3   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ moderate inversion, about 15 fF at the pin
+xinput_n     load_n      VN        source_n     VSS  sky130_fd_pr__nfet_01v8        w=12    l=0.3   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ moderate inversion, about 15 fF at the pin
+xload_p      load_p      load_p    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ low VT keeps the pair saturated at ss_cold
+xload_n      load_n      load_n    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ low VT keeps the pair saturated at ss_cold
 
 * ----------------------------------------------------------------------------
 *  Band limit
@@ -28,47 +28,61 @@ xload_n      load_n      load_n    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt
 * The load nodes sit between 0.6 V (ss_cold) and 1.25 V (ff_hot), so each
 * capacitor is connected through a full transmission gate. Switching on the
 * gate side leaves only junctions on the load node once released.
-xen_inv_n    hyst_en_b   HYST_EN   VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42    $ minimum, edge speed is not critical
-xen_inv_p    hyst_en_b   HYST_EN   VDD          VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26    $ minimum, edge speed is not critical
-xpass_np     load_p      hyst_en_b cap_p        VSS  sky130_fd_pr__nfet_01v8     w=12   l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ on-resistance far below 1/gm of the load
-xpass_pp     load_p      HYST_EN   cap_p        VDD  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ on-resistance far below 1/gm of the load
-xpass_nn     load_n      hyst_en_b cap_n        VSS  sky130_fd_pr__nfet_01v8     w=12   l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ on-resistance far below 1/gm of the load
-xpass_pn     load_n      HYST_EN   cap_n        VDD  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ on-resistance far below 1/gm of the load
-xcap_p       VDD         cap_p     VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=20   l=10.5  ad=5.80  as=5.80  pd=40.58  ps=40.58   $ about 1.7 pF, inverted by the load VSG, pole near 20 MHz
-xcap_n       VDD         cap_n     VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=20   l=10.5  ad=5.80  as=5.80  pd=40.58  ps=40.58   $ about 1.7 pF, inverted by the load VSG, pole near 20 MHz
+xen_inv_n    hyst_en_b   HYST_EN   VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum, edge speed is not critical
+xen_inv_p    hyst_en_b   HYST_EN   VDD          VDD  sky130_fd_pr__pfet_01v8        w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   $ minimum, edge speed is not critical
+xpass_np     load_p      hyst_en_b cap_p        VSS  sky130_fd_pr__nfet_01v8        w=12    l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58  $ on-resistance far below 1/gm of the load
+xpass_pp     load_p      HYST_EN   cap_p        VDD  sky130_fd_pr__pfet_01v8_lvt    w=12    l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58  $ on-resistance far below 1/gm of the load
+xpass_nn     load_n      hyst_en_b cap_n        VSS  sky130_fd_pr__nfet_01v8        w=12    l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58  $ on-resistance far below 1/gm of the load
+xpass_pn     load_n      HYST_EN   cap_n        VDD  sky130_fd_pr__pfet_01v8_lvt    w=12    l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58  $ on-resistance far below 1/gm of the load
+xcap_p       VDD         cap_p     VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=20    l=10.5  ad=5.80  as=5.80  pd=40.58  ps=40.58  $ about 1.5 pF, inverted by the load VSG, pole near 20 MHz
+xcap_n       VDD         cap_n     VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=20    l=10.5  ad=5.80  as=5.80  pd=40.58  ps=40.58  $ about 1.5 pF, inverted by the load VSG, pole near 20 MHz
 
 * ----------------------------------------------------------------------------
 *  Hysteresis
 * ----------------------------------------------------------------------------
 
-* The current is taken from the VP source node. At the falling trip point both
-* input devices then carry equal currents, so the shift is the current times
-* half of xdegen and does not follow the gm of the pair.
-* The HYST_EN switch sits above the CMP switch. While HYST_EN is low, CMP edges
-* then pump no charge into source_p, which would make the output chatter.
-xhyst        source_p    ICMP      hyst_source  VSS  sky130_fd_pr__nfet_01v8     w=3.4  l=2     ad=0.99  as=0.99  pd=7.38   ps=7.38     $ 8.5 uA, about 7 mV of hysteresis
-xhyst_en     hyst_source HYST_EN   hyst_switch  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58    $ small drop, keeps xhyst saturated
-xhyst_cmp    hyst_switch CMP       VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58    $ small drop, keeps xhyst saturated
+* The current is steered between the two source nodes and never switched off,
+* so hyst_drain stays near the source voltage and no charge is kicked into ICMP.
+* While CMP or HYST_EN is low it flows into source_n, a fixed offset that the
+* calibration removes. At the falling trip point both input devices carry equal
+* currents, so the shift is the current times xdegen and does not follow gm.
+xhyst        hyst_drain  ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=1.6   l=2     ad=0.46  as=0.46  pd=3.78   ps=3.78   $ about 3.3 uA, gives about 7 mV of hysteresis
+xsteer_p     source_p    hyst_on   hyst_drain   VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum, for the least gate charge
+xsteer_n     source_n    hyst_off  hyst_drain   VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum, for the least gate charge
+
+* Each source node also carries a shorted device on the opposite enable. Without
+* it the steering edge kicks the source node against the new state, and CMP can
+* reverse halfway through a slow falling edge.
+xcancel_p    source_p    hyst_off  source_p     VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ matches the gate charge of xsteer_p
+xcancel_n    source_n    hyst_on   source_n     VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ matches the gate charge of xsteer_n
+
+* enable, CMP and HYST_EN
+xnand_n1     hyst_off    CMP       nand_stack   VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum
+xnand_n2     nand_stack  HYST_EN   VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum
+xnand_p1     hyst_off    CMP       VDD          VDD  sky130_fd_pr__pfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum
+xnand_p2     hyst_off    HYST_EN   VDD          VDD  sky130_fd_pr__pfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum
+xon_inv_n    hyst_on     hyst_off  VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum
+xon_inv_p    hyst_on     hyst_off  VDD          VDD  sky130_fd_pr__pfet_01v8        w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   $ minimum, balanced with the NMOS
 
 * ----------------------------------------------------------------------------
 *  Second stage
 * ----------------------------------------------------------------------------
 
-xmirror_p    stage2      load_p    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=16   l=1     ad=4.64  as=4.64  pd=32.58  ps=32.58   $ twice the load, 80 uA for the 3 ns edge
-xmirror_n    mirror      load_n    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt w=16   l=1     ad=4.64  as=4.64  pd=32.58  ps=32.58   $ twice the load, 80 uA for the 3 ns edge
-xsink_diode  mirror      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8     w=8    l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ short enough to keep the mirror pole fast
-xsink        stage2      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8     w=8    l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ short enough to keep the mirror pole fast
-xstage2_off  stage2      PD        VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42    $ minimum, holds the inverter input low
+xmirror_p    stage2      load_p    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=16    l=1     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ twice the load, 80 uA for the 3 ns edge
+xmirror_n    mirror      load_n    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=16    l=1     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ twice the load, 80 uA for the 3 ns edge
+xsink_diode  mirror      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8        w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ short enough to keep the mirror pole fast
+xsink        stage2      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8        w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ short enough to keep the mirror pole fast
+xstage2_off  stage2      PD        VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum, holds the inverter input low
 
 * ----------------------------------------------------------------------------
 *  Output
 * ----------------------------------------------------------------------------
 
-xinv_n       stage2_b    stage2    VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58    $ threshold near mid-supply
-xinv_p       stage2_b    stage2    VDD          VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ threshold near mid-supply
-xnor_n1      CMP         stage2_b  VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58    $ sized for the buffer and and2 load
-xnor_n2      CMP         PD        VSS          VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58    $ holds CMP low in power-down
-xnor_p1      nor_stack   PD        VDD          VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ series pair, wide for the rising edge
-xnor_p2      CMP         stage2_b  nor_stack    VDD  sky130_fd_pr__pfet_01v8     w=4    l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ series pair, wide for the rising edge
+xinv_n       stage2_b    stage2    VSS          VSS  sky130_fd_pr__nfet_01v8        w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ threshold near mid-supply
+xinv_p       stage2_b    stage2    VDD          VDD  sky130_fd_pr__pfet_01v8        w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ threshold near mid-supply
+xnor_n1      CMP         stage2_b  VSS          VSS  sky130_fd_pr__nfet_01v8        w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ sized for the buffer and and2 load
+xnor_n2      CMP         PD        VSS          VSS  sky130_fd_pr__nfet_01v8        w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ holds CMP low in power-down
+xnor_p1      nor_stack   PD        VDD          VDD  sky130_fd_pr__pfet_01v8        w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ series pair, wide for the rising edge
+xnor_p2      CMP         stage2_b  nor_stack    VDD  sky130_fd_pr__pfet_01v8        w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ series pair, wide for the rising edge
 
 .ends comparator

@@ -47,26 +47,67 @@ its cause and its fix.
    75 ns to 121 ns over the five corners (``signoff sim`` of the startup
    bench with a draft comparator and DAC).
 
-2 Calibration logic
+1.6 Inaccurate DAC reference copy
+   The IDAC line was a copy of one 1 um by 1 um unit of the IBIAS diode. At
+   the DAC's own pin voltage (0.41 V at ss_cold to 1.02 V at ff_hot) it gave
+   9.44 uA to 10.13 uA, and its sigma over 16 fixed-seed tt_mm samples was
+   6.3 %, or 0.31 uA on the 5 uA threshold step (scratch decks of the DAC
+   with the bias block). The IBIAS diode and its IDAC and PREF copies are now
+   4 um by 4 um at 0.27 V of overdrive, and the small sink mirrors hang from
+   a second NMOS reference, NREF, so that the large gates on IBIAS stay few.
+
+2 Threshold DAC
+---------------
+
+2.1 Power-down leakage
+   The complement inverters' PMOS at L = 0.15 um leaked about 37 nA each at
+   ff_hot, 0.45 uA in all. At L = 0.35 um the DAC leaks 9 nA.
+
+2.2 Slow wake of the pedestal
+   A pedestal mirror of L = 4 um put 0.7 pF on its gate line, which could
+   only start once the PMOS gate line had slewed, and the DAC took 460 ns to
+   wake. Fingers of L = 2 um and unit sources of 3.5 um2 cut it to 220 ns to
+   290 ns (to within 0.05 uA, with an ideal 10 uA reference).
+
+2.3 Gain error from the reference's drain
+   The reference diode had a larger VSD than a steered unit, which gave a
+   gain error of -0.8 % at ss_hot. A replica of 20 on-switches in series with
+   the reference's drain removed it.
+
+2.4 Model bin of the switch replica
+   A replica of w = 8.4 um with nf = 20 gave "could not find a valid
+   modelname", because w/nf falls just under the 0.42 um bin edge. The
+   replica uses m = 20, which is harmless for switches.
+
+2.5 Pedestal spread from shared draws
+   Pedestal devices copied with m share one mismatch draw, which gave a
+   pedestal sigma of 1.2 uA. Single multi-finger devices give 0.3 uA.
+
+2.6 False operating point with an ideal reference
+   With an ideal 10 uA sink on IDAC, the operating point at ss_cold
+   converged with IDAC at -241 V. The bias block's NMOS copy bounds that
+   node in the channel, and the DAC's own scratch decks set a nodeset.
+
+3 Calibration logic
 -------------------
 
-2.1 Power-down at the operating point
+3.1 Power-down at the operating point
    d_cosim holds every output at zero through the operating point, and the
    logic ran its reset only at the first clock edge, so PD was low and the
    analog blocks were on at time zero. PD now comes from a flop that resets
    to zero, the wrapper sends it inverted, and the PD bridge of cal_logic
    swaps its levels.
 
-2.2 Library named ".so"
+3.2 Library named ".so"
    ``ngspice vlnggen`` names its library after the first source ending in
    ``.v``, so with SystemVerilog sources only it wrote a file called
    ``.so``. The Makefile links the wrapper into build/ as
    ``cal_ctrl_cosim.v``.
 
-2.3 Comment read as a pragma
+3.3 Comment read as a pragma
    Verilator takes any comment that starts with its own name as a pragma and
    stops with BADVLTPRAGMA. The comment was reworded.
 
-2.4 Yosys and the segment decoder
+3.4 Yosys and the segment decoder
    ``read_verilog -sv`` rejects size casts and a return of a concatenation.
    The decoder is written as the shift ``~(7'h7f << code[5:3])``.
