@@ -12,8 +12,10 @@ The plan of the channel was reviewed by reading and hand calculation before
 any circuit was drawn, and again in a second reading. Each finding below
 names the failing case, its severity, the fix built into the design, and the
 test or run that covers it. Findings R1 to R10 come from the first reading
-and S1 and S2 from the second. Where the covering run does not exist yet, the
-table says so.
+and S1 and S2 from the second. The two cases of the second reading were
+simulated on the plan's circuit, at one corner each, before the fix was
+judged; both held. Where the covering run does not exist yet, the table says
+so.
 
 .. list-table::
    :header-rows: 1
@@ -110,15 +112,21 @@ table says so.
        the README's results table.
    * - S1
      - In power-down the clamp gate went to its off rail, so a 2 mA return
-       on a lit detector drives IN above VDD in about 1 ns.
+       on a lit detector drives IN above VDD in about 1 ns. The overload
+       bench at ff_hot, with VCLAMP pulled to VDD in power-down as the plan
+       had it, took IN to 2.80 V.
      - Overstress and well current in sleep
      - VCLAMP goes to VSS in power-down, which leaves the clamp conducting
-       from IN to VSS and opens no path from VDD.
+       from IN to VSS and opens no path from VDD. IN then peaks at 0.95 V
+       at ff_hot.
      - overload bench sends 2 mA during power-down and prints
        ``sleep_in_margin_mv``, held by the project row ``sleep_clamp``.
    * - S2
      - A bias device in series with the booster NMOS leaves two gate-source
-       voltages and a drain-source drop in 1.62 V at ss_cold.
+       voltages and a drain-source drop in 1.62 V at ss_cold. An operating
+       point of the TIA at ss_cold with the plan's standard-VT booster on a
+       series NMOS gave 1.9 uA of booster current for any gate voltage of
+       the series device from 0.8 V to 1.62 V.
      - Blocks the RGC loop gain at ss_cold
      - Low-VT booster devices with the NMOS source at VSS. The PMOS gate
        is biased from PINV through 20 kohm and coupled to IN by 0.5 pF.

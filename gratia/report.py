@@ -1,8 +1,9 @@
 # ============================================================================
 #  report.py    results table of the README from a sign-off run
 # ============================================================================
-# Run as `python3 -m gratia.report VALUES_CSV RUN_NAME` after `signoff run`.
-# It rewrites the part of README.md between the two results markers.
+# Run as `python3 -m gratia.report SPEC_FOLDER RUN_NAME` after `signoff run`,
+# with the run's spec folder (build/signoff/gratia/spec). It rewrites the part
+# of README.md between the two results markers.
 
 import csv
 import sys
@@ -11,6 +12,23 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 BEGIN = "<!-- results begin: written by gratia/report.py -->"
+
+# figures that the design review asks the benches to print, beside the rows
+REVIEW_FIGURES = (
+    ("ac", "rload_ohm", "ohm", "R1"),
+    ("startup", "inverter_ua", "uA", "R3, S2"),
+    ("startup", "m1_gate_v", "V", "R3"),
+    ("startup", "load_vsd_over_vov", "", "R2"),
+    ("startup", "m1_margin_v", "V", "R3"),
+    ("startup", "sink_margin_v", "V", "R3"),
+    ("startup", "ni_margin_v", "V", "R3"),
+    ("startup", "pi_margin_v", "V", "R3"),
+    ("startup", "pair_margin_v", "V", "R3"),
+    ("startup", "tail_margin_v", "V", "R3"),
+    ("threshold", "dark_trip_code", "", "R5"),
+    ("threshold", "error_signed_ua", "uA", "R4"),
+    ("power", "sleep_vibias_v", "V", "R9"),
+)
 END = "<!-- results end -->"
 
 
@@ -82,6 +100,44 @@ def table(rows, values):
     return "\n".join(lines)
 
 
+def run_figures(folder, names):
+    """{name: value} printed as 'name = number' in a run folder's logs."""
+    found = {}
+    for log in ("run.log", "post.log"):
+        path = Path(folder) / log
+        if not path.is_file():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            parts = line.split("=")
+            if len(parts) == 2 and parts[0].strip().lower() in names:
+                try:
+                    found[parts[0].strip().lower()] = float(parts[1].split()[0].rstrip(","))
+                except (ValueError, IndexError):
+                    raise ReportError(f"{path}: {line.strip()!r} is no figure") from None
+    return found
+
+
+def review_table(spec_folder):
+    """Design review figures at each corner, as a range over the mismatch samples."""
+    spec_folder = Path(spec_folder)
+    lines = ["| Figure | Finding | Unit | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|" + "---|" * len(CORNERS)]
+    for bench, name, unit, finding in REVIEW_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            folders = [folder for folder in sorted((spec_folder / bench).glob(f"{corner}*"))
+                       if folder.name == corner or folder.name.startswith(f"{corner}_sample_")]
+            numbers = [figures[name] for folder in folders if name in (figures := run_figures(folder, {name}))]
+            if not numbers:
+                cells.append("not run")
+            elif min(numbers) == max(numbers):
+                cells.append(f"{numbers[0]:.4g}")
+            else:
+                cells.append(f"{min(numbers):.4g} to {max(numbers):.4g}")
+        lines.append(f"| {bench}.{name} | {finding} | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def rewrite(readme, text):
     body = Path(readme).read_text()
     if BEGIN not in body or END not in body:
@@ -93,11 +149,15 @@ def rewrite(readme, text):
 
 def main(argv):
     if len(argv) != 3:
-        print("usage: python3 -m gratia.report VALUES_CSV RUN_NAME", file=sys.stderr)
+        print("usage: python3 -m gratia.report SPEC_FOLDER RUN_NAME", file=sys.stderr)
         return 2
     try:
         rows = rows_of(["signoff/gratia.limits.toml", "signoff/gratia.toml"])
-        text = f"Figures of {argv[2]}. Each cell is the worst value at that corner.\n\n" + table(rows, read_values(argv[1]))
+        spec = Path(argv[1])
+        text = (f"The rows below are the figures of {argv[2]}. Each cell is the worst value at that corner.\n\n"
+                + table(rows, read_values(spec / "values.csv"))
+                + f"\n\nThe same run printed the following figures for the design review, as a range over the mismatch samples where there are any.\n\n"
+                + review_table(spec))
         rewrite("README.md", text)
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)

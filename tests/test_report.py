@@ -46,3 +46,19 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(report.ReportError):
         report.read_values(tmp_path / "absent.csv")
+
+
+def test_review_figures_as_a_range_over_samples(tmp_path):
+    for name, value in (("tt_sample_1", 25), ("tt_sample_2", 19), ("ss_cold_sample_1", 22)):
+        (tmp_path / "threshold" / name).mkdir(parents=True)
+        (tmp_path / "threshold" / name / "post.log").write_text(f"dark_trip_code = {value}\n")
+    text = report.review_table(tmp_path)
+    line = next(line for line in text.splitlines() if "dark_trip_code" in line)
+    assert "| 19 to 25 | 22 | not run | not run | not run |" in line
+
+
+def test_garbled_review_figure_fails(tmp_path):
+    (tmp_path / "ac" / "tt").mkdir(parents=True)
+    (tmp_path / "ac" / "tt" / "post.log").write_text("rload_ohm = lots\n")
+    with pytest.raises(report.ReportError):
+        report.review_table(tmp_path)
