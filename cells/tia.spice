@@ -23,14 +23,14 @@ xsink  IN   NSINK VSS  VSS  sky130_fd_pr__nfet_01v8      w=30   l=1    nf=30
 * ----------------------------------------------------------------------------
 *  Booster inverter
 * ----------------------------------------------------------------------------
-* NMOS sets IN at its own VGS; wide, so IN stays near 0.6 V at ss_cold
+* NMOS sets IN at its own VGS; wide, so IN stays near 0.65 V at ss_cold
 xni    G1   IN    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.15 nf=8
 + ad=6.4   as=7.25  pd=50.3  ps=58.0
-* 0.2 mA current source at DC, five times the PINV diode; long L
-* keeps the current at the 0.25 V of VSD left at ss_cold
+* 0.2 mA current source at DC, five times the PINV diode; long L cuts the
+* DIBL loss at the 0.25 V of VSD left at ss_cold, where it still gives 150 uA
 xpi    G1   PG    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=80   l=0.7  nf=20
 + ad=12.2  as=12.8  pd=90.3  ps=96.0
-* PMOS gate follows IN above 8 MHz, so both devices give gain
+* PMOS gate follows IN above about 10 MHz, so both devices give gain
 xcc    PG   IN    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrb    PINV PG    VSS  sky130_fd_pr__res_high_po_0p35 l=19.5
 

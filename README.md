@@ -38,6 +38,8 @@ in `signoff/pending`.
 One threshold run at ss_hot takes 120 s of wall time on an idle machine
 (`signoff sim signoff/gratia.toml threshold --corner ss_hot --samples 0` on
 commit 6d9cc72). The whole `signoff run` of run 1 took 1088 s on 8 cores.
+The CI run of commit 2381ff6 (`bash .ci/run` on a clean clone with an empty
+HOME) gave the same figures, digit for digit, and took 1112 s in all.
 
 <!-- results begin: written by gratia/report.py -->
 The rows below are the figures of run 1 (`signoff run signoff/gratia.toml` on commit 6d9cc72, 2026-12-20, 1088 s wall on 8 cores). Each cell is the worst value at that corner.
