@@ -13,7 +13,7 @@
 *  Reference
 * ----------------------------------------------------------------------------
 * 10 uA from the bench. The DAC LSB copies this diode, so it and its two
-* copies are large, long devices at 0.27 V of overdrive.
+* copies are large, long devices at about 0.27 V of overdrive.
 xnref  IBIAS IBIAS VSS VSS  sky130_fd_pr__nfet_01v8      w=4    l=4
 + ad=1.16  as=1.16  pd=8.58  ps=8.58
 

@@ -10,6 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from gratia.waves import MeasureError, printed_values
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 BEGIN = "<!-- results begin: written by gratia/report.py -->"
 
@@ -104,16 +106,11 @@ def run_figures(folder, names):
     """{name: value} printed as 'name = number' in a run folder's logs."""
     found = {}
     for log in ("run.log", "post.log"):
-        path = Path(folder) / log
-        if not path.is_file():
-            continue
-        for line in path.read_text(errors="replace").splitlines():
-            parts = line.split("=")
-            if len(parts) == 2 and parts[0].strip().lower() in names:
-                try:
-                    found[parts[0].strip().lower()] = float(parts[1].split()[0].rstrip(","))
-                except (ValueError, IndexError):
-                    raise ReportError(f"{path}: {line.strip()!r} is no figure") from None
+        if (Path(folder) / log).is_file():
+            try:
+                found |= printed_values(Path(folder) / log, names)
+            except MeasureError as error:
+                raise ReportError(str(error)) from None
     return found
 
 

@@ -39,8 +39,8 @@ def read_table(path, columns):
 _LOG_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
-def read_values(path, names):
-    """Scalars that a deck printed as 'name = number'; the last one of each name."""
+def printed_values(path, names):
+    """Scalars among names that a log printed as 'name = number'; the last of each."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such log")
@@ -52,6 +52,12 @@ def read_values(path, names):
                 found[match[1].lower()] = float(match[2].rstrip(","))
             except ValueError:
                 raise MeasureError(f"{path}: {match[1]} = {match[2]} is no number") from None
+    return found
+
+
+def read_values(path, names):
+    """Scalars that a deck printed as 'name = number'; every name must be there."""
+    found = printed_values(path, names)
     missing = [name for name in names if name not in found or not math.isfinite(found[name])]
     if missing:
         raise MeasureError(f"{path}: the deck printed no {', '.join(missing)}")
