@@ -8,18 +8,23 @@
 * ----------------------------------------------------------------------------
 *  Input pair
 * ----------------------------------------------------------------------------
-* 0.1 mA a side, gm near 1 mS for a gain of 3
-xinp   OUTN INP   TAIL VSS  sky130_fd_pr__nfet_01v8      w=8    l=0.15 nf=4
-+ ad=1.16  as=1.74  pd=10.3  ps=15.5
-xinn   OUTP INN   TAIL VSS  sky130_fd_pr__nfet_01v8      w=8    l=0.15 nf=4
-+ ad=1.16  as=1.74  pd=10.3  ps=15.5
+* 0.1 mA a side. L = 0.5 um and 8 um2 of gate a side keep the pair's offset
+* under the TIA's, at a gain near 2.7.
+xinp   OUTN INP   TAIL VSS  sky130_fd_pr__nfet_01v8      w=16   l=0.5  nf=8
++ ad=2.32  as=2.90  pd=19.6  ps=24.5
+xinn   OUTP INN   TAIL VSS  sky130_fd_pr__nfet_01v8      w=16   l=0.5  nf=8
++ ad=2.32  as=2.90  pd=19.6  ps=24.5
 
 * ----------------------------------------------------------------------------
-*  Loads
+*  Loads and band limit
 * ----------------------------------------------------------------------------
 * 3 kohm, so the outputs sit 0.3 V under VDD
 xrp    VDD  OUTP  VSS  sky130_fd_pr__res_high_po_0p35 l=2.7
 xrn    VDD  OUTN  VSS  sky130_fd_pr__res_high_po_0p35 l=2.7
+* The decision band limit, about 400 MHz with the loads. Taken to VDD, so
+* that supply ripple moves both outputs with their loads.
+xcbp   VDD  OUTP  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcbn   VDD  OUTN  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * ----------------------------------------------------------------------------
 *  Tail

@@ -16,9 +16,12 @@ xm1    OUT  G1    IN   IN   sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15 nf=12
 * triode, 21 fingers matching the stacked diode copy that sets VLOAD
 xload  OUT  VLOAD VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=10.5 l=0.5  nf=21
 + ad=1.52  as=1.67  pd=27.8  ps=30.6
-* input sink, 30 unit fingers of the NSINK diode, 0.3 mA at VDSsat near 0.25 V
-xsink  IN   NSINK VSS  VSS  sky130_fd_pr__nfet_01v8      w=30   l=1    nf=30
-+ ad=4.35  as=4.64  pd=45.1  ps=49.3
+* input sink, 30 unit fingers of the NSINK diode at 0.3 mA. L = 2 um and
+* W/L of 0.75 a finger lower gm/Id and the current mismatch against the
+* replica's sink.
+xsink  IN   NSINK SDEG VSS  sky130_fd_pr__nfet_01v8      w=45   l=2    nf=30
++ ad=6.53  as=6.96  pd=53.7  ps=57.3
+xrdeg  SDEG VSS   VSS  sky130_fd_pr__res_high_po_1p41 l=0.5
 
 * ----------------------------------------------------------------------------
 *  Booster inverter
@@ -39,6 +42,9 @@ xrb    PINV PG    VSS  sky130_fd_pr__res_high_po_0p35 l=19.5
 * ----------------------------------------------------------------------------
 * the bias block cuts NSINK, PINV and VLOAD; this holds M1 off
 xpd    G1   PD    VSS  VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15
++ ad=0.29  as=0.29  pd=2.58  ps=2.58
+* input to VSS, so that IN and INR wake from the same level
+xpdin  IN   PD    VSS  VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
