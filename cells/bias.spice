@@ -53,10 +53,10 @@ xdpi   PINV  PINV  VDD VDD  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.7  nf=4
 * root of the mobility.
 xnld   VLOAD NREF  VSS VSS  sky130_fd_pr__nfet_01v8      w=1    l=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
-xdld1  VLOAD VLOAD LDMID VDD sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.5
-+ ad=0.15  as=0.15  pd=1.58  ps=1.58
-xdld2  LDMID VLOAD VDD VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.5  l=0.5
-+ ad=0.15  as=0.15  pd=1.58  ps=1.58
+xdld1  VLOAD VLOAD LDMID VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=1
++ ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdld2  LDMID VLOAD VDD VDD  sky130_fd_pr__pfet_01v8_lvt  w=1    l=1
++ ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 *  Clamp level

@@ -9,13 +9,15 @@
 * ----------------------------------------------------------------------------
 *  Unit cell
 * ----------------------------------------------------------------------------
-* Source: low VT, 3.5 um2 at 0.6 V overdrive for 2 % current sigma, and VSG
-* stays under VDD - 0.3 V at ss_cold for the bias block's sink. Switches:
+* Source: low VT, 1.8 um2 at 0.48 V overdrive, about 6 % current sigma a
+* unit, so 0.1 uA over the 10 added codes. The small gate area lets IDAC
+* wake in 120 ns. VSG is 1.05 V at ss_cold, under VDD - 0.3 V for the bias
+* block's sink. Switches:
 * minimum low-VT devices, to keep their charge injection small. LINE high
 * steers the unit into INR.
 
 .subckt dac_unit VDD IDAC INR DUMP LINE LINEB
-xcs    UNIT   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xcs    UNIT   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xsi    INR    LINEB  UNIT   VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -30,45 +32,45 @@ xsd    DUMP   LINE   UNIT   VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35
 * ----------------------------------------------------------------------------
 * 20 units take the 10 uA from IDAC, so each unit copies exactly one
 * reference finger at every corner
-xref01 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref01 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref02 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref02 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref03 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref03 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref04 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref04 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref05 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref05 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref06 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref06 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref07 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref07 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref08 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref08 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref09 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref09 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref10 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref10 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref11 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref11 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref12 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref12 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref13 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref13 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref14 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref14 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref15 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref15 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref16 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref16 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref17 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref17 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref18 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref18 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref19 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref19 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xref20 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xref20 REFD   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 * 20 on switches in series give the reference the drain voltage of a
 * steered unit, to avoid a gain error from channel-length modulation
@@ -165,9 +167,9 @@ xu9h   VDD IDAC INR DUMP D9  D9B  dac_unit
 *  Half-unit cell
 * ----------------------------------------------------------------------------
 * two units in series, 0.24 uA
-xch1   UHM    IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xch1   UHM    IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xch2   UH     IDAC   UHM    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xch2   UH     IDAC   UHM    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xsih   INR    HALFB  UH     VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -185,15 +187,15 @@ xdump  DUMP   DUMP   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1
 *  Pedestal
 * ----------------------------------------------------------------------------
 * 2.5 uA from five units into five diode fingers, 26 fingers out of INR
-xpc1   NGATE  IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xpc1   NGATE  IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpc2   NGATE  IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xpc2   NGATE  IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpc3   NGATE  IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xpc3   NGATE  IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpc4   NGATE  IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xpc4   NGATE  IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpc5   NGATE  IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4
+xpc5   NGATE  IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 * Short L keeps NGATE settled within the wake time. The pedestal then
 * moves 4 to 8 % over the INR range, which the calibration removes.

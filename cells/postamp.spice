@@ -18,13 +18,14 @@ xinn   OUTP INN   TAIL VSS  sky130_fd_pr__nfet_01v8      w=16   l=0.5  nf=8
 * ----------------------------------------------------------------------------
 *  Loads and band limit
 * ----------------------------------------------------------------------------
-* 3 kohm, so the outputs sit 0.3 V under VDD
-xrp    VDD  OUTP  VSS  sky130_fd_pr__res_high_po_0p35 l=2.7
-xrn    VDD  OUTN  VSS  sky130_fd_pr__res_high_po_0p35 l=2.7
+* 3.6 kohm. The kit's poly head mismatch gave 2.4 % a load at 0.35 um
+* width, so the loads are 2.85 um wide.
+xrp    VDD  OUTP  VSS  sky130_fd_pr__res_high_po_2p85 l=30.5
+xrn    VDD  OUTN  VSS  sky130_fd_pr__res_high_po_2p85 l=30.5
 * The decision band limit, about 400 MHz with the loads. Taken to VDD, so
 * that supply ripple moves both outputs with their loads.
-xcbp   VDD  OUTP  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xcbn   VDD  OUTN  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcbp   VDD  OUTP  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcbn   VDD  OUTN  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ----------------------------------------------------------------------------
 *  Tail

@@ -13,15 +13,18 @@
 * 0.3 mA, weak to moderate inversion for gm/Id near 17 at low VGS
 xm1    OUT  G1    IN   IN   sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15 nf=12
 + ad=9.6   as=10.2  pd=75.6  ps=81.6
-* triode, 21 fingers matching the stacked diode copy that sets VLOAD
-xload  OUT  VLOAD VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=10.5 l=0.5  nf=21
-+ ad=1.52  as=1.67  pd=27.8  ps=30.6
-* input sink, 30 unit fingers of the NSINK diode at 0.3 mA. L = 2 um and
-* W/L of 0.75 a finger lower gm/Id and the current mismatch against the
-* replica's sink.
+* Triode, 21 fingers matching the stacked diode copy that sets VLOAD. Its
+* resistance mismatch times the M1 current is an input offset, so the
+* fingers are 1 um by 1 um (low-VT PMOS mismatch is the kit's largest).
+xload  OUT  VLOAD VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=21   l=1    nf=21
++ ad=3.05  as=3.34  pd=36.1  ps=39.4
+* Input sink, 30 unit fingers of the NSINK diode. About 400 ohm of
+* degeneration (gm R near 0.8) cuts its noise current by a third. The
+* resistor is square and 5.73 um wide, because the kit's poly head
+* mismatch makes a short narrow one the largest offset of the channel.
 xsink  IN   NSINK SDEG VSS  sky130_fd_pr__nfet_01v8      w=45   l=2    nf=30
 + ad=6.53  as=6.96  pd=53.7  ps=57.3
-xrdeg  SDEG VSS   VSS  sky130_fd_pr__res_high_po_1p41 l=0.5
+xrdeg  SDEG VSS   VSS  sky130_fd_pr__res_high_po_5p73 l=5.73
 
 * ----------------------------------------------------------------------------
 *  Booster inverter
