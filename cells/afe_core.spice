@@ -16,7 +16,7 @@ xrepl  VDD VSS INR  OUTR NSINK PINV VLOAD PD  tia
 *  Dummy detector
 * ----------------------------------------------------------------------------
 * 1 pF behind 100 ohm, as the detector model at IN
-xrdd   INR  DDET VSS  sky130_fd_pr__res_high_po_5p73 l=0.5
+xrdd   INR  DDET VSS  sky130_fd_pr__res_high_po_5p73 l=0.51
 xcdd   DDET VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ----------------------------------------------------------------------------
