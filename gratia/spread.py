@@ -1,0 +1,58 @@
+# ============================================================================
+#  spread.py    statistics of a figure over mismatch samples
+# ============================================================================
+# Run as `python3 -m gratia.spread SPEC_FOLDER BENCH CORNER FIGURE` after
+# `signoff sim ... --samples N`, with the run's spec folder.
+
+import math
+import sys
+from pathlib import Path
+
+from gratia.waves import MeasureError, printed_values
+
+# the search can only set trip codes 1 to 53, so anything else raises CAL_FAIL
+VALID_CODES = (1, 53)
+
+
+def sample_values(spec_folder, bench, corner, figure):
+    """The figure that each mismatch sample's post step printed, by sample number."""
+    folder = Path(spec_folder) / bench
+    runs = sorted(folder.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not runs:
+        raise MeasureError(f"{folder}: no samples of corner {corner}")
+    values = []
+    for run in runs:
+        found = printed_values(run / "post.log", [figure])
+        if figure not in found or not math.isfinite(found[figure]):
+            raise MeasureError(f"{run}: the post step printed no {figure}")
+        values.append(found[figure])
+    return values
+
+
+def summary(values, valid=VALID_CODES):
+    """Mean, sample sigma and the share of values outside the valid range."""
+    if len(values) < 2:
+        raise MeasureError("a spread needs at least two samples")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    low, high = valid
+    outside = sum(1 for value in values if value < low or value >= high + 1)
+    return {"samples": len(values), "mean": mean, "sigma": sigma,
+            "least": min(values), "greatest": max(values), "outside_share": outside / len(values)}
+
+
+def main(argv):
+    if len(argv) != 5:
+        print("usage: python3 -m gratia.spread SPEC_FOLDER BENCH CORNER FIGURE", file=sys.stderr)
+        return 2
+    try:
+        result = summary(sample_values(*argv[1:]))
+    except MeasureError as error:
+        print(f"spread: {error}", file=sys.stderr)
+        return 1
+    print(" ".join(f"{name}={value:.4g}" for name, value in result.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
