@@ -9,17 +9,21 @@
 * ----------------------------------------------------------------------------
 
 * bias mirror
-xbias        ICMP        ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 20 uA reference, long for mirror accuracy
-xbias_off    ICMP        PD        VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum, carries no current
-xtail_p      source_p    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=16    l=2     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ twice the reference, 40 uA a side
-xtail_n      source_n    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=16    l=2     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ twice the reference, 40 uA a side
+xbias        ICMP        ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 20 uA reference
+xbias_off    ICMP        PD        VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xtail_p      source_p    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=16    l=2     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 40 uA at tt
+xtail_n      source_n    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=16    l=2     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 40 uA at tt
 
 * degenerated pair
-xdegen       source_p    source_n  VSS               sky130_fd_pr__res_high_po_0p69 l=2.8                                                 $ about 1.85 kohm, sets the hysteresis
-xinput_p     load_p      VP        source_p     VSS  sky130_fd_pr__nfet_01v8        w=12    l=0.3   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ moderate inversion, about 15 fF at the pin
-xinput_n     load_n      VN        source_n     VSS  sky130_fd_pr__nfet_01v8        w=12    l=0.3   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ moderate inversion, about 15 fF at the pin
-xload_p      load_p      load_p    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ low VT keeps the pair saturated at ss_cold
-xload_n      load_n      load_n    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ low VT keeps the pair saturated at ss_cold
+xdegen       source_p    source_n  VSS               sky130_fd_pr__res_high_po_0p69 l=1.9                                                 $ sets the hysteresis with xhyst
+xinput_p     load_p      VP        source_p     VSS  sky130_fd_pr__nfet_01v8        w=12    l=0.3   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 24 fF to 27 fF at the pin
+xinput_n     load_n      VN        source_n     VSS  sky130_fd_pr__nfet_01v8        w=12    l=0.3   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 24 fF to 27 fF at the pin
+
+* The loads and the second-stage mirror are short for speed, and no shorter,
+* because the comparator's offset grows as their length falls. Their W/L keeps
+* the input pair saturated at ss_cold.
+xload_p      load_p      load_p    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=6.4   l=0.8   ad=1.86  as=1.86  pd=13.38  ps=13.38  $ 50 uA at tt
+xload_n      load_n      load_n    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=6.4   l=0.8   ad=1.86  as=1.86  pd=13.38  ps=13.38  $ 50 uA at tt
 
 * ----------------------------------------------------------------------------
 *  Band limit
@@ -27,15 +31,16 @@ xload_n      load_n      load_n    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt
 
 * The load nodes sit between 0.6 V (ss_cold) and 1.25 V (ff_hot), so each
 * capacitor is connected through a full transmission gate. Switching on the
-* gate side leaves only junctions on the load node once released.
-xen_inv_n    hyst_en_b   HYST_EN   VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum, edge speed is not critical
-xen_inv_p    hyst_en_b   HYST_EN   VDD          VDD  sky130_fd_pr__pfet_01v8        w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   $ minimum, edge speed is not critical
-xpass_np     load_p      hyst_en_b cap_p        VSS  sky130_fd_pr__nfet_01v8        w=12    l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58  $ on-resistance far below 1/gm of the load
-xpass_pp     load_p      HYST_EN   cap_p        VDD  sky130_fd_pr__pfet_01v8_lvt    w=12    l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58  $ on-resistance far below 1/gm of the load
-xpass_nn     load_n      hyst_en_b cap_n        VSS  sky130_fd_pr__nfet_01v8        w=12    l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58  $ on-resistance far below 1/gm of the load
-xpass_pn     load_n      HYST_EN   cap_n        VDD  sky130_fd_pr__pfet_01v8_lvt    w=12    l=0.35  ad=3.48  as=3.48  pd=24.58  ps=24.58  $ on-resistance far below 1/gm of the load
-xcap_p       VDD         cap_p     VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=20    l=10.5  ad=5.80  as=5.80  pd=40.58  ps=40.58  $ about 1.5 pF, inverted by the load VSG, pole near 20 MHz
-xcap_n       VDD         cap_n     VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=20    l=10.5  ad=5.80  as=5.80  pd=40.58  ps=40.58  $ about 1.5 pF, inverted by the load VSG, pole near 20 MHz
+* gate side leaves only junctions on the load node once released. The gates
+* are kept small because their junctions load the first stage while released.
+xen_inv_n    hyst_en_b   HYST_EN   VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xen_inv_p    hyst_en_b   HYST_EN   VDD          VDD  sky130_fd_pr__pfet_01v8        w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26
+xpass_np     load_p      hyst_en_b cap_p        VSS  sky130_fd_pr__nfet_01v8        w=8     l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xpass_pp     load_p      HYST_EN   cap_p        VDD  sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.90  as=2.90  pd=20.58  ps=20.58
+xpass_nn     load_n      hyst_en_b cap_n        VSS  sky130_fd_pr__nfet_01v8        w=8     l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xpass_pn     load_n      HYST_EN   cap_n        VDD  sky130_fd_pr__pfet_01v8_lvt    w=10    l=0.35  ad=2.90  as=2.90  pd=20.58  ps=20.58
+xcap_p       VDD         cap_p     VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=20    l=10.5  ad=5.80  as=5.80  pd=40.58  ps=40.58  $ pole at 19 MHz to 29 MHz
+xcap_n       VDD         cap_n     VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=20    l=10.5  ad=5.80  as=5.80  pd=40.58  ps=40.58  $ pole at 19 MHz to 29 MHz
 
 * ----------------------------------------------------------------------------
 *  Hysteresis
@@ -43,10 +48,12 @@ xcap_n       VDD         cap_n     VDD          VDD  sky130_fd_pr__pfet_01v8_lvt
 
 * The current is steered between the two source nodes and never switched off,
 * so hyst_drain stays near the source voltage and no charge is kicked into ICMP.
-* While CMP or HYST_EN is low it flows into source_n, a fixed offset that the
-* calibration removes. At the falling trip point both input devices carry equal
+* While CMP or HYST_EN is low it flows into source_n, and xbalance sinks an
+* equal fixed current from source_p, so the rising trip point carries no
+* offset from it. At the falling trip point both input devices carry equal
 * currents, so the shift is the current times xdegen and does not follow gm.
-xhyst        hyst_drain  ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=1.6   l=2     ad=0.46  as=0.46  pd=3.78   ps=3.78   $ about 3.3 uA, gives about 7 mV of hysteresis
+xhyst        hyst_drain  ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=4.3   l=2     ad=1.25  as=1.25  pd=9.18   ps=9.18   $ 10 uA at tt
+xbalance     source_p    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=4.3   l=2     ad=1.25  as=1.25  pd=9.18   ps=9.18   $ 10 uA at tt
 xsteer_p     source_p    hyst_on   hyst_drain   VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum, for the least gate charge
 xsteer_n     source_n    hyst_off  hyst_drain   VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum, for the least gate charge
 
@@ -57,30 +64,35 @@ xcancel_p    source_p    hyst_off  source_p     VSS  sky130_fd_pr__nfet_01v8    
 xcancel_n    source_n    hyst_on   source_n     VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ matches the gate charge of xsteer_n
 
 * enable, CMP and HYST_EN
-xnand_n1     hyst_off    CMP       nand_stack   VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum
-xnand_n2     nand_stack  HYST_EN   VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum
-xnand_p1     hyst_off    CMP       VDD          VDD  sky130_fd_pr__pfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum
-xnand_p2     hyst_off    HYST_EN   VDD          VDD  sky130_fd_pr__pfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum
-xon_inv_n    hyst_on     hyst_off  VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum
-xon_inv_p    hyst_on     hyst_off  VDD          VDD  sky130_fd_pr__pfet_01v8        w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   $ minimum, balanced with the NMOS
+xnand_n1     hyst_off    CMP       nand_stack   VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xnand_n2     nand_stack  HYST_EN   VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xnand_p1     hyst_off    CMP       VDD          VDD  sky130_fd_pr__pfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xnand_p2     hyst_off    HYST_EN   VDD          VDD  sky130_fd_pr__pfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xon_inv_n    hyst_on     hyst_off  VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xon_inv_p    hyst_on     hyst_off  VDD          VDD  sky130_fd_pr__pfet_01v8        w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26
 
 * ----------------------------------------------------------------------------
 *  Second stage
 * ----------------------------------------------------------------------------
 
-xmirror_p    stage2      load_p    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=16    l=1     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ twice the load, 80 uA for the 3 ns edge
-xmirror_n    mirror      load_n    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=16    l=1     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ twice the load, 80 uA for the 3 ns edge
-xsink_diode  mirror      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8        w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ short enough to keep the mirror pole fast
-xsink        stage2      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8        w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ short enough to keep the mirror pole fast
-xstage2_off  stage2      PD        VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum, holds the inverter input low
+* The mirror is fed through a header that opens in power-down. The short
+* low-VT mirror otherwise leaks about 0.1 uA a side at ff_hot with VDD across it.
+xheader      mirror_top  PD        VDD          VDD  sky130_fd_pr__pfet_01v8        w=16    l=0.15  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 90 uA at tt
+xmirror_p    stage2      load_p    mirror_top   VDD  sky130_fd_pr__pfet_01v8_lvt    w=6.4   l=0.8   ad=1.86  as=1.86  pd=13.38  ps=13.38  $ 45 uA at tt
+xmirror_n    mirror      load_n    mirror_top   VDD  sky130_fd_pr__pfet_01v8_lvt    w=6.4   l=0.8   ad=1.86  as=1.86  pd=13.38  ps=13.38  $ 45 uA at tt
+xsink_diode  mirror      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8        w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ long for matching
+xsink        stage2      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8        w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ long for matching
+xstage2_off  stage2      PD        VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ holds the inverter input low
 
 * ----------------------------------------------------------------------------
 *  Output
 * ----------------------------------------------------------------------------
 
-xinv_n       stage2_b    stage2    VSS          VSS  sky130_fd_pr__nfet_01v8        w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ threshold near mid-supply
-xinv_p       stage2_b    stage2    VDD          VDD  sky130_fd_pr__pfet_01v8        w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ threshold near mid-supply
-xnor_n1      CMP         stage2_b  VSS          VSS  sky130_fd_pr__nfet_01v8        w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ sized for the buffer and and2 load
+* The inverter threshold sits below mid-supply, near the mirror node, which
+* keeps the systematic offset within 3 mV over the corners.
+xinv_n       stage2_b    stage2    VSS          VSS  sky130_fd_pr__nfet_01v8        w=1.5   l=0.15  ad=0.44  as=0.44  pd=3.58   ps=3.58
+xinv_p       stage2_b    stage2    VDD          VDD  sky130_fd_pr__pfet_01v8        w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
+xnor_n1      CMP         stage2_b  VSS          VSS  sky130_fd_pr__nfet_01v8        w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
 xnor_n2      CMP         PD        VSS          VSS  sky130_fd_pr__nfet_01v8        w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ holds CMP low in power-down
 xnor_p1      nor_stack   PD        VDD          VDD  sky130_fd_pr__pfet_01v8        w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ series pair, wide for the rising edge
 xnor_p2      CMP         stage2_b  nor_stack    VDD  sky130_fd_pr__pfet_01v8        w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ series pair, wide for the rising edge
