@@ -24,8 +24,8 @@ xrp    VDD  OUTP  VSS  sky130_fd_pr__res_high_po_2p85 l=30.5
 xrn    VDD  OUTN  VSS  sky130_fd_pr__res_high_po_2p85 l=30.5
 * The decision band limit, about 400 MHz with the loads. Taken to VDD, so
 * that supply ripple moves both outputs with their loads.
-xcbp   VDD  OUTP  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcbn   VDD  OUTN  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcbp   VDD  OUTP  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcbn   VDD  OUTN  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * ----------------------------------------------------------------------------
 *  Tail
