@@ -186,7 +186,9 @@ xdump  DUMP   DUMP   VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1
 * ----------------------------------------------------------------------------
 *  Pedestal
 * ----------------------------------------------------------------------------
-* 2.5 uA from five units into five diode fingers, 26 fingers out of INR
+* 2.5 uA from five units into five diode fingers, 28 fingers out of INR.
+* Two fingers above the middle code, because the dark trip code of the
+* nominal channel sits 1 to 2 codes low at every corner.
 xpc1   NGATE  IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xpc2   NGATE  IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
@@ -201,8 +203,8 @@ xpc5   NGATE  IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.2
 * moves 4 to 8 % over the INR range, which the calibration removes.
 xnd    NGATE  NGATE  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2.5   l=2     nf=5
 + ad=0.435  as=0.435  pd=2.74   ps=2.74
-xped   INR    NGATE  VSS    VSS  sky130_fd_pr__nfet_01v8     w=13    l=2     nf=26
-+ ad=1.885  as=2.03   pd=7.54   ps=10.12
+xped   INR    NGATE  VSS    VSS  sky130_fd_pr__nfet_01v8     w=14    l=2     nf=28
++ ad=2.03   as=2.175  pd=8.12   ps=10.9
 
 * ----------------------------------------------------------------------------
 *  Complements
