@@ -47,12 +47,4 @@ xpd    G1   PD    VSS  VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15
 xpdin  IN   PD    VSS  VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* ----------------------------------------------------------------------------
-*  Wire loads
-* ----------------------------------------------------------------------------
-* estimated wire load, input route to the detector bump
-cwin   IN   VSS   20f
-* estimated wire load, output route to the postamp
-cwout  OUT  VSS   10f
-
 .ends tia

@@ -1,0 +1,595 @@
+# ============================================================================
+#  afe_core.py    drawn layout of the analog core
+# ============================================================================
+
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WORK = os.path.join(ROOT, "build", "layout")
+OUTPUT = os.path.join(ROOT, "build", "gds", "afe_core.gds")
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+
+# ----------------------------------------------------------------------------
+#  Device sizes
+# ----------------------------------------------------------------------------
+# Transistors: total W, L and nf as in the schematic, and the fingers of one
+# drawn unit. Resistors: body length. MIM capacitors: w and l.
+
+MOS = {
+    #  name      model                 w      l     nf   unit
+    "m1":     ("nfet_01v8_lvt",      60.0,  0.15, 12,  12),
+    "load":   ("pfet_01v8_lvt",      10.5,  0.5,  21,  1),
+    "sink":   ("nfet_01v8",          45.0,  2.0,  30,  2),
+    "ni":     ("nfet_01v8_lvt",      40.0,  0.15, 8,   2),
+    "pi":     ("pfet_01v8_lvt",      80.0,  0.7,  20,  2),
+    "pd":     ("nfet_01v8",          1.0,   0.15, 1,   1),
+    "pdin":   ("nfet_01v8",          1.0,   0.15, 1,   1),
+    "clamp":  ("pfet_01v8_lvt",      140.0, 0.5,  14,  14),
+    "pair":   ("nfet_01v8",          16.0,  0.5,  8,   4),
+    "tail":   ("nfet_01v8",          40.0,  0.5,  20,  20),
+}
+
+RES = {
+    #  name      model                 l
+    "rdeg":   ("res_high_po_1p41",   0.5),
+    "rb":     ("res_high_po_0p35",   19.5),
+    "rload":  ("res_high_po_0p35",   2.7),
+    "rdd":    ("res_high_po_5p73",   0.5),
+}
+
+MIM = {
+    #  name      w      l
+    "cc":     (16.0,  16.0),
+    "cband":  (6.0,   6.0),
+    "cdd":    (22.0,  22.0),
+}
+
+# ----------------------------------------------------------------------------
+#  Layers and rules
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "dnwell": (64, 18),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "capm": (89, 44), "met2pin": (69, 16),
+}
+
+COLUMN = 0.28          # metal2 column width
+TRACK = 0.40           # metal3 track width
+TRACK_PITCH = 1.00
+TRUNK = 0.40           # metal2 trunk width
+TRUNK_PITCH = 1.00
+CHANNEL_GAP = 0.80     # unit edge to first track
+ROW_GAP = 1.00
+UNIT_GAP = 1.50        # between units that keep their own guard ring
+WELL_GAP = 4.00        # between the two isolated p-wells of M1
+DNW_MARGIN = 1.80
+DNW_CLEAR = 5.00       # deep n-well to the rows above and below
+MIM_CLEAR = 1.40       # bottom plate and capm to unrelated metal3
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+# ----------------------------------------------------------------------------
+#  Device generation in Magic
+# ----------------------------------------------------------------------------
+
+def mos_cell(name):
+    model, width, length, fingers, unit = MOS[name]
+    per_finger = width / fingers
+    params = {"w": per_finger, "l": length, "nf": unit,
+              "viagb": 100, "viagt": 100}
+    if unit == 1 or length >= 0.26:
+        params.update(topc=1, botc=0)
+    return "sky130_fd_pr__" + model, params
+
+
+def res_cell(name):
+    model, length = RES[name]
+    return "sky130_fd_pr__" + model, {"l": length, "viagb": 100, "viagt": 100}
+
+
+def mim_cell(name):
+    width, length = MIM[name]
+    return "sky130_fd_pr__cap_mim_m3_1", {"w": width, "l": length}
+
+
+def run_magic(script_name, body):
+    os.makedirs(WORK, exist_ok=True)
+    path = os.path.join(WORK, script_name)
+    with open(path, "w") as handle:
+        handle.write(body + "quit -noprompt\n")
+    log = os.path.join(WORK, script_name.replace(".tcl", ".log"))
+    with open(log, "w") as handle:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC,
+                        script_name], cwd=WORK, stdout=handle,
+                       stderr=subprocess.STDOUT, check=True)
+
+
+def generate_devices():
+    lines = ["proc make {cell device params} {",
+             "    load $cell -force",
+             "    box 0 0 0 0",
+             "    set p [sky130::${device}_defaults]",
+             "    foreach {key value} $params { dict set p $key $value }",
+             "    sky130::${device}_draw $p",
+             "    gds write $cell.gds",
+             "}"]
+    for table, maker, prefix in ((MOS, mos_cell, "mos_"),
+                                 (RES, res_cell, "res_"),
+                                 (MIM, mim_cell, "mim_")):
+        for name in table:
+            device, params = maker(name)
+            values = " ".join("%s %s" % item for item in params.items())
+            lines.append("make %s%s %s {%s}" % (prefix, name, device, values))
+    run_magic("devices.tcl", "\n".join(lines) + "\n")
+
+
+def generate_deep_nwell(width, height):
+    run_magic("deep_nwell.tcl",
+              "load dnw_m1 -force\n"
+              "box values 0um 0um %.3fum %.3fum\n" % (width, height) +
+              "sky130::deep_nwell_draw\n"
+              "gds write dnw_m1.gds\n")
+
+
+# ----------------------------------------------------------------------------
+#  Layout helpers
+# ----------------------------------------------------------------------------
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("afe_core")
+        self.index = {key: self.layout.layer(*value)
+                      for key, value in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.index[layer]).insert(
+            db.Box(um(min(x0, x1)), um(min(y0, y1)),
+                   um(max(x0, x1)), um(max(y0, y1))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def import_cell(self, name):
+        source = db.Layout()
+        source.read(os.path.join(WORK, name + ".gds"))
+        cell = source.cell(name)
+        target = self.layout.create_cell(name)
+        target.copy_tree(cell)
+        # the generator's boundary layer breaks the flat extraction
+        boundary = self.layout.find_layer(235, 4)
+        if boundary is not None:
+            self.layout.clear_layer(boundary)
+        return target
+
+    def via1(self, x, y, horizontal=False):
+        self.square("via1", x, y, 0.15)
+        if horizontal:
+            self.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        else:
+            self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box("met2", x - COLUMN / 2, y - 0.16, x + COLUMN / 2, y + 0.16)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.20)
+        self.box("met2", x - COLUMN / 2, y - 0.185, x + COLUMN / 2, y + 0.185)
+        self.box("met3", x - 0.20, y - 0.20, x + 0.20, y + 0.20)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.20)
+        self.box("met3", x - 0.20, y - 0.20, x + 0.20, y + 0.20)
+        self.box("met4", x - 0.20, y - 0.20, x + 0.20, y + 0.20)
+
+
+def shapes_of(cell, layout, layer):
+    index = layout.find_layer(*LAYERS[layer])
+    if index is None:
+        return []
+    found = []
+    for shape in cell.begin_shapes_rec(index):
+        box = shape.shape().bbox().transformed(shape.trans())
+        found.append(db.DBox(box.left / 1000, box.bottom / 1000,
+                             box.right / 1000, box.top / 1000))
+    return found
+
+
+def union(boxes):
+    total = db.DBox()
+    for box in boxes:
+        total += box
+    return total
+
+
+# ----------------------------------------------------------------------------
+#  Terminals of generated devices
+# ----------------------------------------------------------------------------
+# A terminal is (x, y, side, role): a via1 at (x, y) and a metal2 column to
+# the north or south channel. The metal1 needed under the via is part of it.
+
+class Unit:
+    def __init__(self, cell, ring, bbox):
+        self.cell = cell
+        self.ring = ring
+        self.bbox = bbox
+        self.terminals = []
+        self.metal1 = []
+        self.extra = []
+
+
+def ring_of(cell, layout):
+    taps = shapes_of(cell, layout, "tap")
+    outer = union(taps)
+    side = min([box for box in taps if box.height() > box.width()],
+               key=lambda box: box.left)
+    metal = shapes_of(cell, layout, "met1")
+    top = max(metal, key=lambda box: box.center().y)
+    bottom = min(metal, key=lambda box: box.center().y)
+    return {"outer": outer, "side": side.width(), "top": top, "bottom": bottom,
+            "left": side.center().x, "right": 2 * outer.center().x - side.center().x}
+
+
+def inner_metal(cell, layout, ring):
+    outer = ring["outer"]
+    return [box for box in shapes_of(cell, layout, "met1")
+            if box.top < outer.top - 0.3 and box.bottom > outer.bottom + 0.3]
+
+
+def mos_unit(cell, layout):
+    ring = ring_of(cell, layout)
+    diff = union(shapes_of(cell, layout, "diff"))
+    metal = inner_metal(cell, layout, ring)
+    strips = sorted([box for box in metal
+                     if box.bottom < diff.top and box.top > diff.bottom],
+                    key=lambda box: box.center().x)
+    pads = [box for box in metal if box not in strips]
+    unit = Unit(cell, ring, union(shapes_of(cell, layout, "tap")))
+
+    # source and drain strips, drains north
+    for count, strip in enumerate(strips):
+        x = strip.center().x
+        if count % 2 == 0:
+            unit.terminals.append((x, strip.top - 0.16, "N", "d"))
+        else:
+            unit.terminals.append((x, strip.bottom + 0.16, "S", "s"))
+
+    # gate bars, joined over the strips of the other side
+    drains = [strip.center().x for count, strip in enumerate(strips) if count % 2 == 0]
+    sources = [strip.center().x for count, strip in enumerate(strips) if count % 2 == 1]
+    for side, row in (("N", [p for p in pads if p.center().y > diff.top]),
+                      ("S", [p for p in pads if p.center().y < diff.bottom])):
+        if not row:
+            continue
+        free = sources if side == "N" else drains
+        y = row[0].center().y
+        left = min(p.left for p in row)
+        right = max(p.right for p in row)
+        inside = [x for x in free if left - 0.6 < x < right + 0.6] or free
+        x = min(inside, key=lambda value: abs(value - (left + right) / 2))
+        left = min(left, x - 0.16)
+        right = max(right, x + 0.16)
+        unit.metal1.append(db.DBox(left, y - 0.115, right, y + 0.115))
+        unit.terminals.append((x, y, side, "g", "gate"))
+    return unit
+
+
+def clear_ring_corners(unit, layout):
+    # Neighbours in a matched row share one ring side, where the contacts
+    # of the two ring bars would sit closer than 0.19 um.
+    ring = unit.ring
+    index = layout.find_layer(*LAYERS["mcon"])
+    doomed = []
+    for shape in unit.cell.shapes(index).each():
+        centre = shape.bbox().center()
+        x, y = centre.x / 1000, centre.y / 1000
+        on_bar = any(bar.bottom <= y <= bar.top for bar in (ring["top"], ring["bottom"]))
+        if on_bar and min(abs(x - ring["left"]), abs(x - ring["right"])) < 0.4:
+            doomed.append(shape)
+    for shape in doomed:
+        unit.cell.shapes(index).erase(shape)
+
+
+def res_unit(cell, layout):
+    ring = ring_of(cell, layout)
+    metal = inner_metal(cell, layout, ring)
+    top = max(metal, key=lambda box: box.center().y)
+    bottom = min(metal, key=lambda box: box.center().y)
+    unit = Unit(cell, ring, union(shapes_of(cell, layout, "tap")))
+    unit.terminals.append((top.center().x, top.top - 0.16, "N", "a"))
+    unit.terminals.append((bottom.center().x, bottom.bottom + 0.16, "S", "b"))
+    return unit
+
+
+def mim_unit(cell, layout):
+    plate = union(shapes_of(cell, layout, "met3"))
+    capm = union(shapes_of(cell, layout, "capm"))
+    metal4 = shapes_of(cell, layout, "met4")
+    top_plate = max(metal4, key=lambda box: box.width())
+    strip = min(metal4, key=lambda box: box.width())
+    unit = Unit(cell, None, plate)
+
+    # top plate brought north past the bottom plate in metal4
+    x = capm.center().x
+    landing = plate.top + MIM_CLEAR + 0.25
+    unit.extra.append(("met4", db.DBox(x - 0.5, top_plate.top - 0.5, x + 0.5, landing + 0.25)))
+    unit.extra.append(("via3", db.DBox(x - 0.1, landing - 0.1, x + 0.1, landing + 0.1)))
+    unit.extra.append(("met3", db.DBox(x - 0.25, landing - 0.25, x + 0.25, landing + 0.25)))
+    unit.terminals.append((x, landing, "N", "top", "via2"))
+
+    # bottom plate taken south through via2, clear of the capm
+    unit.terminals.append((strip.center().x, plate.bottom + 0.35, "S", "bottom", "via2"))
+    unit.bbox = db.DBox(plate.left, plate.bottom - MIM_CLEAR + CHANNEL_GAP,
+                        plate.right, landing + MIM_CLEAR - CHANNEL_GAP)
+    return unit
+
+
+# ----------------------------------------------------------------------------
+#  Rows and channels
+# ----------------------------------------------------------------------------
+# A row is a list of (unit, nets, mirror). Units of one matched row share the
+# sides of their guard rings, so the ring bars form one body bus along the
+# row. The body is taken north at the two ends of that bus.
+
+class Router:
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.columns = []     # (x, y0, y1, net)
+        self.tracks = {}      # (channel, net) -> [y, xmin, xmax]
+        self.channels = []
+        self.labels = {}
+
+    def add_row(self, y, x, placements, shared, body, gap=UNIT_GAP):
+        north, south, placed_boxes = [], [], []
+        cursor = x
+        origin = None
+        for count, (unit, nets, mirror) in enumerate(placements):
+            box, ring = unit.bbox, unit.ring
+            sign = -1 if mirror else 1
+            if shared and count:
+                origin += ring["right"] - ring["left"]
+                joint = origin + ring["left"]
+                for bar in (ring["top"], ring["bottom"]):
+                    self.drawing.box("met1", joint - 0.3, y + bar.bottom,
+                                     joint + 0.3, y + bar.top)
+            else:
+                origin = cursor - (-box.right if mirror else box.left)
+            trans = db.DCplxTrans(1.0, 180.0 if mirror else 0.0, mirror, origin, y)
+            self.drawing.top.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
+            for layer, shape in unit.extra + [("met1", shape) for shape in unit.metal1]:
+                self.drawing.box(layer, origin + sign * shape.left, y + shape.bottom,
+                                 origin + sign * shape.right, y + shape.top)
+            for terminal in unit.terminals:
+                tx, ty, side, role = terminal[:4]
+                kind = terminal[4] if len(terminal) > 4 else "via1"
+                point = (origin + sign * tx, y + ty, nets[role], kind)
+                (north if side == "N" else south).append(point)
+            if ring is not None:
+                ring_y = y + ring["top"].center().y
+                unit_body = nets.get("body", body)
+                if not shared:
+                    north.append((origin + sign * ring["left"], ring_y, unit_body, "ring"))
+                elif count == 0:
+                    north.append((origin + ring["left"], ring_y, unit_body, "ring"))
+                if shared and count == len(placements) - 1:
+                    north.append((origin + ring["right"], ring_y, unit_body, "ring"))
+            placed = db.DBox(origin + min(sign * box.left, sign * box.right), y + box.bottom,
+                             origin + max(sign * box.left, sign * box.right), y + box.top)
+            placed_boxes.append(placed)
+            cursor = placed.right + gap
+        extent = union(placed_boxes)
+        return north, south, extent
+
+    def channel(self, points, base, direction):
+        nets = sorted(set(point[2] for point in points))
+        ys = {}
+        for count, net in enumerate(nets):
+            ys[net] = base + direction * (CHANNEL_GAP + TRACK / 2 + count * TRACK_PITCH)
+        key = len(self.channels)
+        self.channels.append(key)
+        for x, y, net, kind in points:
+            track_y = ys[net]
+            if kind == "via1":
+                self.drawing.via1(x, y)
+            elif kind in ("ring", "gate"):
+                self.drawing.via1(x, y, horizontal=True)
+            else:
+                self.drawing.via2(x, y)
+            self.drawing.box("met2", x - COLUMN / 2, min(y, track_y) - 0.16,
+                             x + COLUMN / 2, max(y, track_y) + 0.16)
+            self.drawing.via2(x, track_y)
+            entry = self.tracks.setdefault((key, net), [track_y, x, x])
+            entry[1] = min(entry[1], x)
+            entry[2] = max(entry[2], x)
+        extent = CHANNEL_GAP + len(nets) * TRACK_PITCH
+        return base + direction * extent
+
+    def trunks(self, x0, order):
+        positions = {net: x0 + count * TRUNK_PITCH for count, net in enumerate(order)}
+        spans = {}
+        for (key, net), (y, left, right) in self.tracks.items():
+            tx = positions[net]
+            self.drawing.box("met3", tx - 0.25, y - TRACK / 2, right + 0.25, y + TRACK / 2)
+            self.drawing.via2(tx, y)
+            span = spans.setdefault(net, [y, y])
+            span[0] = min(span[0], y)
+            span[1] = max(span[1], y)
+        for net, (low, high) in spans.items():
+            tx = positions[net]
+            self.drawing.box("met2", tx - TRUNK / 2, low - 0.5, tx + TRUNK / 2, high + 0.5)
+            self.labels[net] = (tx, high + 0.5)
+        return positions
+
+
+# ----------------------------------------------------------------------------
+#  Floorplan
+# ----------------------------------------------------------------------------
+
+MAIN = {"in": "IN", "out": "OUTM", "g1": "G1M", "pg": "PGM", "sdeg": "SDEGM"}
+REPLICA = {"in": "INR", "out": "OUTR", "g1": "G1R", "pg": "PGR", "sdeg": "SDEGR"}
+PORTS = ["VDD", "VSS", "IN", "INR", "VP", "VN", "NSINK", "PINV", "VLOAD",
+         "VCLAMP", "NTAIL", "PD", "OUTM", "OUTR"]
+
+
+def tied(net):
+    return {"d": net, "s": net, "g": net}
+
+
+def interleave(count, first, second):
+    # ABBA groups, so that both halves share one centroid
+    return [first if index % 4 in (0, 3) else second for index in range(2 * count)]
+
+
+def units_of(name):
+    model, width, length, fingers, unit = MOS[name]
+    if fingers % unit:
+        sys.exit("%s: %d fingers do not split into units of %d" % (name, fingers, unit))
+    return fingers // unit
+
+
+def matched_row(unit, main, replica, dummy):
+    count = units_of(unit.cell.name[4:])
+    row = [(unit, dummy, False)]
+    row += [(unit, nets, False) for nets in interleave(count, main, replica)]
+    row.append((unit, dummy, False))
+    return row
+
+
+def floorplan(units):
+    sink, ni, load, pi = units["mos_sink"], units["mos_ni"], units["mos_load"], units["mos_pi"]
+    rows = []
+
+    # bottom plates, resistors and single devices
+    rows.append(("mim", False, "VSS", [
+        (units["mim_cc"], {"top": "PGM", "bottom": "IN"}, False),
+        (units["mim_cc"], {"top": "PGR", "bottom": "INR"}, False),
+        (units["mim_cdd"], {"top": "DDET", "bottom": "VSS"}, False),
+        (units["mim_cband"], {"top": "VDD", "bottom": "VP"}, False),
+        (units["mim_cband"], {"top": "VDD", "bottom": "VN"}, False)]))
+    rows.append(("res", False, "VSS", [
+        (units["res_rdeg"], {"a": "SDEGM", "b": "VSS"}, False),
+        (units["res_rdeg"], {"a": "SDEGR", "b": "VSS"}, False),
+        (units["res_rb"], {"a": "PINV", "b": "PGM"}, False),
+        (units["res_rb"], {"a": "PINV", "b": "PGR"}, False),
+        (units["res_rdd"], {"a": "INR", "b": "DDET"}, False),
+        (units["res_rload"], {"a": "VDD", "b": "VP"}, False),
+        (units["res_rload"], {"a": "VDD", "b": "VN"}, False)]))
+    rows.append(("misc", False, "VSS", [
+        (units["mos_pd"], {"d": "G1M", "s": "VSS", "g": "PD"}, False),
+        (units["mos_pdin"], {"d": "IN", "s": "VSS", "g": "PD"}, False),
+        (units["mos_pd"], {"d": "G1R", "s": "VSS", "g": "PD"}, False),
+        (units["mos_pdin"], {"d": "INR", "s": "VSS", "g": "PD"}, False),
+        (units["mos_tail"], {"d": "TAIL", "s": "VSS", "g": "NTAIL"}, False),
+        (units["mos_clamp"], {"d": "IN", "s": "VSS", "g": "VCLAMP", "body": "VDD"}, False)]))
+
+    # postamp pair, common-centroid quad
+    pair = units["mos_pair"]
+    positive = {"d": "VN", "s": "TAIL", "g": "OUTM"}
+    negative = {"d": "VP", "s": "TAIL", "g": "OUTR"}
+    for first, second in ((positive, negative), (negative, positive)):
+        rows.append(("pair", True, "VSS", [
+            (pair, tied("VSS"), False), (pair, first, False),
+            (pair, second, False), (pair, tied("VSS"), False)]))
+
+    # matched TIA rows
+    rows.append(("sink", True, "VSS", matched_row(
+        sink, {"d": "IN", "s": "SDEGM", "g": "NSINK"},
+        {"d": "INR", "s": "SDEGR", "g": "NSINK"}, tied("VSS"))))
+    rows.append(("m1", False, "VSS", [
+        (units["mos_m1"], {"d": "OUTM", "s": "IN", "g": "G1M", "body": "IN"}, False),
+        (units["mos_m1"], {"d": "OUTR", "s": "INR", "g": "G1R", "body": "INR"}, True)]))
+    rows.append(("ni", True, "VSS", matched_row(
+        ni, {"d": "G1M", "s": "VSS", "g": "IN"},
+        {"d": "G1R", "s": "VSS", "g": "INR"}, tied("VSS"))))
+    rows.append(("load", True, "VDD", matched_row(
+        load, {"d": "OUTM", "s": "VDD", "g": "VLOAD"},
+        {"d": "OUTR", "s": "VDD", "g": "VLOAD"}, tied("VDD"))))
+    rows.append(("pi", True, "VDD", matched_row(
+        pi, {"d": "G1M", "s": "VDD", "g": "PGM"},
+        {"d": "G1R", "s": "VDD", "g": "PGR"}, tied("VDD"))))
+    return rows
+
+
+def side_nets(placements, side):
+    nets = set()
+    for unit, nets_of, mirror in placements:
+        for terminal in unit.terminals:
+            if terminal[2] == side:
+                nets.add(nets_of[terminal[3]])
+    return nets
+
+
+def deep_nwell(drawing, extent):
+    # one deep n-well under both M1, split into two p-wells by an n-well bar
+    box = extent.enlarged(DNW_MARGIN, DNW_MARGIN)
+    generate_deep_nwell(box.width(), box.height())
+    cell = drawing.import_cell("dnw_m1")
+    drawing.top.insert(db.DCellInstArray(cell.cell_index(),
+                                         db.DTrans(box.left, box.bottom)))
+    return box
+
+
+def build():
+    generate_devices()
+    drawing = Drawing()
+    units = {}
+    for table, maker, prefix in ((MOS, mos_unit, "mos_"), (RES, res_unit, "res_"),
+                                 (MIM, mim_unit, "mim_")):
+        for name in table:
+            cell = drawing.import_cell(prefix + name)
+            units[prefix + name] = maker(cell, drawing.layout)
+
+    for name in ("mos_sink", "mos_ni", "mos_load", "mos_pi", "mos_pair"):
+        clear_ring_corners(units[name], drawing.layout)
+
+    router = Router(drawing)
+    rows = floorplan(units)
+    nets = sorted(set(net for row in rows for placement in row[3]
+                      for net in placement[1].values()) | {"VSS", "VDD"})
+    x0 = len(nets) * TRUNK_PITCH + 2.0
+    cursor = 0.0
+    for name, shared, body, placements in rows:
+        south = side_nets(placements, "S")
+        low = min(unit.bbox.bottom for unit, nets_of, mirror in placements)
+        margin = DNW_CLEAR if name == "m1" else 0.0
+        y = cursor + margin + CHANNEL_GAP + len(south) * TRACK_PITCH - low
+        gap = WELL_GAP if name == "m1" else UNIT_GAP
+        north, south, extent = router.add_row(round(y, 2), x0, placements, shared, body, gap)
+        if name == "m1":
+            well = deep_nwell(drawing, extent)
+            left, right = extent.left, extent.right
+            half = [placements[0][0].bbox.width()]
+            drawing.box("nwell", left + half[0] + 1.0, well.bottom,
+                        right - half[0] - 1.0, well.top)
+            tie = well.top + 0.03
+            for count in range(8):
+                drawing.square("mcon", well.left + 0.6 + 0.36 * count, tie, 0.17)
+            drawing.box("met1", well.left + 0.455, tie - 0.115,
+                        well.left + 0.6 + 0.36 * 7 + 0.145, tie + 0.115)
+            north.append((well.left + 0.96, tie, "VDD", "ring"))
+            extent = well.enlarged(0.5, 0.5)
+        router.channel(south, extent.bottom, -1)
+        cursor = router.channel(north, extent.top, +1) + ROW_GAP + margin
+
+    router.trunks(1.0, nets)
+    for net in PORTS:
+        x, y = router.labels[net]
+        drawing.box("met2pin", x - TRUNK / 2, y - 1.0, x + TRUNK / 2, y)
+        drawing.top.shapes(drawing.index["met2pin"]).insert(
+            db.Text(net, db.Trans(um(x), um(y - 0.5))))
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    drawing.layout.write(OUTPUT)
+
+
+if __name__ == "__main__":
+    build()
