@@ -5,18 +5,24 @@
 BUILD      := build
 COSIM_LIB  := $(BUILD)/cal_ctrl_cosim.so
 RTL        := rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
+CORE_GDS   := $(BUILD)/gds/afe_core.gds
+PYTHON_EXE ?= python3
 
-.PHONY: all cosim test signoff check clean
+.PHONY: all cosim layout picture test signoff check clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM_LIB)
+
+layout: $(CORE_GDS)
+
+picture: doc/afe_core.png
 
 test:
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, the included limits files aside
-signoff: cosim
+signoff: cosim layout
 	status=0; \
 	for config in signoff/*.toml; do \
 	    case "$$config" in *.limits.toml) continue ;; esac; \
@@ -25,7 +31,13 @@ signoff: cosim
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-check: cosim test signoff
+check: cosim layout test signoff
+
+$(CORE_GDS): layout/afe_core.py
+	$(PYTHON_EXE) layout/afe_core.py
+
+doc/afe_core.png: $(CORE_GDS) layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$(CORE_GDS) -rd png=$@
 
 # vlnggen names its library after the first source ending in .v, so the
 # wrapper is linked in under that extension. Verilator still parses it as

@@ -57,20 +57,20 @@ LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "dnwell": (64, 18),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "capm": (89, 44), "met2pin": (69, 16),
+    "met4": (71, 20), "capm": (89, 44), "met4pin": (71, 16),
 }
 
 COLUMN = 0.28          # metal2 column width
 TRACK = 0.40           # metal3 track width
 TRACK_PITCH = 1.00
-TRUNK = 0.40           # metal2 trunk width
-TRUNK_PITCH = 1.00
+TRUNK = 0.40           # metal4 trunk width
+TRUNK_PITCH = 1.60
 CHANNEL_GAP = 0.80     # unit edge to first track
 ROW_GAP = 1.00
 UNIT_GAP = 1.50        # between units that keep their own guard ring
 WELL_GAP = 4.00        # between the two isolated p-wells of M1
 DNW_MARGIN = 1.80
-DNW_CLEAR = 5.00       # deep n-well to the rows above and below
+DNW_CLEAR = 1.00       # deep n-well to the rows above and below
 MIM_CLEAR = 1.40       # bottom plate and capm to unrelated metal3
 
 
@@ -312,24 +312,21 @@ def res_unit(cell, layout):
 
 def mim_unit(cell, layout):
     plate = union(shapes_of(cell, layout, "met3"))
-    capm = union(shapes_of(cell, layout, "capm"))
     metal4 = shapes_of(cell, layout, "met4")
     top_plate = max(metal4, key=lambda box: box.width())
     strip = min(metal4, key=lambda box: box.width())
     unit = Unit(cell, None, plate)
 
-    # top plate brought north past the bottom plate in metal4
-    x = capm.center().x
+    # both plates leave north in metal4, clear of the bottom plate
     landing = plate.top + MIM_CLEAR + 0.25
-    unit.extra.append(("met4", db.DBox(x - 0.5, top_plate.top - 0.5, x + 0.5, landing + 0.25)))
-    unit.extra.append(("via3", db.DBox(x - 0.1, landing - 0.1, x + 0.1, landing + 0.1)))
-    unit.extra.append(("met3", db.DBox(x - 0.25, landing - 0.25, x + 0.25, landing + 0.25)))
-    unit.terminals.append((x, landing, "N", "top", "via2"))
-
-    # bottom plate taken south through via2, clear of the capm
-    unit.terminals.append((strip.center().x, plate.bottom + 0.35, "S", "bottom", "via2"))
-    unit.bbox = db.DBox(plate.left, plate.bottom - MIM_CLEAR + CHANNEL_GAP,
-                        plate.right, landing + MIM_CLEAR - CHANNEL_GAP)
+    for role, x, half, start in (("top", top_plate.center().x, 0.5, top_plate.top - 0.5),
+                                 ("bottom", strip.center().x, strip.width() / 2, strip.top - 0.5)):
+        unit.extra.append(("met4", db.DBox(x - half, start, x + half, landing + 0.25)))
+        unit.extra.append(("via3", db.DBox(x - 0.1, landing - 0.1, x + 0.1, landing + 0.1)))
+        unit.extra.append(("met3", db.DBox(x - 0.25, landing - 0.25, x + 0.25, landing + 0.25)))
+        unit.terminals.append((x, landing, "N", role, "via2"))
+    unit.bbox = db.DBox(plate.left, plate.bottom, plate.right,
+                        landing + MIM_CLEAR - CHANNEL_GAP)
     return unit
 
 
@@ -339,6 +336,14 @@ def mim_unit(cell, layout):
 # A row is a list of (unit, nets, mirror). Units of one matched row share the
 # sides of their guard rings, so the ring bars form one body bus along the
 # row. The body is taken north at the two ends of that bus.
+
+def track_order(present):
+    groups = [sorted(present & MAIN_NETS), sorted(present - MAIN_NETS - REPLICA_NETS),
+              sorted(present & REPLICA_NETS)]
+    if groups[0] and groups[2] and not groups[1]:
+        groups[1] = [None]
+    return [net for group in groups for net in group]
+
 
 class Router:
     def __init__(self, drawing):
@@ -390,9 +395,13 @@ class Router:
         return north, south, extent
 
     def channel(self, points, base, direction):
-        nets = sorted(set(point[2] for point in points))
+        # main nets, then shared ones, then replica nets, so that no main
+        # track runs beside its replica
+        nets = track_order(set(point[2] for point in points))
         ys = {}
         for count, net in enumerate(nets):
+            if net is None:
+                continue
             ys[net] = base + direction * (CHANNEL_GAP + TRACK / 2 + count * TRACK_PITCH)
         key = len(self.channels)
         self.channels.append(key)
@@ -413,20 +422,33 @@ class Router:
         extent = CHANNEL_GAP + len(nets) * TRACK_PITCH
         return base + direction * extent
 
-    def trunks(self, x0, order):
-        positions = {net: x0 + count * TRUNK_PITCH for count, net in enumerate(order)}
+    def trunks(self, blocked):
+        # One metal4 trunk a net, on the free slot nearest its leftmost column
         spans = {}
         for (key, net), (y, left, right) in self.tracks.items():
-            tx = positions[net]
-            self.drawing.box("met3", tx - 0.25, y - TRACK / 2, right + 0.25, y + TRACK / 2)
-            self.drawing.via2(tx, y)
-            span = spans.setdefault(net, [y, y])
+            span = spans.setdefault(net, [y, y, left])
             span[0] = min(span[0], y)
             span[1] = max(span[1], y)
-        for net, (low, high) in spans.items():
-            tx = positions[net]
-            self.drawing.box("met2", tx - TRUNK / 2, low - 0.5, tx + TRUNK / 2, high + 0.5)
-            self.labels[net] = (tx, high + 0.5)
+            span[2] = min(span[2], left)
+        taken = []
+        positions = {}
+        for net in sorted(spans, key=lambda name: spans[name][2]):
+            low, high, left = spans[net]
+            x = round(left / TRUNK_PITCH) * TRUNK_PITCH
+            while any(abs(x - other) < TRUNK_PITCH - 0.01 and low - 1.5 < top and high + 1.5 > bottom
+                      for other, bottom, top in taken) or \
+                    any(box.left - 1 < x < box.right + 1 and low - 1 < box.top and high + 1 > box.bottom
+                        for box in blocked):
+                x += TRUNK_PITCH
+            taken.append((x, low, high))
+            positions[net] = x
+            self.drawing.box("met4", x - TRUNK / 2, low - 0.4, x + TRUNK / 2, high + 0.4)
+            self.labels[net] = (x, high + 0.4)
+        for (key, net), (y, left, right) in self.tracks.items():
+            x = positions[net]
+            self.drawing.box("met3", min(x, left) - 0.4, y - TRACK / 2,
+                             max(x, right) + 0.4, y + TRACK / 2)
+            self.drawing.via3(x, y)
         return positions
 
 
@@ -434,55 +456,88 @@ class Router:
 #  Floorplan
 # ----------------------------------------------------------------------------
 
-MAIN = {"in": "IN", "out": "OUTM", "g1": "G1M", "pg": "PGM", "sdeg": "SDEGM"}
-REPLICA = {"in": "INR", "out": "OUTR", "g1": "G1R", "pg": "PGR", "sdeg": "SDEGR"}
 PORTS = ["VDD", "VSS", "IN", "INR", "VP", "VN", "NSINK", "PINV", "VLOAD",
          "VCLAMP", "NTAIL", "PD", "OUTM", "OUTR"]
+MAIN_NETS = {"IN", "OUTM", "G1M", "PGM", "SDEGM", "VN"}
+REPLICA_NETS = {"INR", "OUTR", "G1R", "PGR", "SDEGR", "VP"}
 
 
 def tied(net):
     return {"d": net, "s": net, "g": net}
 
 
-def interleave(count, first, second):
-    # ABBA groups, so that both halves share one centroid
-    return [first if index % 4 in (0, 3) else second for index in range(2 * count)]
+def interleave(main, replica, first):
+    # ABBA groups, so that both devices share one centroid
+    pattern = [first, 1 - first, 1 - first, first]
+    left = [main, replica]
+    order = []
+    while left[0] + left[1]:
+        wanted = pattern[len(order) % 4]
+        if not left[wanted]:
+            wanted = 1 - wanted
+        left[wanted] -= 1
+        order.append(wanted)
+    return order
 
 
-def units_of(name):
-    model, width, length, fingers, unit = MOS[name]
-    if fingers % unit:
-        sys.exit("%s: %d fingers do not split into units of %d" % (name, fingers, unit))
-    return fingers // unit
-
-
-def matched_row(unit, main, replica, dummy):
-    count = units_of(unit.cell.name[4:])
-    row = [(unit, dummy, False)]
-    row += [(unit, nets, False) for nets in interleave(count, main, replica)]
-    row.append((unit, dummy, False))
-    return row
+def matched_rows(unit, name, main, replica, dummy, rows):
+    total = MOS[name][3] // MOS[name][4]
+    if total * MOS[name][4] != MOS[name][3]:
+        sys.exit("%s: %d fingers do not split into units of %d" % (name, MOS[name][3], MOS[name][4]))
+    placed = []
+    for row in range(rows):
+        main_count = (total + row) // rows
+        replica_count = (total + rows - 1 - row) // rows
+        order = interleave(main_count, replica_count, row % 2)
+        placed.append([(unit, dummy, False)] +
+                      [(unit, (main, replica)[side], False) for side in order] +
+                      [(unit, dummy, False)])
+    return placed
 
 
 def floorplan(units):
-    sink, ni, load, pi = units["mos_sink"], units["mos_ni"], units["mos_load"], units["mos_pi"]
     rows = []
 
-    # bottom plates, resistors and single devices
+    # capacitors, bottom row, every plate taken north
     rows.append(("mim", False, "VSS", [
+        (units["mim_cband"], {"top": "VDD", "bottom": "VN"}, False),
+        (units["mim_cband"], {"top": "VDD", "bottom": "VP"}, False),
         (units["mim_cc"], {"top": "PGM", "bottom": "IN"}, False),
         (units["mim_cc"], {"top": "PGR", "bottom": "INR"}, False),
-        (units["mim_cdd"], {"top": "DDET", "bottom": "VSS"}, False),
-        (units["mim_cband"], {"top": "VDD", "bottom": "VP"}, False),
-        (units["mim_cband"], {"top": "VDD", "bottom": "VN"}, False)]))
+        (units["mim_cdd"], {"top": "DDET", "bottom": "VSS"}, False)]))
+
+    # postamp loads
     rows.append(("res", False, "VSS", [
-        (units["res_rdeg"], {"a": "SDEGM", "b": "VSS"}, False),
-        (units["res_rdeg"], {"a": "SDEGR", "b": "VSS"}, False),
-        (units["res_rb"], {"a": "PINV", "b": "PGM"}, False),
-        (units["res_rb"], {"a": "PINV", "b": "PGR"}, False),
-        (units["res_rdd"], {"a": "INR", "b": "DDET"}, False),
-        (units["res_rload"], {"a": "VDD", "b": "VP"}, False),
-        (units["res_rload"], {"a": "VDD", "b": "VN"}, False)]))
+        (units["res_rload"], {"a": "VN", "b": "VDD"}, False),
+        (units["res_rload"], {"a": "VP", "b": "VDD"}, False)]))
+
+    # postamp pair, common-centroid quad
+    pair = units["mos_pair"]
+    positive = {"d": "TAIL", "s": "VN", "g": "OUTM"}
+    negative = {"d": "TAIL", "s": "VP", "g": "OUTR"}
+    for first, second in ((positive, negative), (negative, positive)):
+        rows.append(("pair", True, "VSS", [
+            (pair, tied("VSS"), False), (pair, first, False),
+            (pair, second, False), (pair, tied("VSS"), False)]))
+
+    # TIA loads, M1 and booster
+    for row in matched_rows(units["mos_load"], "load",
+                            {"d": "VDD", "s": "OUTM", "g": "VLOAD"},
+                            {"d": "VDD", "s": "OUTR", "g": "VLOAD"}, tied("VDD"), 2):
+        rows.append(("load", True, "VDD", row))
+    rows.append(("m1", False, "VSS", [
+        (units["mos_m1"], {"d": "IN", "s": "OUTM", "g": "G1M", "body": "IN"}, False),
+        (units["mos_m1"], {"d": "INR", "s": "OUTR", "g": "G1R", "body": "INR"}, True)]))
+    for row in matched_rows(units["mos_ni"], "ni",
+                            {"d": "G1M", "s": "VSS", "g": "IN"},
+                            {"d": "G1R", "s": "VSS", "g": "INR"}, tied("VSS"), 1):
+        rows.append(("ni", True, "VSS", row))
+    for row in matched_rows(units["mos_pi"], "pi",
+                            {"d": "G1M", "s": "VDD", "g": "PGM"},
+                            {"d": "G1R", "s": "VDD", "g": "PGR"}, tied("VDD"), 1):
+        rows.append(("pi", True, "VDD", row))
+
+    # power-down switches, postamp tail and clamp
     rows.append(("misc", False, "VSS", [
         (units["mos_pd"], {"d": "G1M", "s": "VSS", "g": "PD"}, False),
         (units["mos_pdin"], {"d": "IN", "s": "VSS", "g": "PD"}, False),
@@ -491,31 +546,19 @@ def floorplan(units):
         (units["mos_tail"], {"d": "TAIL", "s": "VSS", "g": "NTAIL"}, False),
         (units["mos_clamp"], {"d": "IN", "s": "VSS", "g": "VCLAMP", "body": "VDD"}, False)]))
 
-    # postamp pair, common-centroid quad
-    pair = units["mos_pair"]
-    positive = {"d": "VN", "s": "TAIL", "g": "OUTM"}
-    negative = {"d": "VP", "s": "TAIL", "g": "OUTR"}
-    for first, second in ((positive, negative), (negative, positive)):
-        rows.append(("pair", True, "VSS", [
-            (pair, tied("VSS"), False), (pair, first, False),
-            (pair, second, False), (pair, tied("VSS"), False)]))
+    # input sinks
+    for row in matched_rows(units["mos_sink"], "sink",
+                            {"d": "IN", "s": "SDEGM", "g": "NSINK"},
+                            {"d": "INR", "s": "SDEGR", "g": "NSINK"}, tied("VSS"), 2):
+        rows.append(("sink", True, "VSS", row))
 
-    # matched TIA rows
-    rows.append(("sink", True, "VSS", matched_row(
-        sink, {"d": "IN", "s": "SDEGM", "g": "NSINK"},
-        {"d": "INR", "s": "SDEGR", "g": "NSINK"}, tied("VSS"))))
-    rows.append(("m1", False, "VSS", [
-        (units["mos_m1"], {"d": "OUTM", "s": "IN", "g": "G1M", "body": "IN"}, False),
-        (units["mos_m1"], {"d": "OUTR", "s": "INR", "g": "G1R", "body": "INR"}, True)]))
-    rows.append(("ni", True, "VSS", matched_row(
-        ni, {"d": "G1M", "s": "VSS", "g": "IN"},
-        {"d": "G1R", "s": "VSS", "g": "INR"}, tied("VSS"))))
-    rows.append(("load", True, "VDD", matched_row(
-        load, {"d": "OUTM", "s": "VDD", "g": "VLOAD"},
-        {"d": "OUTR", "s": "VDD", "g": "VLOAD"}, tied("VDD"))))
-    rows.append(("pi", True, "VDD", matched_row(
-        pi, {"d": "G1M", "s": "VDD", "g": "PGM"},
-        {"d": "G1R", "s": "VDD", "g": "PGR"}, tied("VDD"))))
+    # degeneration, booster bias and dummy detector resistors
+    rows.append(("res", False, "VSS", [
+        (units["res_rdeg"], {"a": "VSS", "b": "SDEGM"}, False),
+        (units["res_rdeg"], {"a": "VSS", "b": "SDEGR"}, False),
+        (units["res_rb"], {"a": "PINV", "b": "PGM"}, False),
+        (units["res_rb"], {"a": "PINV", "b": "PGR"}, False),
+        (units["res_rdd"], {"a": "DDET", "b": "INR"}, False)]))
     return rows
 
 
@@ -553,17 +596,18 @@ def build():
 
     router = Router(drawing)
     rows = floorplan(units)
-    nets = sorted(set(net for row in rows for placement in row[3]
-                      for net in placement[1].values()) | {"VSS", "VDD"})
-    x0 = len(nets) * TRUNK_PITCH + 2.0
+    x0 = 0.0
     cursor = 0.0
+    blocked = []
     for name, shared, body, placements in rows:
         south = side_nets(placements, "S")
         low = min(unit.bbox.bottom for unit, nets_of, mirror in placements)
         margin = DNW_CLEAR if name == "m1" else 0.0
-        y = cursor + margin + CHANNEL_GAP + len(south) * TRACK_PITCH - low
+        y = cursor + margin + CHANNEL_GAP + len(track_order(south)) * TRACK_PITCH - low
         gap = WELL_GAP if name == "m1" else UNIT_GAP
         north, south, extent = router.add_row(round(y, 2), x0, placements, shared, body, gap)
+        if name == "mim":
+            blocked.append(extent)
         if name == "m1":
             well = deep_nwell(drawing, extent)
             left, right = extent.left, extent.right
@@ -580,11 +624,11 @@ def build():
         router.channel(south, extent.bottom, -1)
         cursor = router.channel(north, extent.top, +1) + ROW_GAP + margin
 
-    router.trunks(1.0, nets)
+    router.trunks(blocked)
     for net in PORTS:
         x, y = router.labels[net]
-        drawing.box("met2pin", x - TRUNK / 2, y - 1.0, x + TRUNK / 2, y)
-        drawing.top.shapes(drawing.index["met2pin"]).insert(
+        drawing.box("met4pin", x - TRUNK / 2, y - 1.0, x + TRUNK / 2, y)
+        drawing.top.shapes(drawing.index["met4pin"]).insert(
             db.Text(net, db.Trans(um(x), um(y - 0.5))))
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)

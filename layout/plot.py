@@ -1,7 +1,7 @@
 # ============================================================================
-#  plot.py    picture of the drawn core for the documents
+#  plot.py    draws doc/afe_core.png from the core's GDS
 # ============================================================================
-# Run as: klayout -zz -r layout/plot.py -rd gds=GDS -rd png=PNG
+# Run by `make picture` as klayout -zz -r layout/plot.py -rd gds=GDS -rd png=PNG
 
 import klayout.db as db
 import klayout.lay as lay
