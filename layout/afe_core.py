@@ -167,7 +167,8 @@ class Drawing:
         cell = source.cell(name)
         target = self.layout.create_cell(name)
         target.copy_tree(cell)
-        # the generator's boundary layer breaks the flat extraction
+        # The generator's boundary layer makes Magic redefine the flat cell's
+        # boundary once for every device, so it is dropped.
         boundary = self.layout.find_layer(235, 4)
         if boundary is not None:
             self.layout.clear_layer(boundary)
@@ -255,7 +256,7 @@ def mos_unit(cell, layout):
     pads = [box for box in metal if box not in strips]
     unit = Unit(cell, ring, union(shapes_of(cell, layout, "tap")))
 
-    # source and drain strips, drains north
+    # strips, alternately north and south
     for count, strip in enumerate(strips):
         x = strip.center().x
         if count % 2 == 0:
@@ -348,9 +349,8 @@ def track_order(present):
 class Router:
     def __init__(self, drawing):
         self.drawing = drawing
-        self.columns = []     # (x, y0, y1, net)
-        self.tracks = {}      # (channel, net) -> [y, xmin, xmax]
-        self.channels = []
+        self.tracks = {}      # (channel, net): [y, left, right]
+        self.channels = 0
         self.labels = {}
 
     def add_row(self, y, x, placements, shared, body, gap=UNIT_GAP):
@@ -403,8 +403,8 @@ class Router:
             if net is None:
                 continue
             ys[net] = base + direction * (CHANNEL_GAP + TRACK / 2 + count * TRACK_PITCH)
-        key = len(self.channels)
-        self.channels.append(key)
+        key = self.channels
+        self.channels += 1
         for x, y, net, kind in points:
             track_y = ys[net]
             if kind == "via1":
@@ -423,7 +423,7 @@ class Router:
         return base + direction * extent
 
     def trunks(self, blocked):
-        # One metal4 trunk a net, on the free slot nearest its leftmost column
+        # one metal4 trunk a net, on the free slot nearest its leftmost column
         spans = {}
         for (key, net), (y, left, right) in self.tracks.items():
             span = spans.setdefault(net, [y, y, left])
@@ -571,17 +571,28 @@ def side_nets(placements, side):
     return nets
 
 
-def deep_nwell(drawing, extent):
-    # one deep n-well under both M1, split into two p-wells by an n-well bar
-    box = extent.enlarged(DNW_MARGIN, DNW_MARGIN)
-    generate_deep_nwell(box.width(), box.height())
+def deep_nwell(drawing, extent, unit_width):
+    # One deep n-well under both M1, split into two p-wells by an n-well bar
+    # down the middle. Its n-tap ring comes in local interconnect only, so
+    # the top side gets contacts and a metal1 bar for the VDD tie.
+    well = extent.enlarged(DNW_MARGIN, DNW_MARGIN)
+    generate_deep_nwell(well.width(), well.height())
     cell = drawing.import_cell("dnw_m1")
     drawing.top.insert(db.DCellInstArray(cell.cell_index(),
-                                         db.DTrans(box.left, box.bottom)))
-    return box
+                                         db.DTrans(well.left, well.bottom)))
+    drawing.box("nwell", extent.left + unit_width + 1.0, well.bottom,
+                extent.right - unit_width - 1.0, well.top)
+
+    tie = well.top + 0.03
+    for count in range(8):
+        drawing.square("mcon", well.left + 0.6 + 0.36 * count, tie, 0.17)
+    drawing.box("met1", well.left + 0.455, tie - 0.115,
+                well.left + 0.6 + 0.36 * 7 + 0.145, tie + 0.115)
+    return well, (well.left + 0.96, tie, "VDD", "ring")
 
 
 def build():
+    # generated devices, read back as units with their terminals
     generate_devices()
     drawing = Drawing()
     units = {}
@@ -594,9 +605,9 @@ def build():
     for name in ("mos_sink", "mos_ni", "mos_load", "mos_pi", "mos_pair"):
         clear_ring_corners(units[name], drawing.layout)
 
+    # rows from the bottom, each between its south and north channel
     router = Router(drawing)
     rows = floorplan(units)
-    x0 = 0.0
     cursor = 0.0
     blocked = []
     for name, shared, body, placements in rows:
@@ -605,25 +616,17 @@ def build():
         margin = DNW_CLEAR if name == "m1" else 0.0
         y = cursor + margin + CHANNEL_GAP + len(track_order(south)) * TRACK_PITCH - low
         gap = WELL_GAP if name == "m1" else UNIT_GAP
-        north, south, extent = router.add_row(round(y, 2), x0, placements, shared, body, gap)
+        north, south, extent = router.add_row(round(y, 2), 0.0, placements, shared, body, gap)
         if name == "mim":
             blocked.append(extent)
         if name == "m1":
-            well = deep_nwell(drawing, extent)
-            left, right = extent.left, extent.right
-            half = [placements[0][0].bbox.width()]
-            drawing.box("nwell", left + half[0] + 1.0, well.bottom,
-                        right - half[0] - 1.0, well.top)
-            tie = well.top + 0.03
-            for count in range(8):
-                drawing.square("mcon", well.left + 0.6 + 0.36 * count, tie, 0.17)
-            drawing.box("met1", well.left + 0.455, tie - 0.115,
-                        well.left + 0.6 + 0.36 * 7 + 0.145, tie + 0.115)
-            north.append((well.left + 0.96, tie, "VDD", "ring"))
+            well, tie = deep_nwell(drawing, extent, placements[0][0].bbox.width())
+            north.append(tie)
             extent = well.enlarged(0.5, 0.5)
         router.channel(south, extent.bottom, -1)
         cursor = router.channel(north, extent.top, +1) + ROW_GAP + margin
 
+    # trunks and port labels
     router.trunks(blocked)
     for net in PORTS:
         x, y = router.labels[net]
