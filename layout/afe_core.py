@@ -392,7 +392,9 @@ class Router:
             placed_boxes.append(placed)
             cursor = placed.right + gap
         extent = union(placed_boxes)
-        return north, south, extent
+        capacitors = [placed for placed, (unit, nets, mirror) in zip(placed_boxes, placements)
+                      if unit.ring is None]
+        return north, south, extent, capacitors
 
     def channel(self, points, base, direction):
         # main nets, then shared ones, then replica nets, so that no main
@@ -498,18 +500,18 @@ def matched_rows(unit, name, main, replica, dummy, rows):
 def floorplan(units):
     rows = []
 
-    # capacitors, bottom row, every plate taken north
+    # capacitors, every plate taken north, so no trunk may cross them
     rows.append(("mim", False, "VSS", [
-        (units["mim_cband"], {"top": "VDD", "bottom": "VN"}, False),
-        (units["mim_cband"], {"top": "VDD", "bottom": "VP"}, False),
         (units["mim_cc"], {"top": "PGM", "bottom": "IN"}, False),
         (units["mim_cc"], {"top": "PGR", "bottom": "INR"}, False),
         (units["mim_cdd"], {"top": "DDET", "bottom": "VSS"}, False)]))
 
-    # postamp loads
+    # postamp loads and band limit
     rows.append(("res", False, "VSS", [
+        (units["mim_cband"], {"top": "VDD", "bottom": "VN"}, False),
         (units["res_rload"], {"a": "VN", "b": "VDD"}, False),
-        (units["res_rload"], {"a": "VP", "b": "VDD"}, False)]))
+        (units["res_rload"], {"a": "VP", "b": "VDD"}, False),
+        (units["mim_cband"], {"top": "VDD", "bottom": "VP"}, False)]))
 
     # postamp pair, common-centroid quad
     pair = units["mos_pair"]
@@ -616,9 +618,9 @@ def build():
         margin = DNW_CLEAR if name == "m1" else 0.0
         y = cursor + margin + CHANNEL_GAP + len(track_order(south)) * TRACK_PITCH - low
         gap = WELL_GAP if name == "m1" else UNIT_GAP
-        north, south, extent = router.add_row(round(y, 2), 0.0, placements, shared, body, gap)
-        if name == "mim":
-            blocked.append(extent)
+        north, south, extent, capacitors = router.add_row(round(y, 2), 0.0, placements,
+                                                          shared, body, gap)
+        blocked += capacitors
         if name == "m1":
             well, tie = deep_nwell(drawing, extent, placements[0][0].bbox.width())
             north.append(tie)
