@@ -32,6 +32,14 @@ def ac(folder):
     }
 
 
+def core(folder):
+    table = read_table(folder / "core.dat", ["frequency", "zt"])
+    return {
+        "zt_dbohm": measure.low_frequency_db(table["frequency"], table["zt"]),
+        "bw_mhz": measure.bandwidth_hz(table["frequency"], table["zt"]) / 1e6,
+    }
+
+
 def noise(folder):
     table = read_table(folder / "noise.dat", ["frequency", "density"])
     rms = measure.integrated_rms(table["frequency"], table["density"], *NOISE_BAND)
@@ -151,7 +159,7 @@ def trip_current(time, current, output, vdd, start, end):
     return measure.value_at(time, current, crossing)
 
 
-BENCHES = {"ac": ac, "noise": noise, "step": step, "startup": startup, "channel": channel,
+BENCHES = {"ac": ac, "core": core, "noise": noise, "step": step, "startup": startup, "channel": channel,
            "threshold": threshold, "power": power, "overload": overload}
 
 

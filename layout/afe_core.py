@@ -23,7 +23,7 @@ MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 MOS = {
     #  name      model                 w      l     nf   unit
     "m1":     ("nfet_01v8_lvt",      60.0,  0.15, 12,  12),
-    "load":   ("pfet_01v8_lvt",      10.5,  0.5,  21,  1),
+    "load":   ("pfet_01v8_lvt",      21.0,  1.0,  21,  1),
     "sink":   ("nfet_01v8",          45.0,  2.0,  30,  2),
     "ni":     ("nfet_01v8_lvt",      40.0,  0.15, 8,   2),
     "pi":     ("pfet_01v8_lvt",      80.0,  0.7,  20,  2),
@@ -36,16 +36,16 @@ MOS = {
 
 RES = {
     #  name      model                 l
-    "rdeg":   ("res_high_po_1p41",   0.5),
+    "rdeg":   ("res_high_po_5p73",   5.73),
     "rb":     ("res_high_po_0p35",   19.5),
-    "rload":  ("res_high_po_0p35",   2.7),
-    "rdd":    ("res_high_po_5p73",   0.5),
+    "rload":  ("res_high_po_2p85",   30.5),
+    "rdd":    ("res_high_po_5p73",   0.51),
 }
 
 MIM = {
     #  name      w      l
     "cc":     (16.0,  16.0),
-    "cband":  (6.0,   6.0),
+    "cband":  (5.0,   5.0),
     "cdd":    (22.0,  22.0),
 }
 
