@@ -226,6 +226,8 @@ class Unit:
         self.terminals = []
         self.metal1 = []
         self.extra = []
+        self.ties = {}
+        self.cover = None
 
 
 def ring_of(cell, layout):
@@ -281,6 +283,22 @@ def mos_unit(cell, layout):
         right = max(right, x + 0.16)
         unit.metal1.append(db.DBox(left, y - 0.115, right, y + 0.115))
         unit.terminals.append((x, y, side, "g", "gate"))
+
+    # a drain strip clear of the gate pads may go straight up to the ring
+    top_bar = ring["top"]
+    for strip in strips[::2]:
+        clear = [pad for pad in pads if pad.center().y > diff.top]
+        right = min([pad.left - 0.16 for pad in clear if pad.left > strip.left] + [strip.right])
+        left = strip.left - 0.25
+        if right - left >= 0.3 and strip.right > right:
+            unit.ties.setdefault("d", []).append(
+                db.DBox(left, strip.top - 0.1, right, top_bar.top))
+        else:
+            unit.ties.pop("d", None)
+            break
+
+    # a dummy is shorted to its ring under one metal1 sheet
+    unit.cover = db.DBox(ring["left"], ring["bottom"].bottom, ring["right"], top_bar.top)
     return unit
 
 
@@ -338,12 +356,33 @@ def mim_unit(cell, layout):
 # sides of their guard rings, so the ring bars form one body bus along the
 # row. The body is taken north at the two ends of that bus.
 
-def track_order(present):
+def track_order(present, quiet_first=True):
     groups = [sorted(present & MAIN_NETS), sorted(present - MAIN_NETS - REPLICA_NETS),
               sorted(present & REPLICA_NETS)]
     if groups[0] and groups[2] and not groups[1]:
         groups[1] = [None]
-    return [net for group in groups for net in group]
+    order = [net for group in groups for net in group]
+
+    # signal nets on the side of the channel nearest the row they serve
+    quiet = [net for net in order if net in QUIET_NETS]
+    rest = [net for net in order if net not in QUIET_NETS]
+    while rest and rest[0] is None:
+        rest.pop(0)
+    while rest and rest[-1] is None:
+        rest.pop()
+    order = quiet + rest if quiet_first else rest + quiet
+
+    # an empty track on each side of a signal net
+    spaced = []
+    for net in order:
+        if spaced and spaced[-1] is not None and (net in QUIET_NETS or spaced[-1] in QUIET_NETS):
+            spaced.append(None)
+        spaced.append(net)
+    if spaced and spaced[-1] in QUIET_NETS:
+        spaced.append(None)
+    if spaced and spaced[0] in QUIET_NETS:
+        spaced.insert(0, None)
+    return spaced
 
 
 class Router:
@@ -360,6 +399,7 @@ class Router:
         for count, (unit, nets, mirror) in enumerate(placements):
             box, ring = unit.bbox, unit.ring
             sign = -1 if mirror else 1
+            row_y = y + lift(placements, count, shared)
             if shared and count:
                 origin += ring["right"] - ring["left"]
                 joint = origin + ring["left"]
@@ -368,27 +408,38 @@ class Router:
                                      joint + 0.3, y + bar.top)
             else:
                 origin = cursor - (-box.right if mirror else box.left)
-            trans = db.DCplxTrans(1.0, 180.0 if mirror else 0.0, mirror, origin, y)
+            trans = db.DCplxTrans(1.0, 180.0 if mirror else 0.0, mirror, origin, row_y)
             self.drawing.top.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
-            for layer, shape in unit.extra + [("met1", shape) for shape in unit.metal1]:
-                self.drawing.box(layer, origin + sign * shape.left, y + shape.bottom,
-                                 origin + sign * shape.right, y + shape.top)
+            unit_body = nets.get("body", body)
+            shapes = unit.extra + [("met1", shape) for shape in unit.metal1]
+            local = set(role for role in unit.ties if nets.get(role) == unit_body)
+            if unit.cover is not None and set(nets.values()) == {unit_body}:
+                shapes = [("met1", unit.cover)]
+                local = set(nets)
+            shapes += [("met1", shape) for role in local & set(unit.ties) for shape in unit.ties[role]]
+            for layer, shape in shapes:
+                self.drawing.box(layer, origin + sign * shape.left, row_y + shape.bottom,
+                                 origin + sign * shape.right, row_y + shape.top)
             for terminal in unit.terminals:
                 tx, ty, side, role = terminal[:4]
+                if role in local:
+                    continue
                 kind = terminal[4] if len(terminal) > 4 else "via1"
-                point = (origin + sign * tx, y + ty, nets[role], kind)
+                point = (origin + sign * tx, row_y + ty, nets[role], kind)
                 (north if side == "N" else south).append(point)
             if ring is not None:
-                ring_y = y + ring["top"].center().y
-                unit_body = nets.get("body", body)
-                if not shared:
+                ring_y = row_y + ring["top"].center().y
+                if not shared and quiet_north(unit, nets):
+                    south.append((origin + sign * ring["left"], row_y + ring["bottom"].center().y,
+                                  unit_body, "ring"))
+                elif not shared:
                     north.append((origin + sign * ring["left"], ring_y, unit_body, "ring"))
                 elif count == 0:
                     north.append((origin + ring["left"], ring_y, unit_body, "ring"))
                 if shared and count == len(placements) - 1:
                     north.append((origin + ring["right"], ring_y, unit_body, "ring"))
-            placed = db.DBox(origin + min(sign * box.left, sign * box.right), y + box.bottom,
-                             origin + max(sign * box.left, sign * box.right), y + box.top)
+            placed = db.DBox(origin + min(sign * box.left, sign * box.right), row_y + box.bottom,
+                             origin + max(sign * box.left, sign * box.right), row_y + box.top)
             placed_boxes.append(placed)
             cursor = placed.right + gap
         extent = union(placed_boxes)
@@ -399,7 +450,7 @@ class Router:
     def channel(self, points, base, direction):
         # main nets, then shared ones, then replica nets, so that no main
         # track runs beside its replica
-        nets = track_order(set(point[2] for point in points))
+        nets = track_order(set(point[2] for point in points), direction < 0)
         ys = {}
         for count, net in enumerate(nets):
             if net is None:
@@ -425,7 +476,7 @@ class Router:
         return base + direction * extent
 
     def trunks(self, blocked):
-        # one metal4 trunk a net, on the free slot nearest its leftmost column
+        # one metal4 trunk a net, on the free slot that adds the least track
         spans = {}
         for (key, net), (y, left, right) in self.tracks.items():
             span = spans.setdefault(net, [y, y, left])
@@ -436,13 +487,17 @@ class Router:
         positions = {}
         for net in sorted(spans, key=lambda name: spans[name][2]):
             low, high, left = spans[net]
-            x = round(left / TRUNK_PITCH) * TRUNK_PITCH
-            while any(abs(x - other) < TRUNK_PITCH - 0.01 and low - 1.5 < top and high + 1.5 > bottom
-                      for other, bottom, top in taken) or \
-                    any(box.left - 1 < x < box.right + 1 and low - 1 < box.top and high + 1 > box.bottom
-                        for box in blocked):
-                x += TRUNK_PITCH
-            taken.append((x, low, high))
+            reach = [(left, right) for (key, name), (y, left, right) in self.tracks.items()
+                     if name == net]
+            slots = sorted((sum(max(0.0, left - x, x - right) for left, right in reach), x)
+                           for x in (TRUNK_PITCH * step for step in range(100)))
+            for cost, x in slots:
+                if not any(abs(x - other) < pitch(net, name) - 0.01 and low - 1.5 < top and high + 1.5 > bottom
+                           for other, bottom, top, name in taken) and \
+                        not any(box.left - 1 < x < box.right + 1 and low - 1 < box.top and high + 1 > box.bottom
+                                for box in blocked):
+                    break
+            taken.append((x, low, high, net))
             positions[net] = x
             self.drawing.box("met4", x - TRUNK / 2, low - 0.4, x + TRUNK / 2, high + 0.4)
             self.labels[net] = (x, high + 0.4)
@@ -462,6 +517,13 @@ PORTS = ["VDD", "VSS", "IN", "INR", "VP", "VN", "NSINK", "PINV", "VLOAD",
          "VCLAMP", "NTAIL", "PD", "OUTM", "OUTR"]
 MAIN_NETS = {"IN", "OUTM", "G1M", "PGM", "SDEGM", "VN"}
 REPLICA_NETS = {"INR", "OUTR", "G1R", "PGR", "SDEGR", "VP"}
+QUIET_NETS = {"OUTM", "OUTR", "VP", "VN"}
+
+
+def pitch(net, other):
+    if net in QUIET_NETS or other in QUIET_NETS:
+        return 2 * TRUNK_PITCH
+    return TRUNK_PITCH
 
 
 def tied(net):
@@ -564,12 +626,28 @@ def floorplan(units):
     return rows
 
 
-def side_nets(placements, side):
+def lift(placements, count, shared):
+    # Units of a mixed row are aligned at their tops, so that the north
+    # columns of short units (band-limit capacitors beside the loads) stay short.
+    if shared:
+        return 0.0
+    top = max(unit.bbox.top for unit, nets, mirror in placements)
+    return top - placements[count][0].bbox.top
+
+
+def quiet_north(unit, nets):
+    # a ring beside a signal terminal is taken to the other channel
+    return any(nets[terminal[3]] in QUIET_NETS for terminal in unit.terminals if terminal[2] == "N")
+
+
+def side_nets(placements, side, body):
     nets = set()
     for unit, nets_of, mirror in placements:
         for terminal in unit.terminals:
             if terminal[2] == side:
                 nets.add(nets_of[terminal[3]])
+        if side == "S" and unit.ring is not None and quiet_north(unit, nets_of):
+            nets.add(nets_of.get("body", body))
     return nets
 
 
@@ -613,8 +691,9 @@ def build():
     cursor = 0.0
     blocked = []
     for name, shared, body, placements in rows:
-        south = side_nets(placements, "S")
-        low = min(unit.bbox.bottom for unit, nets_of, mirror in placements)
+        south = side_nets(placements, "S", body)
+        low = min(unit.bbox.bottom + lift(placements, count, shared)
+                  for count, (unit, nets_of, mirror) in enumerate(placements))
         margin = DNW_CLEAR if name == "m1" else 0.0
         y = cursor + margin + CHANNEL_GAP + len(track_order(south)) * TRACK_PITCH - low
         gap = WELL_GAP if name == "m1" else UNIT_GAP
