@@ -1,4 +1,4 @@
-* gratia ac: detector current to comparator input
+* gratia ac: detector current to comparator input and decision nodes
 * ============================================================================
 *  ac.sp    transimpedance and bandwidth of the analog chain
 * ============================================================================
@@ -25,7 +25,7 @@ rdet   det   in    100
 * ----------------------------------------------------------------------------
 vlo    lo    0     0
 vhi    hi    0     {vdd}
-xch    vdd 0 in ibias lo hi lo lo hi hi hi hi hi lo lo lo lo cmp stop channel
+xch    vdd 0 in inr ibias lo hi lo lo hi hi hi hi hi lo lo lo lo cmp stop channel
 
 .control
 set wr_singlescale
@@ -34,6 +34,7 @@ op
 ac dec 40 1meg 10g
 let zt = mag(v(xch.vp) - v(xch.vn))
 let ztia = mag(v(xch.xafe.outm))
-wrdata ac.dat zt ztia
+let zdecision = mag(v(xch.xcmp.load_p) - v(xch.xcmp.load_n))
+wrdata ac.dat zt ztia zdecision
 .endc
 .end

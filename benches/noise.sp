@@ -1,4 +1,4 @@
-* gratia noise: input-referred noise of the analog chain
+* gratia noise: input-referred noise at the comparator input and decision nodes
 * ============================================================================
 *  noise.sp    input-referred noise from .noise
 * ============================================================================
@@ -25,7 +25,7 @@ rdet   det   in    100
 * ----------------------------------------------------------------------------
 vlo    lo    0     0
 vhi    hi    0     {vdd}
-xch    vdd 0 in ibias lo hi lo lo hi hi hi hi hi lo lo lo lo cmp stop channel
+xch    vdd 0 in inr ibias lo hi lo lo hi hi hi hi hi lo lo lo lo cmp stop channel
 
 .control
 set wr_singlescale
@@ -34,5 +34,12 @@ noise v(xch.vp, xch.vn) iin dec 40 1meg 300meg
 setplot noise1
 let density = inoise_spectrum
 wrdata noise.dat density
+
+* comparator first-stage loads, wide band
+noise v(xch.xcmp.load_p, xch.xcmp.load_n) iin dec 40 1meg 3g
+setplot noise3
+let onoise = onoise_spectrum
+let inoise = inoise_spectrum
+wrdata decision.dat onoise inoise
 .endc
 .end

@@ -15,26 +15,30 @@ vbs    vbs   0     {vdd}
 ibias  vbs   ibias 10u
 
 * ----------------------------------------------------------------------------
-*  Clock in two bursts, enable and skip
+*  Clock in three bursts, enable and skip
 * ----------------------------------------------------------------------------
-* The clock stops once ARMED is up, which saves most of the time steps. The
-* second burst brings the logic through sleep and a CAL_SKIP wake.
-vclk1  clka  0     pulse(0 {vdd} 25n 0.5n 0.5n 24.5n 50n 30)
-vclk2  clks  clka  pulse(0 {vdd} 2725n 0.5n 0.5n 24.5n 50n 20)
+* The first burst stops on the edge that releases PD, and the second starts
+* 625 ns later, so the search starts from settled bias. The clock stops again
+* once ARMED is up, which saves most of the time steps. The third burst
+* brings the logic through sleep and a CAL_SKIP wake.
+vclk1  clka  0     pulse(0 {vdd} 25n 0.5n 0.5n 24.5n 50n 5)
+vclk2  clkb  clka  pulse(0 {vdd} 850n 0.5n 0.5n 24.5n 50n 21)
+vclk3  clks  clkb  pulse(0 {vdd} 3325n 0.5n 0.5n 24.5n 50n 14)
 rclk   clks  clkp  50
 xbclk  clkp  0 0 vdd vdd clk   sky130_fd_sc_hd__buf_2
-ven    ens   0     pwl(0 0 100n 0 100.5n {vdd} 2700n {vdd} 2700.5n 0 2900n 0 2900.5n {vdd})
+ven    ens   0     pwl(0 0 100n 0 100.5n {vdd} 3310n {vdd} 3310.5n 0 3400n 0 3400.5n {vdd})
 ren    ens   enp   50
 xben   enp   0 0 vdd vdd en    sky130_fd_sc_hd__buf_2
-vskip  skips 0     pwl(0 0 2650n 0 2650.5n {vdd})
+vskip  skips 0     pwl(0 0 3300n 0 3300.5n {vdd})
 rskip  skips skipp 50
 xbskip skipp 0 0 vdd vdd skip  sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 *  Detector ramps
 * ----------------------------------------------------------------------------
-* calibrated: 3 to 7 uA over 1 us; nominal code: -10 to 20 uA over 0.6 us
-iin    0     dets  pwl(0 0 1500n 0 1550n 3u 2550n 7u 2600n 0 3700n 0 3750n -10u 4350n 20u 4380n 0)
+* calibrated: 3 up to 7 uA and down to 0 at 8 uA/us; nominal code: -10 to
+* 20 uA over 0.6 us
+iin    0     dets  pwl(0 0 1875n 0 1925n 3u 2425n 7u 3300n 0 3975n 0 4025n -10u 4625n 20u 4655n 0)
 vsense dets  det   0
 cdet   det   0     1p
 rdet   det   in    100
@@ -42,7 +46,7 @@ rdet   det   in    100
 * ----------------------------------------------------------------------------
 *  Channel and logic
 * ----------------------------------------------------------------------------
-xch    vdd 0 in ibias pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 armed cmp stop  channel
+xch    vdd 0 in inr ibias pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 armed cmp stop  channel
 xlog   vdd 0 clk en skip cmp pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 armed
 +      c0 c1 c2 c3 c4 c5 cal_fail  cal_logic vdd={vdd}
 cstop  stop  0     5f
@@ -50,15 +54,16 @@ cstop  stop  0     5f
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd cmp c0 c1 c2 c3 c4 c5 vsense#branch
-tran 0.5n 4400n
+save vdd clk pd cmp c0 c1 c2 c3 c4 c5 vsense#branch
+tran 0.5n 4660n
 let vsupply = v(vdd)
 let iin = i(vsense)
-wrdata threshold.dat vsupply iin cmp c0 c1 c2 c3 c4 c5
-let t_ramp1_ns = 1500
-let t_ramp1_end_ns = 2550
-let t_ramp2_ns = 3750
-let t_ramp2_end_ns = 4350
-print t_ramp1_ns t_ramp1_end_ns t_ramp2_ns t_ramp2_end_ns
+wrdata threshold.dat vsupply iin clk pd cmp c0 c1 c2 c3 c4 c5
+let t_rise_ns = 1925
+let t_top_ns = 2425
+let t_fall_end_ns = 3300
+let t_ramp2_ns = 4025
+let t_ramp2_end_ns = 4625
+print t_rise_ns t_top_ns t_fall_end_ns t_ramp2_ns t_ramp2_end_ns
 .endc
 .end

@@ -1,11 +1,12 @@
 * ============================================================================
 *  channel.spice    receiver channel from detector input to STOP
 * ============================================================================
-* The logic-side pins (PD, HYST_EN, D0 to D9, ARMED and CMP) meet the
-* calibration logic. Each crosses a kit buffer, so the analog blocks see real
-* edges and the logic sees a real load.
+* INR is the replica input, brought out for test currents. The logic-side
+* pins (PD, HYST_EN, D0 to D9, ARMED and CMP) meet the calibration logic.
+* Each crosses a kit buffer, so the analog blocks see real edges and the
+* logic sees a real load.
 
-.subckt channel VDD VSS IN IBIAS PD HYST_EN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
+.subckt channel VDD VSS IN INR IBIAS PD HYST_EN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
 + ARMED CMP STOP
 
 * ----------------------------------------------------------------------------

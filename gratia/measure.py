@@ -49,6 +49,19 @@ def integrated_rms(frequency, density, low, high):
     return float(np.sqrt(np.sum((values[1:] + values[:-1]) / 2 * np.diff(band))))
 
 
+def input_referred_rms(frequency, output_density, input_density, low, high):
+    """Output rms from low to high over the gain at the lowest frequency of the sweep.
+
+    The gain is the ratio of the output to the input-referred density, which
+    .noise gives for the same source.
+    """
+    _sorted_axis(frequency, "frequency")
+    if input_density[0] <= 0 or output_density[0] <= 0:
+        raise MeasureError("the low-frequency noise density is not positive")
+    gain = output_density[0] / input_density[0]
+    return integrated_rms(frequency, output_density, low, high) / gain
+
+
 # ----------------------------------------------------------------------------
 #  Time domain
 # ----------------------------------------------------------------------------
@@ -137,6 +150,77 @@ def crossing_time(time, value, level, rising=True, after=None):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
     return float(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+
+
+def crossing_times(time, value, level, rising=True, start=None, end=None):
+    """Every crossing of level in the given direction within [start, end]."""
+    _sorted_axis(time, "time")
+    start = time[0] if start is None else start
+    end = time[-1] if end is None else end
+    sign = 1 if rising else -1
+    above = sign * (np.asarray(value) - level) > 0
+    indices = np.nonzero((~above[:-1]) & above[1:])[0]
+    times = [float(time[i] + (level - value[i]) / (value[i + 1] - value[i]) * (time[i + 1] - time[i])) for i in indices]
+    return [moment for moment in times if start <= moment <= end]
+
+
+def search_samples(time, clock, power_down, vdd, wake_cycles=6, bits=6):
+    """Time PD falls and the falling clock edges at which the search samples CMP.
+
+    The edge that releases PD is followed by wake_cycles rising edges of wake
+    wait and one that starts the first trial. Each decision then takes two
+    rising edges, and its sample is the falling edge just before it.
+    """
+    released = crossing_time(time, power_down, vdd / 2, rising=False)
+    rising = crossing_times(time, clock, vdd / 2, start=released)
+    falling = crossing_times(time, clock, vdd / 2, rising=False, start=released)
+    decisions = [wake_cycles + 1 + 2 * bit for bit in range(bits)]
+    if len(rising) <= decisions[-1]:
+        raise MeasureError(f"the clock gives {len(rising)} rising edges after PD falls, too few for the search")
+    samples = []
+    for index in decisions:
+        between = [moment for moment in falling if rising[index - 1] < moment < rising[index]]
+        if len(between) != 1:
+            raise MeasureError(f"{len(between)} falling clock edges before the decision at {rising[index] * 1e9:.1f} ns")
+        samples.append(between[0])
+    return released, samples
+
+
+def band_margin(levels, vdd, low=0.3, high=0.7):
+    """Least distance of logic levels from the band low*vdd to high*vdd; negative inside it."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size == 0:
+        raise MeasureError("no levels to judge")
+    return float(np.min(np.maximum(low * vdd - levels, levels - high * vdd)))
+
+
+def bisected_current(start, end, below, above, resolution):
+    """Middle of the last bracket of a bisection that began on [start, end].
+
+    A bracket that still touches an end of the first one means that the
+    crossing lies outside it, and a wide one that the search stopped early.
+    """
+    if not start < end or not start <= below < above <= end:
+        raise MeasureError(f"the bracket {below:.4g} to {above:.4g} does not lie inside {start:.4g} to {end:.4g}")
+    if above - below > resolution:
+        raise MeasureError(f"the bracket {below:.4g} to {above:.4g} is wider than {resolution:.4g}")
+    if below == start or above == end:
+        raise MeasureError(f"the crossing lies at or beyond an end of {start:.4g} to {end:.4g}")
+    return (below + above) / 2
+
+
+def fractional_code(code_low, current_low, code_high, current_high):
+    """Code at which the dark channel trips, and the LSB, from two trips.
+
+    Each current is the bench current into INR at which the channel trips
+    with that code, so each LSB of DAC current replaces one LSB of it.
+    """
+    if code_high == code_low:
+        raise MeasureError("the two codes are equal")
+    lsb = (current_low - current_high) / (code_high - code_low)
+    if lsb <= 0:
+        raise MeasureError(f"the trip current moves the wrong way with the code ({lsb:.4g} per code)")
+    return code_low + current_low / lsb, lsb
 
 
 def mean_over(time, value, start, end):

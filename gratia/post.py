@@ -14,9 +14,12 @@ from gratia import measure
 from gratia.waves import MeasureError, read_table, read_values
 
 NOISE_BAND = (1e6, 220e6)
+DECISION_NOISE_BAND = (1e6, 3e9)
 THRESHOLD_UA = 5.0
-STARTUP_LINES = ("nsink", "pinv", "vload", "ntail", "vclamp", "outm", "outr")
+STARTUP_LINES = ("nsink", "pinv", "vload", "ntail", "vclamp", "icmp", "idac", "ngate", "outm", "outr")
 CODE_BITS = tuple(f"c{bit}" for bit in range(6))
+CHANNEL_COLUMNS = ("vsupply", "clk", "en", "pd", "cmp", "armed", "stop", "cal_fail", *CODE_BITS)
+BISECTION_UA = 0.1
 
 
 # ----------------------------------------------------------------------------
@@ -24,11 +27,20 @@ CODE_BITS = tuple(f"c{bit}" for bit in range(6))
 # ----------------------------------------------------------------------------
 
 def ac(folder):
-    table = read_table(folder / "ac.dat", ["frequency", "zt", "ztia"])
+    table = read_table(folder / "ac.dat", ["frequency", "zt", "ztia", "zdecision"])
     return {
         "zt_dbohm": measure.low_frequency_db(table["frequency"], table["zt"]),
         "bw_mhz": measure.bandwidth_hz(table["frequency"], table["zt"]) / 1e6,
         "rload_ohm": float(table["ztia"][0]),
+        "decision_bw_mhz": measure.bandwidth_hz(table["frequency"], table["zdecision"]) / 1e6,
+    }
+
+
+def core(folder):
+    table = read_table(folder / "core.dat", ["frequency", "zt"])
+    return {
+        "zt_dbohm": measure.low_frequency_db(table["frequency"], table["zt"]),
+        "bw_mhz": measure.bandwidth_hz(table["frequency"], table["zt"]) / 1e6,
     }
 
 
@@ -36,7 +48,13 @@ def noise(folder):
     table = read_table(folder / "noise.dat", ["frequency", "density"])
     rms = measure.integrated_rms(table["frequency"], table["density"], *NOISE_BAND)
     density = np.interp(100e6, table["frequency"], table["density"])
-    return {"in_rms_ua": rms * 1e6, "density_100mhz_pa": density * 1e12}
+    decision = read_table(folder / "decision.dat", ["frequency", "onoise", "inoise"])
+    return {
+        "in_rms_ua": rms * 1e6,
+        "density_100mhz_pa": density * 1e12,
+        "decision_in_rms_ua": measure.input_referred_rms(decision["frequency"], decision["onoise"],
+                                                         decision["inoise"], *DECISION_NOISE_BAND) * 1e6,
+    }
 
 
 def step(folder):
@@ -50,53 +68,88 @@ def step(folder):
 
 
 def startup(folder):
-    table = read_table(folder / "startup.dat", ["time", *STARTUP_LINES])
+    table = read_table(folder / "startup.dat", ["time", *STARTUP_LINES, "in", "inr"])
     release = read_values(folder / "run.log", ["t_release_ns"])["t_release_ns"] * 1e-9
     figures = {f"settle_{line}_ns": measure.settle_time(table["time"], table[line], release) * 1e9
                for line in STARTUP_LINES}
     figures["settle_ns"] = max(figures.values())
+    figures["pd_in_v"] = measure.value_at(table["time"], table["in"], release - 1e-9)
+    figures["pd_inr_v"] = measure.value_at(table["time"], table["inr"], release - 1e-9)
     return figures
 
 
 def channel(folder):
-    table = read_table(folder / "channel.dat", ["time", "vsupply", "en", "armed", "stop", "cal_fail", *CODE_BITS])
-    times = read_values(folder / "run.log", ["t_pulse_ns", "t_end_ns"])
-    time, vdd = table["time"], float(np.median(table["vsupply"]))
-    pulse, end = times["t_pulse_ns"] * 1e-9, times["t_end_ns"] * 1e-9
-    enable = measure.crossing_time(time, table["en"], vdd / 2)
-    low, high = 0.3 * vdd, 0.7 * vdd
+    run = ChannelRun(folder)
     figures = {
-        "stop_edges_dark": measure.rising_edges(time, table["stop"], low, high, enable, pulse),
-        "stop_edges_pulse": measure.rising_edges(time, table["stop"], low, high, pulse, end),
-        "code": measure.code_of([measure.value_at(time, table[bit], pulse) for bit in CODE_BITS], vdd),
-        "cal_fail": int(measure.value_at(time, table["cal_fail"], pulse) > vdd / 2),
+        "stop_edges_dark": run.stop_edges(run.enable, run.pulse),
+        "stop_edges_pulse": run.stop_edges(run.pulse, run.end),
+        "code": run.code_at(run.pulse),
+        "cal_fail": run.flag_at("cal_fail", run.pulse),
     }
-    # A channel that never arms has no wake time, so the figure is left out
-    # and its row stays unmeasured.
-    if np.any(table["armed"][time > enable] > vdd / 2):
-        figures["wake_us"] = (measure.crossing_time(time, table["armed"], vdd / 2, after=enable) - enable) * 1e6
+    figures.update(search_figures(run.time, run.table["clk"], run.table["pd"], run.table["cmp"], run.vdd))
+    if run.wake_time() is not None:
+        figures["wake_us"] = run.wake_time() * 1e6
     else:
         print("post channel: ARMED never rose, so wake_us is not measured", file=sys.stderr)
     return figures
 
 
+def channel_fail(folder):
+    run = ChannelRun(folder)
+    return {
+        "cal_fail": run.flag_at("cal_fail", run.end),
+        "code": run.code_at(run.end),
+        "armed": int(np.max(run.table["armed"][run.time >= run.enable]) > 0.3 * run.vdd),
+        "stop_edges": run.stop_edges(run.enable, run.end),
+    }
+
+
+def channel_skip(folder):
+    run = ChannelRun(folder)
+    figures = {
+        "stop_edges_dark": run.stop_edges(run.enable, run.pulse),
+        "stop_edges_pulse": run.stop_edges(run.pulse, run.end),
+        "code": run.code_at(run.pulse),
+    }
+    if run.wake_time() is not None:
+        figures["wake_us"] = run.wake_time() * 1e6
+    return figures
+
+
 def threshold(folder):
-    table = read_table(folder / "threshold.dat", ["time", "vsupply", "iin", "cmp", *CODE_BITS])
-    names = ["t_ramp1_ns", "t_ramp1_end_ns", "t_ramp2_ns", "t_ramp2_end_ns"]
+    table = read_table(folder / "threshold.dat", ["time", "vsupply", "iin", "clk", "pd", "cmp", *CODE_BITS])
+    names = ["t_rise_ns", "t_top_ns", "t_fall_end_ns", "t_ramp2_ns", "t_ramp2_end_ns"]
     times = {name: value * 1e-9 for name, value in read_values(folder / "run.log", names).items()}
     time, vdd = table["time"], float(np.median(table["vsupply"]))
-    calibrated = trip_current(time, table["iin"], table["cmp"], vdd, times["t_ramp1_ns"], times["t_ramp1_end_ns"])
+    rising = trip_current(time, table["iin"], table["cmp"], vdd, times["t_rise_ns"], times["t_top_ns"])
+    falling = trip_current(time, table["iin"], table["cmp"], vdd, times["t_top_ns"], times["t_fall_end_ns"], rising=False)
     nominal = trip_current(time, table["iin"], table["cmp"], vdd, times["t_ramp2_ns"], times["t_ramp2_end_ns"])
-    code = measure.code_of([measure.value_at(time, table[bit], times["t_ramp1_ns"]) for bit in CODE_BITS], vdd)
-    return {
-        "trip_ua": calibrated * 1e6,
-        "error_ua": abs(calibrated * 1e6 - THRESHOLD_UA),
-        "error_signed_ua": calibrated * 1e6 - THRESHOLD_UA,
+    code = measure.code_of([measure.value_at(time, table[bit], times["t_rise_ns"]) for bit in CODE_BITS], vdd)
+    figures = {
+        "trip_ua": rising * 1e6,
+        "error_ua": abs(rising * 1e6 - THRESHOLD_UA),
+        "error_signed_ua": rising * 1e6 - THRESHOLD_UA,
+        "trip_fall_ua": falling * 1e6,
+        "hysteresis_ua": (rising - falling) * 1e6,
         "trip_uncal_ua": nominal * 1e6,
         "error_uncal_ua": abs(nominal * 1e6 - THRESHOLD_UA),
         "code": code,
         "dark_trip_code": code - 10,
     }
+    figures.update(search_figures(time, table["clk"], table["pd"], table["cmp"], vdd))
+    return figures
+
+
+def offset(folder):
+    names = ["code_low", "code_high"]
+    for side in ("low", "high"):
+        names += [f"{side}_start_ua", f"{side}_end_ua", f"{side}_below_ua", f"{side}_above_ua"]
+    values = read_values(folder / "run.log", names)
+    trips = {side: measure.bisected_current(*(values[f"{side}_{name}_ua"] for name in ("start", "end", "below", "above")),
+                                            BISECTION_UA)
+             for side in ("low", "high")}
+    code, lsb = measure.fractional_code(values["code_low"], trips["low"], values["code_high"], trips["high"])
+    return {"trip_code": code, "lsb_ua": lsb, "trip_low_ua": trips["low"], "trip_high_ua": trips["high"]}
 
 
 def power(folder):
@@ -141,18 +194,54 @@ def overload(folder):
 #  Shared steps
 # ----------------------------------------------------------------------------
 
-def trip_current(time, current, output, vdd, start, end):
-    """Input current at the first rising edge of the comparator within a ramp."""
-    if measure.value_at(time, output, start) > vdd / 2:
-        raise MeasureError(f"the comparator is already high when the ramp at {start * 1e9:.0f} ns starts")
-    crossing = measure.crossing_time(time, output, vdd / 2, after=start)
-    if crossing > end:
-        raise MeasureError(f"the comparator never rises during the ramp from {start * 1e9:.0f} ns")
-    return measure.value_at(time, current, crossing)
+def trip_current(time, current, output, vdd, start, end, rising=True):
+    """Input current at the first edge of the comparator within a ramp."""
+    state, edge = ("high", "rises") if rising else ("low", "falls")
+    if (measure.value_at(time, output, start) > vdd / 2) == rising:
+        raise MeasureError(f"the comparator is already {state} when the ramp at {start * 1e9:.0f} ns starts")
+    crossings = measure.crossing_times(time, output, vdd / 2, rising=rising, start=start, end=end)
+    if not crossings:
+        raise MeasureError(f"the comparator never {edge} during the ramp from {start * 1e9:.0f} ns")
+    return measure.value_at(time, current, crossings[0])
 
 
-BENCHES = {"ac": ac, "noise": noise, "step": step, "startup": startup, "channel": channel,
-           "threshold": threshold, "power": power, "overload": overload}
+def search_figures(time, clock, power_down, output, vdd):
+    """Time from PD falling to the first search sample, and the least CMP margin at the samples."""
+    released, samples = measure.search_samples(time, clock, power_down, vdd)
+    levels = [measure.value_at(time, output, moment) for moment in samples]
+    return {"first_sample_ns": (samples[0] - released) * 1e9, "cmp_margin_v": measure.band_margin(levels, vdd)}
+
+
+class ChannelRun:
+    """Waveforms of one wake of the whole channel and the times of its deck."""
+
+    def __init__(self, folder):
+        self.table = read_table(folder / "channel.dat", ["time", *CHANNEL_COLUMNS])
+        times = read_values(folder / "run.log", ["t_pulse_ns", "t_end_ns"])
+        self.time = self.table["time"]
+        self.vdd = float(np.median(self.table["vsupply"]))
+        self.pulse, self.end = times["t_pulse_ns"] * 1e-9, times["t_end_ns"] * 1e-9
+        self.enable = measure.crossing_time(self.time, self.table["en"], self.vdd / 2)
+
+    def stop_edges(self, start, end):
+        return measure.rising_edges(self.time, self.table["stop"], 0.3 * self.vdd, 0.7 * self.vdd, start, end)
+
+    def code_at(self, moment):
+        return measure.code_of([measure.value_at(self.time, self.table[bit], moment) for bit in CODE_BITS], self.vdd)
+
+    def flag_at(self, name, moment):
+        return int(measure.value_at(self.time, self.table[name], moment) > self.vdd / 2)
+
+    def wake_time(self):
+        """EN rising to ARMED rising, or None for a channel that never arms."""
+        if not np.any(self.table["armed"][self.time > self.enable] > self.vdd / 2):
+            return None
+        return measure.crossing_time(self.time, self.table["armed"], self.vdd / 2, after=self.enable) - self.enable
+
+
+BENCHES = {"ac": ac, "core": core, "noise": noise, "step": step, "startup": startup, "channel": channel,
+           "channel_fail": channel_fail, "channel_skip": channel_skip, "threshold": threshold,
+           "offset": offset, "power": power, "overload": overload}
 
 
 def main(argv):

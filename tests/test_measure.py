@@ -48,6 +48,21 @@ def test_rms_stops_at_the_band_edge_of_a_longer_sweep():
     assert measure.integrated_rms(frequency, density, 1e6, 220e6) == pytest.approx(expected, rel=0.01)
 
 
+@pytest.mark.parametrize("pole", [150e6, 600e6])
+def test_input_referred_rms_divides_by_the_low_frequency_gain(pole):
+    frequency = np.logspace(6, np.log10(3e9), 300)
+    output = np.full_like(frequency, 2e-6)
+    gain = 5000 / np.sqrt(1 + (frequency / pole) ** 2)
+    expected = 2e-6 * np.sqrt(3e9 - 1e6) / 5000
+    assert measure.input_referred_rms(frequency, output, output / gain, 1e6, 3e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_input_referred_rms_without_gain_fails():
+    frequency = np.logspace(6, np.log10(3e9), 50)
+    with pytest.raises(MeasureError):
+        measure.input_referred_rms(frequency, np.ones_like(frequency), np.zeros_like(frequency), 1e6, 3e9)
+
+
 def test_rms_needs_the_whole_band():
     frequency = np.logspace(7, 8, 50)
     with pytest.raises(MeasureError):
@@ -132,6 +147,103 @@ def test_crossing_that_never_happens_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError):
         measure.crossing_time(time, np.zeros_like(time), 0.5)
+
+
+def test_every_crossing_of_a_triangle_wave_in_a_window():
+    time = np.linspace(0, 200e-9, 2001)
+    value = np.abs(((time / 50e-9) % 2) - 1)
+    assert measure.crossing_times(time, value, 0.5) == pytest.approx([75e-9, 175e-9], rel=1e-6)
+    assert measure.crossing_times(time, value, 0.5, rising=False) == pytest.approx([25e-9, 125e-9], rel=1e-6)
+    assert measure.crossing_times(time, value, 0.5, rising=False, start=50e-9, end=150e-9) == pytest.approx([125e-9], rel=1e-6)
+
+
+def clock_wave(time, rises, high=1.8):
+    """Clock pulses of 25 ns with 0.5 ns edges from the given rising edges."""
+    points, levels = [0.0], [0.0]
+    for rise in rises:
+        points += [rise, rise + 0.5e-9, rise + 25e-9, rise + 25.5e-9]
+        levels += [0.0, high, high, 0.0]
+    return np.interp(time, points + [time[-1]], levels + [0.0])
+
+
+def search_waves(rises, released=225.6e-9):
+    time = np.linspace(0, 2.5e-6, 250001)
+    power_down = np.where(time < released, 1.8, 0.0)
+    return time, clock_wave(time, rises), power_down
+
+
+def test_search_samples_of_a_running_clock():
+    time, clock, power_down = search_waves([25e-9 + 50e-9 * edge for edge in range(40)])
+    released, samples = measure.search_samples(time, clock, power_down, 1.8)
+    assert released == pytest.approx(225.6e-9, abs=0.02e-9)
+    assert samples == pytest.approx([600.25e-9 + 100e-9 * bit for bit in range(6)], abs=0.02e-9)
+
+
+def test_search_samples_after_a_held_clock():
+    rises = [25e-9 + 50e-9 * edge for edge in range(5)] + [850e-9 + 50e-9 * edge for edge in range(21)]
+    time, clock, power_down = search_waves(rises)
+    released, samples = measure.search_samples(time, clock, power_down, 1.8)
+    assert samples[0] - released == pytest.approx(949.65e-9, abs=0.05e-9)
+    assert samples[-1] == pytest.approx(1675.25e-9, abs=0.02e-9)
+
+
+def test_search_samples_of_a_clock_that_stops_early_fail():
+    time, clock, power_down = search_waves([25e-9 + 50e-9 * edge for edge in range(20)])
+    with pytest.raises(MeasureError):
+        measure.search_samples(time, clock, power_down, 1.8)
+
+
+def test_search_samples_without_power_up_fail():
+    time, clock, _ = search_waves([25e-9 + 50e-9 * edge for edge in range(40)])
+    with pytest.raises(MeasureError):
+        measure.search_samples(time, clock, np.full_like(time, 1.8), 1.8)
+
+
+@pytest.mark.parametrize("levels", [[0.0, 1.8, 1.2], [1.2, 0.0, 1.8]])
+def test_band_margin_is_negative_inside_the_band(levels):
+    assert measure.band_margin(levels, 1.8) == pytest.approx(-0.06)
+
+
+@pytest.mark.parametrize("levels", [[0.1, 1.7, 1.6], [1.6, 1.7, 0.1]])
+def test_band_margin_outside_the_band(levels):
+    assert measure.band_margin(levels, 1.8) == pytest.approx(0.34)
+
+
+def test_band_margin_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.band_margin([], 1.8)
+
+
+def test_bisected_current_takes_the_middle_of_the_last_bracket():
+    assert measure.bisected_current(-32, 32, 0.125, 0.1875, 0.1) == pytest.approx(0.15625)
+
+
+@pytest.mark.parametrize("below,above", [(-32, -31.9375), (31.9375, 32), (0.1, 0.3), (0.3, 0.1), (40, 40.05)])
+def test_bisected_current_at_an_end_wide_or_garbled_fails(below, above):
+    with pytest.raises(MeasureError):
+        measure.bisected_current(-32, 32, below, above, 0.1)
+
+
+@pytest.mark.parametrize("order", [False, True])
+def test_fractional_code_from_two_trips(order):
+    trips = [(24, 1e-6), (32, -3e-6)]
+    if order:
+        trips.reverse()
+    code, lsb = measure.fractional_code(*trips[0], *trips[1])
+    assert code == pytest.approx(26.0)
+    assert lsb == pytest.approx(0.5e-6)
+
+
+def test_fractional_code_above_both_codes():
+    code, lsb = measure.fractional_code(24, 9e-6, 32, 5e-6)
+    assert code == pytest.approx(42.0)
+
+
+def test_fractional_code_with_the_wrong_slope_or_one_code_fails():
+    with pytest.raises(MeasureError):
+        measure.fractional_code(24, -3e-6, 32, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.fractional_code(24, 1e-6, 24, -3e-6)
 
 
 def test_mean_of_a_ramp():

@@ -60,11 +60,38 @@ def test_missing_log_value_fails(tmp_path):
 def test_ac_figures_of_a_single_pole(tmp_path):
     frequency = np.logspace(6, 10, 161)
     zt = 4000 / np.sqrt(1 + (frequency / 350e6) ** 2)
-    write_table(tmp_path / "ac.dat", {"frequency": frequency, "zt": zt, "ztia": zt / 3})
+    decision = 20 / np.sqrt(1 + (frequency / 250e6) ** 2)
+    write_table(tmp_path / "ac.dat", {"frequency": frequency, "zt": zt, "ztia": zt / 3, "zdecision": decision})
     figures = post.ac(tmp_path)
     assert figures["zt_dbohm"] == pytest.approx(72.04, abs=0.01)
     assert figures["bw_mhz"] == pytest.approx(350, rel=0.01)
     assert figures["rload_ohm"] == pytest.approx(1333.3, rel=1e-3)
+    assert figures["decision_bw_mhz"] == pytest.approx(250, rel=0.01)
+
+
+def test_core_figures_of_a_single_pole(tmp_path):
+    frequency = np.logspace(6, 10, 161)
+    write_table(tmp_path / "core.dat", {"frequency": frequency, "zt": 2000 / np.sqrt(1 + (frequency / 400e6) ** 2)})
+    figures = post.core(tmp_path)
+    assert figures["zt_dbohm"] == pytest.approx(66.02, abs=0.01)
+    assert figures["bw_mhz"] == pytest.approx(400, rel=0.01)
+
+
+def test_core_without_its_table_fails(tmp_path):
+    write_table(tmp_path / "ac.dat", {"frequency": np.logspace(6, 10, 5), "zt": np.ones(5)})
+    with pytest.raises(MeasureError):
+        post.core(tmp_path)
+
+
+def test_noise_refers_the_decision_nodes_through_their_gain(tmp_path):
+    frequency = np.logspace(6, np.log10(3e9), 300)
+    write_table(tmp_path / "noise.dat", {"frequency": frequency, "density": np.full_like(frequency, 10e-12)})
+    output = np.full_like(frequency, 1e-6)
+    write_table(tmp_path / "decision.dat", {"frequency": frequency, "onoise": output,
+                                            "inoise": output / (8000 / np.sqrt(1 + (frequency / 300e6) ** 2))})
+    figures = post.noise(tmp_path)
+    assert figures["in_rms_ua"] == pytest.approx(10e-6 * np.sqrt(219e6), rel=1e-3)
+    assert figures["decision_in_rms_ua"] == pytest.approx(np.sqrt(3e9 - 1e6) / 8000, rel=1e-3)
 
 
 def settling_lines(slow_first):
@@ -73,7 +100,9 @@ def settling_lines(slow_first):
     slow = np.where(time < 50e-9, 0.0, 1 - np.exp(-np.clip(time - 50e-9, 0, None) / 40e-9))
     columns = {"time": time}
     for index, line in enumerate(post.STARTUP_LINES):
-        columns[line] = slow if (index == 0) == slow_first else fast
+        columns[line] = slow if (index == len(post.STARTUP_LINES) - 3) == slow_first else fast
+    columns["in"] = np.where(time < 50e-9, 0.15, 0.6)
+    columns["inr"] = np.where(time < 50e-9, 0.02, 0.6)
     return columns
 
 
@@ -83,19 +112,36 @@ def test_startup_takes_the_slowest_line(tmp_path, slow_first):
     write_log(tmp_path / "run.log", {"t_release_ns": 50})
     figures = post.startup(tmp_path)
     assert figures["settle_ns"] == pytest.approx(40 * np.log(100), rel=0.01)
+    assert figures["pd_in_v"] == pytest.approx(0.15)
+    assert figures["pd_inr_v"] == pytest.approx(0.02)
 
 
-def channel_columns(stop_times, armed_at=1.3e-6, vdd=1.8):
-    time = np.linspace(0, 2.6e-6, 26001)
+def test_startup_covers_the_pedestal_gate():
+    assert {"icmp", "idac", "ngate"} <= set(post.STARTUP_LINES)
+
+
+def clock_wave(time, rises, high=1.8):
+    points, levels = [0.0], [0.0]
+    for rise in rises:
+        points += [rise, rise + 0.5e-9, rise + 25e-9, rise + 25.5e-9]
+        levels += [0.0, high, high, 0.0]
+    return np.interp(time, points + [time[-1]], levels + [0.0])
+
+
+def channel_columns(stop_times, armed_at=1.3e-6, code=36, fail=False, vdd=1.8, end=2.6e-6, cmp_level=None):
+    time = np.linspace(0, end, int(round(end / 0.1e-9)) + 1)
     columns = {"time": time, "vsupply": np.full_like(time, vdd)}
+    columns["clk"] = clock_wave(time, np.arange(25e-9, end - 30e-9, 50e-9), vdd)
     columns["en"] = np.where(time > 100e-9, vdd, 0.0)
+    columns["pd"] = np.where(time > 225.6e-9, 0.0, vdd)
+    columns["cmp"] = np.full_like(time, vdd if cmp_level is None else cmp_level)
     columns["armed"] = np.where(time > armed_at, vdd, 0.0)
     columns["stop"] = np.zeros_like(time)
     for start in stop_times:
         columns["stop"][(time >= start) & (time < start + 3e-9)] = vdd
-    columns["cal_fail"] = np.zeros_like(time)
+    columns["cal_fail"] = np.where(fail & (time > 1.2e-6), vdd, 0.0)
     for bit in range(6):
-        columns[f"c{bit}"] = np.full_like(time, vdd * ((36 >> bit) & 1))
+        columns[f"c{bit}"] = np.full_like(time, vdd * ((code >> bit) & 1))
     return columns
 
 
@@ -107,6 +153,44 @@ def test_channel_counts_dark_and_pulse_edges_apart(tmp_path):
     assert figures["stop_edges_pulse"] == 1
     assert figures["wake_us"] == pytest.approx(1.2, abs=0.001)
     assert figures["code"] == 36
+    assert figures["first_sample_ns"] == pytest.approx(374.65, abs=0.1)
+    assert figures["cmp_margin_v"] == pytest.approx(0.54, abs=1e-6)
+
+
+def test_channel_margin_of_a_comparator_between_levels(tmp_path):
+    write_table(tmp_path / "channel.dat", channel_columns([2.402e-6], cmp_level=1.1))
+    write_log(tmp_path / "run.log", {"t_pulse_ns": 2400, "t_end_ns": 2600})
+    assert post.channel(tmp_path)["cmp_margin_v"] == pytest.approx(-0.16, abs=1e-6)
+
+
+def test_channel_fail_figures(tmp_path):
+    write_table(tmp_path / "channel.dat", channel_columns([], armed_at=2e-6, code=63, fail=True, end=1.601e-6))
+    write_log(tmp_path / "run.log", {"t_pulse_ns": 1400, "t_end_ns": 1600})
+    figures = post.channel_fail(tmp_path)
+    assert figures == {"cal_fail": 1, "code": 63, "armed": 0, "stop_edges": 0}
+
+
+def test_channel_fail_that_arms_and_fires(tmp_path):
+    write_table(tmp_path / "channel.dat", channel_columns([1.402e-6], armed_at=1.3e-6, code=40, end=1.601e-6))
+    write_log(tmp_path / "run.log", {"t_pulse_ns": 1400, "t_end_ns": 1600})
+    figures = post.channel_fail(tmp_path)
+    assert figures == {"cal_fail": 0, "code": 40, "armed": 1, "stop_edges": 1}
+
+
+def test_channel_fail_past_the_record_fails(tmp_path):
+    write_table(tmp_path / "channel.dat", channel_columns([], end=1.5e-6))
+    write_log(tmp_path / "run.log", {"t_pulse_ns": 1400, "t_end_ns": 1600})
+    with pytest.raises(MeasureError):
+        post.channel_fail(tmp_path)
+
+
+@pytest.mark.parametrize("stops,dark,pulse", [([0.7e-6, 1.702e-6], 1, 1), ([1.702e-6, 1.75e-6], 0, 2)])
+def test_channel_skip_counts_dark_and_pulse_edges_apart(tmp_path, stops, dark, pulse):
+    write_table(tmp_path / "channel.dat", channel_columns(stops, armed_at=0.68e-6, end=1.901e-6))
+    write_log(tmp_path / "run.log", {"t_pulse_ns": 1700, "t_end_ns": 1900})
+    figures = post.channel_skip(tmp_path)
+    assert (figures["stop_edges_dark"], figures["stop_edges_pulse"]) == (dark, pulse)
+    assert figures["wake_us"] == pytest.approx(0.58, abs=0.001)
 
 
 def test_channel_with_no_return_edge(tmp_path):
@@ -117,35 +201,77 @@ def test_channel_with_no_return_edge(tmp_path):
     assert figures["stop_edges_pulse"] == 0
 
 
-def threshold_columns(first_trip, second_trip, code=36, vdd=1.8):
-    time = np.linspace(0, 4.4e-6, 44001)
-    current = np.interp(time, [0, 1.5e-6, 1.55e-6, 2.55e-6, 2.6e-6, 3.7e-6, 3.75e-6, 4.35e-6, 4.38e-6],
-                        [0, 0, 3e-6, 7e-6, 0, 0, -10e-6, 20e-6, 0])
-    ramp1 = (time > 1.5e-6) & (time < 2.6e-6)
-    ramp2 = (time > 3.7e-6) & (time < 4.38e-6)
-    output = np.where((ramp1 | ramp2) & (current > np.where(ramp1, first_trip, second_trip)), vdd, 0.0)
-    columns = {"time": time, "vsupply": np.full_like(time, vdd), "iin": current, "cmp": output}
+THRESHOLD_TIMES = {"t_rise_ns": 1925, "t_top_ns": 2425, "t_fall_end_ns": 3300, "t_ramp2_ns": 4025, "t_ramp2_end_ns": 4625}
+
+
+def threshold_columns(rise_trip, fall_trip, nominal_trip, code=36, vdd=1.8):
+    time = np.linspace(0, 4.66e-6, 46601)
+    current = np.interp(time, [0, 1.875e-6, 1.925e-6, 2.425e-6, 3.3e-6, 3.975e-6, 4.025e-6, 4.625e-6, 4.655e-6, 4.66e-6],
+                        [0, 0, 3e-6, 7e-6, 0, 0, -10e-6, 20e-6, 0, 0])
+    up = (time > 1.9e-6) & (time <= 2.425e-6)
+    down = (time > 2.425e-6) & (time < 3.6e-6)
+    nominal = (time > 4e-6) & (time < 4.655e-6)
+    output = np.where((up & (current > rise_trip)) | (down & (current > fall_trip)) | (nominal & (current > nominal_trip)), vdd, 0.0)
+    rises = list(np.arange(5) * 50e-9 + 25e-9) + list(np.arange(21) * 50e-9 + 850e-9)
+    columns = {"time": time, "vsupply": np.full_like(time, vdd), "iin": current, "clk": clock_wave(time, rises, vdd),
+               "pd": np.where(time > 225.6e-9, 0.0, vdd), "cmp": output}
     for bit in range(6):
         columns[f"c{bit}"] = np.full_like(time, vdd * ((code >> bit) & 1))
     return columns
 
 
-@pytest.mark.parametrize("first,second", [(5.6e-6, 2e-6), (4.3e-6, 9e-6)])
-def test_threshold_errors_from_both_ramps(tmp_path, first, second):
-    write_table(tmp_path / "threshold.dat", threshold_columns(first, second, code=37))
-    write_log(tmp_path / "run.log", {"t_ramp1_ns": 1500, "t_ramp1_end_ns": 2550, "t_ramp2_ns": 3750, "t_ramp2_end_ns": 4350})
+@pytest.mark.parametrize("rise,fall,nominal", [(5.6e-6, 3.8e-6, 2e-6), (4.3e-6, 4.1e-6, 9e-6)])
+def test_threshold_trips_from_both_ramps(tmp_path, rise, fall, nominal):
+    write_table(tmp_path / "threshold.dat", threshold_columns(rise, fall, nominal, code=37))
+    write_log(tmp_path / "run.log", THRESHOLD_TIMES)
     figures = post.threshold(tmp_path)
-    assert figures["error_ua"] == pytest.approx(abs(first * 1e6 - 5), abs=0.01)
-    assert figures["error_signed_ua"] == pytest.approx(first * 1e6 - 5, abs=0.01)
-    assert figures["error_uncal_ua"] == pytest.approx(abs(second * 1e6 - 5), abs=0.02)
+    assert figures["error_ua"] == pytest.approx(abs(rise * 1e6 - 5), abs=0.01)
+    assert figures["error_signed_ua"] == pytest.approx(rise * 1e6 - 5, abs=0.01)
+    assert figures["trip_fall_ua"] == pytest.approx(fall * 1e6, abs=0.01)
+    assert figures["hysteresis_ua"] == pytest.approx((rise - fall) * 1e6, abs=0.02)
+    assert figures["error_uncal_ua"] == pytest.approx(abs(nominal * 1e6 - 5), abs=0.02)
     assert figures["dark_trip_code"] == 27
+    assert figures["first_sample_ns"] == pytest.approx(949.65, abs=0.1)
 
 
 def test_threshold_that_never_trips_fails(tmp_path):
-    write_table(tmp_path / "threshold.dat", threshold_columns(9e-6, 2e-6))
-    write_log(tmp_path / "run.log", {"t_ramp1_ns": 1500, "t_ramp1_end_ns": 2550, "t_ramp2_ns": 3750, "t_ramp2_end_ns": 4350})
+    write_table(tmp_path / "threshold.dat", threshold_columns(9e-6, 4e-6, 2e-6))
+    write_log(tmp_path / "run.log", THRESHOLD_TIMES)
     with pytest.raises(MeasureError):
         post.threshold(tmp_path)
+
+
+def test_threshold_that_never_falls_fails(tmp_path):
+    write_table(tmp_path / "threshold.dat", threshold_columns(5e-6, -1e-6, 2e-6))
+    write_log(tmp_path / "run.log", THRESHOLD_TIMES)
+    with pytest.raises(MeasureError):
+        post.threshold(tmp_path)
+
+
+def offset_log(path, low=(-32, 32, 0.125, 0.1875), high=(-5.84375, -1.84375, -3.84375, -3.78125)):
+    values = {"code_low": 24, "code_high": 32}
+    for side, numbers in (("low", low), ("high", high)):
+        values.update({f"{side}_{name}_ua": number for name, number in zip(("start", "end", "below", "above"), numbers)})
+    write_log(path, values)
+
+
+def test_offset_trip_code_from_two_bisections(tmp_path):
+    offset_log(tmp_path / "run.log")
+    figures = post.offset(tmp_path)
+    assert figures["lsb_ua"] == pytest.approx((0.15625 + 3.8125) / 8)
+    assert figures["trip_code"] == pytest.approx(24 + 0.15625 / figures["lsb_ua"])
+
+
+def test_offset_out_of_its_range_fails(tmp_path):
+    offset_log(tmp_path / "run.log", low=(-32, 32, 31.9375, 32))
+    with pytest.raises(MeasureError):
+        post.offset(tmp_path)
+
+
+def test_offset_with_a_missing_value_fails(tmp_path):
+    write_log(tmp_path / "run.log", {"code_low": 24, "code_high": 32})
+    with pytest.raises(MeasureError):
+        post.offset(tmp_path)
 
 
 def test_power_in_both_windows(tmp_path):
