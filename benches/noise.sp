@@ -36,7 +36,7 @@ let density = inoise_spectrum
 wrdata noise.dat density
 
 * comparator first-stage loads, wide band
-noise v(xch.xcmp.load_p, xch.xcmp.load_n) iin dec 40 1meg 3g
+noise v(xch.xcmp.load_p, xch.xcmp.load_n) iin dec 40 1meg 3.2g
 setplot noise3
 let onoise = onoise_spectrum
 let inoise = inoise_spectrum

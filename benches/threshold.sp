@@ -1,6 +1,6 @@
-* gratia threshold: calibrated and nominal trip points
+* gratia threshold: calibrated rising and falling trip points, and the nominal one
 * ============================================================================
-*  threshold.sp    trip point after calibration and with CAL_SKIP
+*  threshold.sp    trip points from settled bias and with CAL_SKIP
 * ============================================================================
 .include ../cells/channel.spice
 .include ../cells/afe_core.spice
