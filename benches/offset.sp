@@ -7,8 +7,8 @@
 .param vdd=1.8
 .csparam vsupply={vdd}
 
-* Every DC solution of this circuit falls back to gmin stepping, so the
-* direct attempt is skipped to save its iterations.
+* Every DC solution of this circuit ends in gmin stepping, so the direct
+* attempt is skipped to save its iterations.
 .option noopiter
 
 * ----------------------------------------------------------------------------
@@ -34,9 +34,9 @@ vhi    hi    0     {vdd}
 vseg   seg   0     0
 xch    vdd 0 in inr ibias lo lo lo lo lo hi hi hi seg lo lo lo lo cmp stop channel
 
-* A dc sweep would fall back to gmin stepping at every point, so the INR
-* current at which CMP crosses VDD/2 is bisected with one operating point
-* a step. CMP is high below the trip and low above it.
+* A dc sweep costs a gmin-stepped solution at every point, so the INR
+* current at which CMP crosses VDD/2 is bisected instead, one operating
+* point a step, down to 62.5 nA. CMP is high below the trip and low above.
 .control
 save cmp
 

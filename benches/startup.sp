@@ -33,7 +33,7 @@ xch    vdd 0 in inr ibias pd lo lo lo lo hi hi hi hi lo lo lo lo cmp stop channe
 set wr_singlescale
 set wr_vecnames
 save in inr xch.nsink xch.pinv xch.vload xch.ntail xch.vclamp xch.icmp xch.idac xch.xdac.ngate xch.xafe.outm xch.xafe.outr
-tran 0.1n 800n
+tran 0.5n 800n
 let nsink  = v(xch.nsink)
 let pinv   = v(xch.pinv)
 let vload  = v(xch.vload)

@@ -36,7 +36,7 @@ xdac   vdd 0 inr idac lo lo lo hi hi hi hi hi lo lo lo hi      dac
 set wr_singlescale
 set wr_vecnames
 save xafe.outm xafe.outr
-tran 5p 44n
+tran 20p 44n
 let outm = v(xafe.outm)
 let outr = v(xafe.outr)
 wrdata step.dat outm outr
