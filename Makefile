@@ -8,7 +8,7 @@ RTL        := rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
 CORE_GDS   := $(BUILD)/gds/afe_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout picture test signoff check clean
+.PHONY: all cosim layout picture test signoff check crossings mismatch clean
 
 all: cosim layout
 
@@ -32,6 +32,42 @@ signoff: cosim layout
 	exit $$status
 
 check: cosim layout test signoff
+
+# ----------------------------------------------------------------------------
+#  Long runs outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS := ff_hot_low ss_cold_high ss_rc_low ff_rc_high
+BENCHES   := ac noise step startup tia_op offset channel channel_fail channel_skip \
+             threshold power overload
+JOBS      ?= $(shell nproc)
+
+# each bench once at each crossing, no mismatch; every row it feeds is judged
+crossings: cosim layout
+	rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
+	    echo "$$bench $$corner"; done; done | \
+	xargs -P $(JOBS) -n 2 sh -c 'signoff sim sweeps/crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out $(BUILD)/crossings/$$0.$$1 > $(BUILD)/crossings/$$0.$$1.log 2>&1; \
+	    echo "$$0 $$1 exit $$?" >> $(BUILD)/crossings/status.txt'
+	cat $(BUILD)/crossings/*.log | grep -E '^(row|[a-z_]+ [a-z_]+:)' | sort > $(BUILD)/crossings/summary.txt
+	sort $(BUILD)/crossings/status.txt; cat $(BUILD)/crossings/summary.txt
+
+# dark trip code over 200 samples at tt and ff_hot, threshold over 30 at ss_cold
+mismatch: cosim layout
+	rm -rf $(BUILD)/mismatch && mkdir -p $(BUILD)/mismatch
+	for corner in tt ff_hot; do \
+	    signoff sim signoff/gratia.toml offset --corner $$corner --samples 200 \
+	        --out $(BUILD)/mismatch/offset.$$corner > $(BUILD)/mismatch/offset.$$corner.log 2>&1 || exit 1; \
+	    python3 -m gratia.spread $(BUILD)/mismatch/offset.$$corner/spec offset $$corner trip_code \
+	        | tee -a $(BUILD)/mismatch/summary.txt; \
+	done
+	signoff sim signoff/gratia.toml threshold --corner ss_cold --samples 30 \
+	    --out $(BUILD)/mismatch/threshold.ss_cold > $(BUILD)/mismatch/threshold.ss_cold.log 2>&1 || exit 1
+	for figure in error_ua dark_trip_code hysteresis_ua; do \
+	    python3 -m gratia.spread $(BUILD)/mismatch/threshold.ss_cold/spec threshold ss_cold $$figure \
+	        | sed "s/^/$$figure /" | tee -a $(BUILD)/mismatch/summary.txt; \
+	done
 
 $(CORE_GDS): layout/afe_core.py
 	$(PYTHON_EXE) layout/afe_core.py

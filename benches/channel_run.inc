@@ -47,7 +47,7 @@ cstop  stop  0     5f
 set wr_singlescale
 set wr_vecnames
 save vdd clk en pd cmp armed stop cal_fail c0 c1 c2 c3 c4 c5
-tran 0.5n $&t_stop
+tran 0.5n $&t_stop 0 1n
 let vsupply = v(vdd)
 wrdata channel.dat vsupply clk en pd cmp armed stop cal_fail c0 c1 c2 c3 c4 c5
 print t_pulse_ns t_end_ns

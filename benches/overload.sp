@@ -47,7 +47,7 @@ cstop  stop  0     5f
 set wr_singlescale
 set wr_vecnames
 save vdd in cmp
-tran 0.5n 2000n
+tran 0.5n 2000n 0 1n
 let vsupply = v(vdd)
 wrdata overload.dat vsupply in cmp
 let t_overload_end_ns = 921

@@ -48,7 +48,7 @@ cstop  stop  0     5f
 set wr_singlescale
 set wr_vecnames
 save vdd ibias vdd#branch
-tran 0.5n 2600n
+tran 0.5n 2600n 0 2n
 let vsupply = v(vdd)
 let isupply = -i(vdd)
 let vibias = v(ibias)

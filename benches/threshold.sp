@@ -55,7 +55,7 @@ cstop  stop  0     5f
 set wr_singlescale
 set wr_vecnames
 save vdd clk pd cmp c0 c1 c2 c3 c4 c5 vsense#branch
-tran 0.5n 4660n
+tran 0.5n 4660n 0 2n
 let vsupply = v(vdd)
 let iin = i(vsense)
 wrdata threshold.dat vsupply iin clk pd cmp c0 c1 c2 c3 c4 c5

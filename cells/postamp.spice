@@ -9,7 +9,7 @@
 *  Input pair
 * ----------------------------------------------------------------------------
 * 0.1 mA a side. L = 0.5 um and 8 um2 of gate a side keep the pair's offset
-* under the TIA's, at a gain near 2.7.
+* under the TIA's, at a gain near 3.9.
 xinp   OUTN INP   TAIL VSS  sky130_fd_pr__nfet_01v8      w=16   l=0.5  nf=8
 + ad=2.32  as=2.90  pd=19.6  ps=24.5
 xinn   OUTP INN   TAIL VSS  sky130_fd_pr__nfet_01v8      w=16   l=0.5  nf=8
@@ -22,8 +22,9 @@ xinn   OUTP INN   TAIL VSS  sky130_fd_pr__nfet_01v8      w=16   l=0.5  nf=8
 * width, so the loads are 2.85 um wide.
 xrp    VDD  OUTP  VSS  sky130_fd_pr__res_high_po_2p85 l=30.5
 xrn    VDD  OUTN  VSS  sky130_fd_pr__res_high_po_2p85 l=30.5
-* The decision band limit, about 400 MHz with the loads. Taken to VDD, so
-* that supply ripple moves both outputs with their loads.
+* Band limit of the decision node with the comparator's input, which puts
+* it near 330 MHz at tt on the schematic and 290 MHz drawn. Taken to VDD,
+* so that supply ripple moves both outputs with their loads.
 xcbp   VDD  OUTP  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcbn   VDD  OUTN  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 

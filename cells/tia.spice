@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 *  Common-gate input and MOS load
 * ----------------------------------------------------------------------------
-* 0.3 mA, weak to moderate inversion for gm/Id near 17 at low VGS
+* 0.26 mA at tt, weak to moderate inversion for gm/Id near 17 at low VGS
 xm1    OUT  G1    IN   IN   sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15 nf=12
 + ad=9.6   as=10.2  pd=75.6  ps=81.6
 * Triode, 21 fingers matching the stacked diode copy that sets VLOAD. Its
@@ -18,8 +18,9 @@ xm1    OUT  G1    IN   IN   sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15 nf=12
 * fingers are 1 um by 1 um (low-VT PMOS mismatch is the kit's largest).
 xload  OUT  VLOAD VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=21   l=1    nf=21
 + ad=3.05  as=3.34  pd=36.1  ps=39.4
-* Input sink, 30 unit fingers of the NSINK diode. About 400 ohm of
-* degeneration (gm R near 0.8) cuts its noise current by a third. The
+* Input sink, 30 unit fingers of the NSINK diode, 0.26 mA at tt. About
+* 400 ohm of degeneration (gm R near 0.6) cuts its noise current by a
+* third. The
 * resistor is square and 5.73 um wide, because the kit's poly head
 * mismatch makes a short narrow one the largest offset of the channel.
 xsink  IN   NSINK SDEG VSS  sky130_fd_pr__nfet_01v8      w=45   l=2    nf=30

@@ -14,8 +14,9 @@ names the failing case, its severity, the fix built into the design, and the
 test or run that covers it. Findings R1 to R10 come from the first reading
 and S1 and S2 from the second. The two cases of the second reading were
 simulated on the plan's circuit, at one corner each, before the fix was
-judged; both held. Where the covering run does not exist yet, the table says
-so.
+judged; both held. Findings F1 to F9 come from a review of the first cut by
+simulation, and G1 to G5 from a reading of the work plan for the drawn core.
+Where the covering run does not exist yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +41,9 @@ so.
        falls and M1 leaves saturation.
      - Blocks bandwidth and function at ss_hot
      - pfet_01v8_lvt load with VSD near 0.4 of its overdrive.
-     - ac and step benches at five corners; startup bench prints
-       ``load_vsd_over_vov``. The crossings run (fast at 1.62 V and 85 C,
-       slow at 1.98 V and -40 C) is not run yet.
+     - ac and step benches at five corners; tia_op bench prints
+       ``load_vsd_over_vov``. ``make crossings`` runs fast at 1.62 V
+       and 85 C and slow at 1.98 V and -40 C.
    * - R3
      - A booster inverter whose current is set by its own thresholds carries
        26 uA at ss_cold, so the RGC input turns inductive.
@@ -50,7 +51,7 @@ so.
      - The booster PMOS is a current source mirrored from PINV and
        AC-coupled to IN. Low-VT devices, and M1 low-VT in moderate
        inversion. See also S2.
-     - startup bench prints ``inverter_ua``, ``m1_gate_v`` and the VDS less
+     - tia_op bench prints ``inverter_ua``, ``m1_gate_v`` and the VDS less
        VDSsat of each signal-path device; step bench at five corners.
    * - R4
      - A half-LSB pedestal present during the search and when armed
@@ -74,7 +75,8 @@ so.
      - 7-bit sum; a trip code of 0 or above 53 raises CAL_FAIL, holds
        ARMED low and saturates CODE at 63.
      - Icarus testbench of cal_ctrl with trip codes 0, 1, 26, 53, 54, 58
-       and 63. The channel run at tt with 14 uA at INR is not built yet.
+       and 63. The ``channel_fail`` bench at tt draws 20 uA out of INR
+       (see G5).
    * - R7
      - ARMED rising on the edge that loads the final code passes the
        comparator's settling glitch to STOP.
@@ -85,7 +87,8 @@ so.
      - channel bench counts STOP edges from EN rising, arming included;
        Icarus testbench checks that ARMED never rises within one cycle of a
        DAC or HYST_EN change, and that ARMED falls before PD. The channel
-       run with CAL_SKIP at tt and ss_cold is not built yet.
+       bench ``channel_skip`` at tt and ss_cold, rows ``skip_dark`` and
+       ``skip_function``.
    * - R8
      - Noise of 0.3 to 0.6 LSB rms moves the last search decisions, and no
        transient run shows it.
@@ -132,5 +135,109 @@ so.
        is biased from PINV through 20 kohm and coupled to IN by 0.5 pF.
        M1 sits in an isolated p-well with its body on IN, so IN + VGS(M1)
        leaves the PMOS 0.25 V at ss_cold.
-     - startup bench prints ``inverter_ua``, held at 100 uA or more by the
+     - tia_op bench prints ``inverter_ua``, held at 100 uA or more by the
        project row ``booster_current``.
+   * - F1
+     - The dark trip code had a sigma of 9 codes over 40 samples at tt, so
+       about 0.35 % of channels would raise CAL_FAIL. The pedestal centred
+       code 26, not 27.
+     - Serious
+     - Larger postamp pair (8 um2 a side), degenerated input sinks of 90 um2
+       with square 5.73 um poly, TIA load fingers of 1 um by 1 um, postamp
+       loads 2.85 um wide against the poly head mismatch, and a pedestal of
+       28 units. Design notes 1.8 and 1.9.
+     - offset bench, 30 samples at every corner, project rows
+       ``offset_sigma`` (at most 6 codes) and ``offset_mean`` (24 to 30);
+       ``make mismatch`` runs 200 samples at tt and ff_hot.
+   * - F2
+     - startup.settle_ns left out IDAC, the pedestal gate and ICMP, and IDAC
+       settled 293 ns after PD at ss_hot.
+     - Serious
+     - Every bias line is in the figure. The DAC unit gates are halved
+       (design note 2.7), so IDAC settles in about 120 ns.
+     - ``startup`` row over ten lines; channel bench prints the code of a
+       cold wake.
+   * - F3
+     - The threshold bench woke cold, like the channel bench, so a settling
+       error would move both alike.
+     - Serious
+     - The threshold bench stops the clock on the edge that drops PD and
+       restarts it 625 ns later. The channel bench keeps the cold wake.
+     - Both benches print ``first_sample_ns`` beside ``code``; the codes
+       are compared at each corner in the README.
+   * - F4
+     - Hysteresis of 0.5 to 0.8 uA at the input, 1.6 to 2.4 sigma of the
+       noise that the comparator sees.
+     - Serious
+     - Hysteresis current of about 10 uA through 1.7 kohm of degeneration,
+       with an equal fixed current on the other source so that the rising
+       trip point carries no offset from it.
+     - threshold bench prints ``trip_fall_ua`` beside ``trip_ua``, project
+       row ``hysteresis`` (at least 1.6 uA) over 8 samples at every corner.
+   * - F5
+     - The decision bandwidth (detector to the comparator's first-stage
+       loads) was an undesigned 224 MHz at tt and 200 MHz at ss_hot.
+     - Serious
+     - The comparator's first stage is about 500 MHz or more at every
+       corner, and 3 um MIM capacitors on the postamp outputs set the band
+       limit.
+     - ac bench prints ``decision_bw_mhz`` (project row
+       ``decision_bandwidth``, at least 220 MHz); noise bench prints
+       ``decision_in_rms_ua`` over 1 MHz to 3 GHz.
+   * - F6
+     - Noise 0.251 uA at ff_hot against 0.3 uA before any layout.
+     - Serious
+     - Degenerated input sinks. A replica filter was tried and removed,
+       because it undid the cancellation of the bias lines' noise (design
+       note 1.7).
+     - ``noise`` row on the extracted core; the per-block split is in the
+       design notes.
+   * - F7
+     - A comparator output between the bridge thresholds at a search
+       sample would be hidden, because the Verilator model keeps its
+       previous bit.
+     - Minor
+     - None needed once the margin is shown.
+     - channel and threshold benches print ``cmp_margin_v``.
+   * - F8
+     - INR floated to about 1.5 V in power-down while IN sat near 0.15 V.
+     - Minor
+     - Each TIA pulls its input to VSS in power-down.
+     - startup bench prints ``pd_in_v`` and ``pd_inr_v``.
+   * - F9
+     - The two M1 cannot share a well, because each body is its own input.
+     - Serious for the layout
+     - Two isolated p-wells side by side in mirror image in one deep n-well
+       tied to VDD; the sinks, loads and booster devices are interleaved.
+     - LVS of afe_core, with the layout fault ``replica_well_on_vss``;
+       ac, noise and step rows on the extracted core.
+   * - G1
+     - Device probes inside afe_core break on the extraction.
+     - Serious
+     - The operating-point figures moved to the ``tia_op`` bench on the
+       TIA schematic; the other benches read labelled nets only.
+     - ``booster_current`` row on ``tia_op``.
+   * - G2
+     - 150 dark-offset transients would cost about 37 minutes of CI.
+     - Serious
+     - The offset bench is DC only. A DC sweep needed gmin stepping at every
+       point (about 1.2 s each), so it bisects on operating points instead,
+       about 17 s a run.
+     - CPU seconds of each bench in the README.
+   * - G3
+     - A logic bench cannot read the model bench's fit.
+     - Serious
+     - The logic bench fits its own model at tt.
+     - Not built yet (the model and logic bench are pending).
+   * - G4
+     - Holding the clock from EN keeps PD high and repeats the cold wake.
+     - Serious
+     - The threshold bench stops the clock only once PD has fallen.
+     - ``first_sample_ns`` in both benches.
+   * - G5
+     - 14 uA at INR sits on the edge of the re-centred range.
+     - Moderate
+     - 20 uA drawn out of INR.
+     - ``channel_fail`` bench at tt, rows ``calibration_fail_flag``,
+       ``calibration_fail_code``, ``calibration_fail_armed`` and
+       ``calibration_fail_stop``.

@@ -1,9 +1,9 @@
 # ============================================================================
 #  report.py    results table of the README from a sign-off run
 # ============================================================================
-# Run as `python3 -m gratia.report SPEC_FOLDER RUN_NAME` after `signoff run`,
-# with the run's spec folder (build/signoff/gratia/spec). It rewrites the part
-# of README.md between the two results markers.
+# Run as `python3 -m gratia.report SECTION CONFIG SPEC_FOLDER RUN` after
+# `signoff run CONFIG`, with that run's spec folder (build/signoff/NAME/spec).
+# It rewrites the part of README.md between the section's two markers.
 
 import csv
 import sys
@@ -13,7 +13,6 @@ from pathlib import Path
 from gratia.waves import MeasureError, printed_values
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-BEGIN = "<!-- results begin: written by gratia/report.py -->"
 
 # figures that the design review asks the benches to print, beside the rows
 REVIEW_FIGURES = (
@@ -42,19 +41,20 @@ REVIEW_FIGURES = (
     ("startup", "pd_inr_v", "V", "F8"),
     ("offset", "lsb_ua", "uA", "F1"),
 )
-END = "<!-- results end -->"
 
 
 class ReportError(Exception):
     """A values file or configuration that cannot give the table."""
 
 
-def rows_of(configs):
-    """Every [[spec]] row of the configurations, in their order."""
-    rows = []
-    for path in configs:
-        rows += tomllib.loads(Path(path).read_text()).get("spec", [])
-    return rows
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files it includes, included first."""
+    path = Path(config)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such configuration")
+    data = tomllib.loads(path.read_text())
+    rows = rows_of(data["include"]) if "include" in data else []
+    return rows + data.get("spec", [])
 
 
 def read_values(path):
@@ -71,7 +71,8 @@ def read_values(path):
                 number = float(record["value"])
             except ValueError:
                 raise ReportError(f"{path}: {record['row']} at {record['where']} is {record['value']!r}") from None
-            corner = record["where"].split()[0] if record["where"].strip() else ""
+            # "tt sample 3" for a sample, "tt, sigma of 30 samples" for a statistic
+            corner = record["where"].replace(",", " ").split()[0] if record["where"].strip() else ""
             values.setdefault(record["row"], {}).setdefault(corner, []).append(number)
     return values
 
@@ -146,27 +147,65 @@ def review_table(spec_folder):
     return "\n".join(lines)
 
 
-def rewrite(readme, text):
+def bench_times(spec_folder):
+    """Runs and wall seconds of each bench, from the run folders' file times.
+
+    A run lasts from its deck being written to its post step's log, or to
+    ngspice's log for a bench with no post step. Each run is one ngspice
+    thread, so its wall time is close to its CPU time.
+    """
+    spec_folder = Path(spec_folder)
+    times = {}
+    for bench in sorted(folder for folder in spec_folder.iterdir() if folder.is_dir()):
+        for run in sorted(folder for folder in bench.iterdir() if folder.is_dir()):
+            deck = run / "run.sp"
+            log = run / "post.log" if (run / "post.log").is_file() else run / "run.log"
+            if not deck.is_file() or not log.is_file():
+                raise ReportError(f"{run}: the run has no deck or no log")
+            times.setdefault(bench.name, []).append(max(0.0, log.stat().st_mtime - deck.stat().st_mtime))
+    if not times:
+        raise ReportError(f"{spec_folder}: no bench runs")
+    return {bench: (len(seconds), sum(seconds), max(seconds)) for bench, seconds in times.items()}
+
+
+def times_table(spec_folder):
+    lines = ["| Bench | Runs | Seconds in all | Longest run (s) |", "|---|---|---|---|"]
+    total = 0.0
+    for bench, (runs, seconds, longest) in bench_times(spec_folder).items():
+        lines.append(f"| {bench} | {runs} | {seconds:.0f} | {longest:.0f} |")
+        total += seconds
+    lines.append(f"| all | | {total:.0f} | |")
+    return "\n".join(lines)
+
+
+def markers(section):
+    return (f"<!-- {section} begin: written by gratia/report.py -->", f"<!-- {section} end -->")
+
+
+def rewrite(readme, section, text):
+    begin, end = markers(section)
     body = Path(readme).read_text()
-    if BEGIN not in body or END not in body:
-        raise ReportError(f"{readme}: the results markers are missing")
-    head, rest = body.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    Path(readme).write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+    if begin not in body or end not in body:
+        raise ReportError(f"{readme}: the {section} markers are missing")
+    head, rest = body.split(begin, 1)
+    tail = rest.split(end, 1)[1]
+    Path(readme).write_text(f"{head}{begin}\n{text}\n{end}{tail}")
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m gratia.report SPEC_FOLDER RUN_NAME", file=sys.stderr)
+    if len(argv) != 5 or argv[1] not in ("results", "schematic", "core"):
+        print("usage: python3 -m gratia.report {results,schematic,core} CONFIG SPEC_FOLDER RUN", file=sys.stderr)
         return 2
+    section, config, spec, run = argv[1], argv[2], Path(argv[3]), argv[4]
     try:
-        rows = rows_of(["signoff/gratia.limits.toml", "signoff/gratia.toml"])
-        spec = Path(argv[1])
-        text = (f"The rows below are the figures of {argv[2]}. Each cell is the worst value at that corner.\n\n"
-                + table(rows, read_values(spec / "values.csv"))
-                + f"\n\nThe same run printed the following figures for the design review, as a range over the mismatch samples where there are any.\n\n"
-                + review_table(spec))
-        rewrite("README.md", text)
+        text = (f"The rows below are the figures of {run}. Each cell is the worst value at that corner.\n\n"
+                + table(rows_of(config), read_values(spec / "values.csv")))
+        if section == "results":
+            text += ("\n\nThe same run printed the following figures for the design review, as a range over the"
+                     " mismatch samples where there are any.\n\n" + review_table(spec)
+                     + "\n\nEach bench took the following time in that run, as wall seconds of its runs, each"
+                     " run one ngspice thread with eight running at once.\n\n" + times_table(spec))
+        rewrite("README.md", section, text)
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

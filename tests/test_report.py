@@ -2,6 +2,8 @@
 #  test_report.py    results table from a values file
 # ============================================================================
 
+import os
+
 import pytest
 
 from gratia import report
@@ -62,3 +64,57 @@ def test_garbled_review_figure_fails(tmp_path):
     (tmp_path / "ac" / "tt" / "post.log").write_text("rload_ohm = lots\n")
     with pytest.raises(report.ReportError):
         report.review_table(tmp_path)
+
+
+def write_run(folder, start, end):
+    folder.mkdir(parents=True)
+    for name, moment in (("run.sp", start), ("post.log", end)):
+        (folder / name).write_text("")
+        os.utime(folder / name, (moment, moment))
+
+
+@pytest.mark.parametrize("order", [(10.0, 40.0), (40.0, 10.0)])
+def test_bench_times_add_runs_and_keep_the_longest(tmp_path, order):
+    write_run(tmp_path / "offset" / "tt_sample_1", 1000.0, 1000.0 + order[0])
+    write_run(tmp_path / "offset" / "tt_sample_2", 2000.0, 2000.0 + order[1])
+    write_run(tmp_path / "ac" / "tt", 3000.0, 3005.0)
+    times = report.bench_times(tmp_path)
+    assert times["offset"] == (2, pytest.approx(50.0), pytest.approx(40.0))
+    assert times["ac"] == (1, pytest.approx(5.0), pytest.approx(5.0))
+
+
+def test_unfinished_run_fails(tmp_path):
+    (tmp_path / "ac" / "tt").mkdir(parents=True)
+    (tmp_path / "ac" / "tt" / "run.sp").write_text("")
+    with pytest.raises(report.ReportError):
+        report.bench_times(tmp_path)
+
+
+def test_rows_follow_includes(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "noise"\nfigure = "noise.in_rms_ua"\nmax = 0.3\n')
+    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n'
+                                          '[[spec]]\nname = "hysteresis"\nfigure = "threshold.hysteresis_ua"\nmin = 1.6\n')
+    assert [row["name"] for row in report.rows_of(tmp_path / "config.toml")] == ["noise", "hysteresis"]
+
+
+def test_missing_markers_fail(tmp_path):
+    (tmp_path / "README.md").write_text("# gratia\n")
+    with pytest.raises(report.ReportError):
+        report.rewrite(tmp_path / "README.md", "results", "table")
+
+
+def test_statistic_rows_read_by_corner(tmp_path):
+    (tmp_path / "values.csv").write_text('row,where,value,unit,netlist\n'
+                                         'offset_sigma,"tt, sigma of 30 samples",3.3,,schematic\n'
+                                         'offset_sigma,"ff_hot, sigma of 30 samples",2.9,,schematic\n')
+    values = report.read_values(tmp_path / "values.csv")
+    assert values["offset_sigma"] == {"tt": [3.3], "ff_hot": [2.9]}
+
+
+def test_bench_without_post_step_timed_by_its_log(tmp_path):
+    run = tmp_path / "tia_op" / "tt"
+    run.mkdir(parents=True)
+    for name, moment in (("run.sp", 100.0), ("run.log", 103.0)):
+        (run / name).write_text("")
+        os.utime(run / name, (moment, moment))
+    assert report.bench_times(tmp_path)["tia_op"] == (1, pytest.approx(3.0), pytest.approx(3.0))
