@@ -80,17 +80,9 @@ def startup(folder):
 
 def channel(folder):
     run = ChannelRun(folder)
-    figures = {
-        "stop_edges_dark": run.stop_edges(run.enable, run.pulse),
-        "stop_edges_pulse": run.stop_edges(run.pulse, run.end),
-        "code": run.code_at(run.pulse),
-        "cal_fail": run.flag_at("cal_fail", run.pulse),
-    }
+    figures = run.return_figures("channel")
+    figures["cal_fail"] = run.flag_at("cal_fail", run.pulse)
     figures.update(search_figures(run.time, run.table["clk"], run.table["pd"], run.table["cmp"], run.vdd))
-    if run.wake_time() is not None:
-        figures["wake_us"] = run.wake_time() * 1e6
-    else:
-        print("post channel: ARMED never rose, so wake_us is not measured", file=sys.stderr)
     return figures
 
 
@@ -105,15 +97,7 @@ def channel_fail(folder):
 
 
 def channel_skip(folder):
-    run = ChannelRun(folder)
-    figures = {
-        "stop_edges_dark": run.stop_edges(run.enable, run.pulse),
-        "stop_edges_pulse": run.stop_edges(run.pulse, run.end),
-        "code": run.code_at(run.pulse),
-    }
-    if run.wake_time() is not None:
-        figures["wake_us"] = run.wake_time() * 1e6
-    return figures
+    return ChannelRun(folder).return_figures("channel_skip")
 
 
 def threshold(folder):
@@ -231,6 +215,21 @@ class ChannelRun:
 
     def flag_at(self, name, moment):
         return int(measure.value_at(self.time, self.table[name], moment) > self.vdd / 2)
+
+    def return_figures(self, bench):
+        """STOP edges in the dark and for the return, the code, and the wake time where ARMED rose."""
+        figures = {
+            "stop_edges_dark": self.stop_edges(self.enable, self.pulse),
+            "stop_edges_pulse": self.stop_edges(self.pulse, self.end),
+            "code": self.code_at(self.pulse),
+        }
+        # A channel that never arms has no wake time, so the figure is left
+        # out and its row stays unmeasured.
+        if self.wake_time() is not None:
+            figures["wake_us"] = self.wake_time() * 1e6
+        else:
+            print(f"post {bench}: ARMED never rose, so wake_us is not measured", file=sys.stderr)
+        return figures
 
     def wake_time(self):
         """EN rising to ARMED rising, or None for a channel that never arms."""

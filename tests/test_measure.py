@@ -7,6 +7,7 @@ import pytest
 
 from gratia import measure
 from gratia.waves import MeasureError
+from signals import clock_wave
 
 
 # ----------------------------------------------------------------------------
@@ -155,15 +156,6 @@ def test_every_crossing_of_a_triangle_wave_in_a_window():
     assert measure.crossing_times(time, value, 0.5) == pytest.approx([75e-9, 175e-9], rel=1e-6)
     assert measure.crossing_times(time, value, 0.5, rising=False) == pytest.approx([25e-9, 125e-9], rel=1e-6)
     assert measure.crossing_times(time, value, 0.5, rising=False, start=50e-9, end=150e-9) == pytest.approx([125e-9], rel=1e-6)
-
-
-def clock_wave(time, rises, high=1.8):
-    """Clock pulses of 25 ns with 0.5 ns edges from the given rising edges."""
-    points, levels = [0.0], [0.0]
-    for rise in rises:
-        points += [rise, rise + 0.5e-9, rise + 25e-9, rise + 25.5e-9]
-        levels += [0.0, high, high, 0.0]
-    return np.interp(time, points + [time[-1]], levels + [0.0])
 
 
 def search_waves(rises, released=225.6e-9):

@@ -7,6 +7,7 @@ import pytest
 
 from gratia import post
 from gratia.waves import MeasureError, read_table, read_values
+from signals import clock_wave
 
 
 def write_table(path, columns):
@@ -118,14 +119,6 @@ def test_startup_takes_the_slowest_line(tmp_path, slow_first):
 
 def test_startup_covers_the_pedestal_gate():
     assert {"icmp", "idac", "ngate"} <= set(post.STARTUP_LINES)
-
-
-def clock_wave(time, rises, high=1.8):
-    points, levels = [0.0], [0.0]
-    for rise in rises:
-        points += [rise, rise + 0.5e-9, rise + 25e-9, rise + 25.5e-9]
-        levels += [0.0, high, high, 0.0]
-    return np.interp(time, points + [time[-1]], levels + [0.0])
 
 
 def channel_columns(stop_times, armed_at=1.3e-6, code=36, fail=False, vdd=1.8, end=2.6e-6, cmp_level=None):

@@ -62,18 +62,22 @@ of the bare schematic.
 
 ## 3 Use
 
-The first command installs the Python packages and builds the logic's
-co-simulation library, and the second runs the unit tests and the sign-off.
+The first command installs the Python packages, builds the logic's
+co-simulation library and draws the core, and the second runs the unit tests
+and the sign-off of both configurations.
 
 ```
-python3 -m pip install -r requirements.txt && make cosim
+python3 -m pip install -r requirements.txt && make cosim layout
 make check
 ```
 
 `make check` needs `signoff`, the sign-off command of this machine, as well
-as ngspice 45, Verilator and Icarus Verilog. Only a last line of
-`SIGNOFF PASS` from `signoff run` is sign-off. While rows stand in
-`signoff/pending`, its verdict is `SIGNOFF OPEN`.
+as ngspice 45, Verilator, Icarus Verilog, Magic, netgen and the klayout
+Python module (`$PYTHON_EXE`). Only a last line of `SIGNOFF PASS` from
+`signoff run` is sign-off. While rows stand in `signoff/pending`, its
+verdict is `SIGNOFF OPEN`. Two longer runs sit outside CI: `make crossings`
+runs every bench once at the crossings of the ranges, and `make mismatch`
+runs the dark offset over 200 samples and the threshold over 30.
 
 ## 4 Contents
 
@@ -82,9 +86,11 @@ The project is laid out as follows.
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block: tia, clamp, postamp, comparator, dac, bias, afe_core, channel |
+| layout | klayout.db script that draws afe_core from the kit's Magic device generators, and its picture |
 | rtl | cal_ctrl and its d_cosim wrapper |
 | benches | ngspice decks of the sign-off benches, and cal_ctrl.inc around the logic |
-| gratia | Python measurements that the benches run after ngspice, and the results table |
-| signoff | sign-off configuration, locked limits and the pending list |
-| tests | unit tests of the measurements and the Icarus testbench of cal_ctrl |
-| doc | design review table and design notes |
+| gratia | Python measurements that the benches run after ngspice, the mismatch spread and the results tables |
+| signoff | sign-off configurations of the channel and the drawn core, locked limits and the pending list |
+| sweeps | configuration of the crossings run |
+| tests | unit tests of the measurements, the Icarus testbench of cal_ctrl, and the planted faults |
+| doc | design review table, design notes and the layout picture |
