@@ -66,7 +66,7 @@ mismatch: cosim layout
 	    --out $(BUILD)/mismatch/threshold.ss_cold > $(BUILD)/mismatch/threshold.ss_cold.log 2>&1 || exit 1
 	for figure in error_ua dark_trip_code hysteresis_ua; do \
 	    python3 -m gratia.spread $(BUILD)/mismatch/threshold.ss_cold/spec threshold ss_cold $$figure \
-	        | sed "s/^/$$figure /" | tee -a $(BUILD)/mismatch/summary.txt; \
+	        | tee -a $(BUILD)/mismatch/summary.txt; \
 	done
 
 $(CORE_GDS): layout/afe_core.py

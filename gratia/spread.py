@@ -50,7 +50,7 @@ def main(argv):
     except MeasureError as error:
         print(f"spread: {error}", file=sys.stderr)
         return 1
-    print(" ".join(f"{name}={value:.4g}" for name, value in result.items()))
+    print(f"{argv[2]} {argv[3]} {argv[4]}: " + " ".join(f"{name}={value:.4g}" for name, value in result.items()))
     return 0
 
 
