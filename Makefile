@@ -59,15 +59,17 @@ mismatch: cosim layout
 	for corner in tt ff_hot; do \
 	    signoff sim signoff/gratia.toml offset --corner $$corner --samples 200 \
 	        --out $(BUILD)/mismatch/offset.$$corner > $(BUILD)/mismatch/offset.$$corner.log 2>&1 || exit 1; \
-	    python3 -m gratia.spread $(BUILD)/mismatch/offset.$$corner/spec offset $$corner trip_code \
+	    python3 -m gratia.spread $(BUILD)/mismatch/offset.$$corner/spec offset $$corner trip_code codes \
 	        | tee -a $(BUILD)/mismatch/summary.txt; \
 	done
 	signoff sim signoff/gratia.toml threshold --corner ss_cold --samples 30 \
 	    --out $(BUILD)/mismatch/threshold.ss_cold > $(BUILD)/mismatch/threshold.ss_cold.log 2>&1 || exit 1
-	for figure in error_ua dark_trip_code hysteresis_ua; do \
+	for figure in error_ua hysteresis_ua; do \
 	    python3 -m gratia.spread $(BUILD)/mismatch/threshold.ss_cold/spec threshold ss_cold $$figure \
 	        | tee -a $(BUILD)/mismatch/summary.txt; \
 	done
+	python3 -m gratia.spread $(BUILD)/mismatch/threshold.ss_cold/spec threshold ss_cold dark_trip_code codes \
+	    | tee -a $(BUILD)/mismatch/summary.txt
 
 $(CORE_GDS): layout/afe_core.py
 	$(PYTHON_EXE) layout/afe_core.py

@@ -1,8 +1,10 @@
 # ============================================================================
 #  spread.py    statistics of a figure over mismatch samples
 # ============================================================================
-# Run as `python3 -m gratia.spread SPEC_FOLDER BENCH CORNER FIGURE` after
-# `signoff sim ... --samples N`, with the run's spec folder.
+# Run as `python3 -m gratia.spread SPEC_FOLDER BENCH CORNER FIGURE [codes]`
+# after `signoff sim ... --samples N`, with the run's spec folder. With
+# `codes` the figure is a dark trip code, and the share that would raise
+# CAL_FAIL is printed too.
 
 import math
 import sys
@@ -29,24 +31,26 @@ def sample_values(spec_folder, bench, corner, figure):
     return values
 
 
-def summary(values, valid=VALID_CODES):
-    """Mean, sample sigma and the share of values outside the valid range."""
+def summary(values, valid=None):
+    """Mean, sample sigma, extremes, and the share outside the valid codes where given."""
     if len(values) < 2:
         raise MeasureError("a spread needs at least two samples")
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    low, high = valid
-    outside = sum(1 for value in values if value < low or value >= high + 1)
-    return {"samples": len(values), "mean": mean, "sigma": sigma,
-            "least": min(values), "greatest": max(values), "outside_share": outside / len(values)}
+    result = {"samples": len(values), "mean": mean, "sigma": sigma, "least": min(values), "greatest": max(values)}
+    if valid is not None:
+        low, high = valid
+        outside = sum(1 for value in values if value < low or value >= high + 1)
+        result["outside_share"] = outside / len(values)
+    return result
 
 
 def main(argv):
-    if len(argv) != 5:
-        print("usage: python3 -m gratia.spread SPEC_FOLDER BENCH CORNER FIGURE", file=sys.stderr)
+    if len(argv) not in (5, 6) or (len(argv) == 6 and argv[5] != "codes"):
+        print("usage: python3 -m gratia.spread SPEC_FOLDER BENCH CORNER FIGURE [codes]", file=sys.stderr)
         return 2
     try:
-        result = summary(sample_values(*argv[1:]))
+        result = summary(sample_values(*argv[1:5]), VALID_CODES if len(argv) == 6 else None)
     except MeasureError as error:
         print(f"spread: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@
 
 import pytest
 
-from gratia.spread import sample_values, summary
+from gratia.spread import VALID_CODES, sample_values, summary
 from gratia.waves import MeasureError
 
 
@@ -19,13 +19,14 @@ def test_known_spread():
     assert result["mean"] == pytest.approx(26.0)
     assert result["sigma"] == pytest.approx(2.0)
     assert result["least"] == 24.0 and result["greatest"] == 28.0
-    assert result["outside_share"] == 0
+    assert "outside_share" not in result
+    assert summary([24.0, 26.0, 28.0], VALID_CODES)["outside_share"] == 0
 
 
 def test_codes_outside_the_search_range_count_on_both_sides():
-    assert summary([0.6, 27.0, 30.0, 40.0])["outside_share"] == pytest.approx(0.25)
-    assert summary([27.0, 54.2, 30.0, 40.0])["outside_share"] == pytest.approx(0.25)
-    assert summary([27.0, 53.9, 1.0, 40.0])["outside_share"] == 0
+    assert summary([0.6, 27.0, 30.0, 40.0], VALID_CODES)["outside_share"] == pytest.approx(0.25)
+    assert summary([27.0, 54.2, 30.0, 40.0], VALID_CODES)["outside_share"] == pytest.approx(0.25)
+    assert summary([27.0, 53.9, 1.0, 40.0], VALID_CODES)["outside_share"] == 0
 
 
 def test_samples_read_in_numeric_order(tmp_path):
