@@ -58,7 +58,58 @@ of the bare schematic.
 
 ### 2.3 Crossings
 
+`make crossings` on commit e3d176a (2026-12-20) ran every bench once, with
+no mismatch, at four corners that the locked ones do not cover, on the
+drawn core: ff at 1.62 V and 85 C (ff_hot_low), ss at 1.98 V and -40 C
+(ss_cold_high), ss at 1.62 V and 85 C with low res and cap (ss_rc_low), and
+ff at 1.98 V and -40 C with high res and cap (ff_rc_high). Every row held at
+every crossing except the stretch row overload_recovery, 52.0 ns at
+ss_cold_high against 50 ns. The main figures are listed below.
+
+| Figure | ff_hot_low | ss_cold_high | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| ac.zt_dbohm | 75.15 | 77.75 | 75.74 | 77.66 |
+| ac.bw_mhz | 409.0 | 374.9 | 408.8 | 367.7 |
+| ac.decision_bw_mhz | 277.8 | 297.1 | 282.3 | 290.4 |
+| noise.in_rms_ua | 0.196 | 0.162 | 0.189 | 0.167 |
+| step.overshoot_pct | 0.23 | 0.18 | 0.76 | 0.21 |
+| step.overshoot_replica_pct | 0.33 | 0.24 | 0.28 | 0.29 |
+| startup.settle_ns | 180.7 | 187.9 | 228.1 | 188.1 |
+| channel.wake_us | 1.175 | 1.175 | 1.175 | 1.175 |
+| channel.stop_edges_dark | 0 | 0 | 0 | 0 |
+| channel.stop_edges_pulse | 1 | 1 | 1 | 1 |
+| channel.code (cold wake) | 36 | 38 | 38 | 36 |
+| threshold.code (settled bias) | 36 | 38 | 38 | 36 |
+| threshold.error_ua | 0.138 | 0.172 | 0.142 | 0.026 |
+| threshold.hysteresis_ua | 2.41 | 2.25 | 2.26 | 2.32 |
+| offset.trip_code | 26.38 | 28.28 | 28.22 | 26.75 |
+| power.active_mw | 2.30 | 2.91 | 2.21 | 2.99 |
+| power.sleep_ua | 1.008 | 0.006 | 0.032 | 0.006 |
+| overload.rearm_ns (stretch) | 2.85 | 51.99 | 42.15 | 40.79 |
+| overload.sleep_in_margin_mv | 740.7 | 868.8 | 564.5 | 1045.8 |
+| tia_op.inverter_ua | 191.7 | 194.1 | 176.9 | 201.4 |
+| channel_fail.cal_fail | 1 | 1 | 1 | 1 |
+| channel_skip.stop_edges_dark | 0 | 0 | 0 | 0 |
+| channel_skip.stop_edges_pulse | 1 | 1 | 1 | 1 |
+
 ### 2.4 Mismatch
+
+`make mismatch` on commit e3d176a (2026-12-20, the circuit of run 2) ran the
+offset bench over 200 fixed-seed samples at tt and at ff_hot, and the
+threshold bench over 30 samples at ss_cold. No sample raised CAL_FAIL. The
+dark trip code is the fractional code at which the dark channel trips, and
+CAL_FAIL needs a code under 1 or over 53.
+
+| Run | Figure | Samples | Mean | Sigma | Least | Greatest | CAL_FAIL |
+|---|---|---|---|---|---|---|---|
+| offset, tt | dark trip code | 200 | 27.97 | 4.29 | 14.51 | 40.56 | none |
+| offset, ff_hot | dark trip code | 200 | 26.32 | 3.97 | 13.19 | 37.71 | none |
+| threshold, ss_cold | dark trip code | 30 | 28.77 | 4.91 | 21 | 45 | none |
+| threshold, ss_cold | threshold error (uA) | 30 | 0.152 | 0.096 | 0.029 | 0.321 | |
+| threshold, ss_cold | hysteresis (uA) | 30 | 2.05 | 0.21 | 1.67 | 2.54 | |
+
+The nearer end of the valid codes lies 6.1 sigma from the mean at tt and
+6.4 sigma at ff_hot.
 
 ## 3 Use
 
