@@ -111,6 +111,22 @@ CAL_FAIL needs a code under 1 or over 53.
 The nearer end of the valid codes lies 6.1 sigma from the mean at tt and
 6.4 sigma at ff_hot.
 
+### 2.5 Cold wake and settled bias
+
+The channel bench calibrates from a cold wake, 375 ns after PD falls, and
+the threshold bench from settled bias, 950 ns after PD falls, with the clock
+stopped in between. Without mismatch the two reach the same code at every
+corner (`signoff sim signoff/gratia.toml threshold --samples 0` at each
+corner on commit e3d176a, beside the channel runs of run 2). At every search
+sample CMP sat at least 0.486 V outside the bridge's undefined band.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| channel code, cold wake | 37 | 38 | 38 | 36 | 36 |
+| threshold code, settled bias | 37 | 38 | 38 | 36 | 36 |
+| threshold error (uA) | 0.003 | 0.168 | 0.071 | 0.009 | 0.314 |
+| least CMP margin (V) | 0.540 | 0.486 | 0.486 | 0.594 | 0.594 |
+
 ## 3 Use
 
 The first command installs the Python packages, builds the logic's
