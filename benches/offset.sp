@@ -41,11 +41,11 @@ xch    vdd 0 in inr ibias lo lo lo lo lo hi hi hi seg lo lo lo lo cmp stop chann
 save cmp
 
 * code 24
-set start = -32e-6
-set end = 32e-6
+set start = -16e-6
+set end = 16e-6
 set below = $start
 set above = $end
-repeat 10
+repeat 9
   let middle = ($below + $above)/2
   set middle = "$&middle"
   alter iinr dc = $middle
@@ -63,15 +63,15 @@ let low_below_ua = $below*1e6
 let low_above_ua = $above*1e6
 print low_start_ua low_end_ua low_below_ua low_above_ua
 
-* code 32, about 4 uA lower
+* code 32, 3.8 uA to 4.2 uA lower over the samples
 alter vseg dc = $&vsupply
-let start = ($below + $above)/2 - 6e-6
-let end = ($below + $above)/2 - 2e-6
+let start = ($below + $above)/2 - 5e-6
+let end = ($below + $above)/2 - 3e-6
 set start = "$&start"
 set end = "$&end"
 set below = $start
 set above = $end
-repeat 6
+repeat 5
   let middle = ($below + $above)/2
   set middle = "$&middle"
   alter iinr dc = $middle

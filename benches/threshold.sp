@@ -23,22 +23,22 @@ ibias  vbs   ibias 10u
 * brings the logic through sleep and a CAL_SKIP wake.
 vclk1  clka  0     pulse(0 {vdd} 25n 0.5n 0.5n 24.5n 50n 5)
 vclk2  clkb  clka  pulse(0 {vdd} 850n 0.5n 0.5n 24.5n 50n 21)
-vclk3  clks  clkb  pulse(0 {vdd} 3325n 0.5n 0.5n 24.5n 50n 14)
+vclk3  clks  clkb  pulse(0 {vdd} 3200n 0.5n 0.5n 24.5n 50n 14)
 rclk   clks  clkp  50
 xbclk  clkp  0 0 vdd vdd clk   sky130_fd_sc_hd__buf_2
-ven    ens   0     pwl(0 0 100n 0 100.5n {vdd} 3310n {vdd} 3310.5n 0 3400n 0 3400.5n {vdd})
+ven    ens   0     pwl(0 0 100n 0 100.5n {vdd} 3185n {vdd} 3185.5n 0 3275n 0 3275.5n {vdd})
 ren    ens   enp   50
 xben   enp   0 0 vdd vdd en    sky130_fd_sc_hd__buf_2
-vskip  skips 0     pwl(0 0 3300n 0 3300.5n {vdd})
+vskip  skips 0     pwl(0 0 3175n 0 3175.5n {vdd})
 rskip  skips skipp 50
 xbskip skipp 0 0 vdd vdd skip  sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 *  Detector ramps
 * ----------------------------------------------------------------------------
-* calibrated: 3 up to 7 uA and down to 0 at 8 uA/us; nominal code: -10 to
-* 20 uA over 0.6 us
-iin    0     dets  pwl(0 0 1875n 0 1925n 3u 2425n 7u 3300n 0 3975n 0 4025n -10u 4625n 20u 4655n 0)
+* calibrated: 3 up to 7 uA and down to 1 uA at 8 uA/us; nominal code: -10
+* to 20 uA over 0.6 us
+iin    0     dets  pwl(0 0 1875n 0 1925n 3u 2425n 7u 3175n 1u 3180n 0 3850n 0 3900n -10u 4500n 20u 4530n 0)
 vsense dets  det   0
 cdet   det   0     1p
 rdet   det   in    100
@@ -55,15 +55,15 @@ cstop  stop  0     5f
 set wr_singlescale
 set wr_vecnames
 save vdd clk pd cmp c0 c1 c2 c3 c4 c5 vsense#branch
-tran 0.5n 4660n 0 2n
+tran 0.5n 4535n 0 2n
 let vsupply = v(vdd)
 let iin = i(vsense)
 wrdata threshold.dat vsupply iin clk pd cmp c0 c1 c2 c3 c4 c5
 let t_rise_ns = 1925
 let t_top_ns = 2425
-let t_fall_end_ns = 3300
-let t_ramp2_ns = 4025
-let t_ramp2_end_ns = 4625
+let t_fall_end_ns = 3175
+let t_ramp2_ns = 3900
+let t_ramp2_end_ns = 4500
 print t_rise_ns t_top_ns t_fall_end_ns t_ramp2_ns t_ramp2_end_ns
 .endc
 .end
