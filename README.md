@@ -38,7 +38,7 @@ Rows that are not met, and parts not built yet, are listed in
 ### 2.1 Drawn core
 
 The core is drawn by `layout/afe_core.py` from the kit's Magic device
-generators. The loads of the two TIAs are interleaved finger by finger,
+generators, and covers 28,639 um2 (afe_core.area_um2 of run 4 below). The loads of the two TIAs are interleaved finger by finger,
 their input sinks and booster devices in units of two fingers (ABBA), each
 row with a dummy at both ends. The two M1 sit in mirror image in their own
 p-wells inside one deep n-well tied to VDD, and the postamp pair is a
@@ -47,6 +47,91 @@ common-centroid quad of half devices.
 ![Layout of afe_core](doc/afe_core.png)
 
 <!-- results begin: written by gratia/report.py -->
+The rows below are the figures of run 4 (`bash .ci/run` on a clean clone of commit bfe569c with an empty HOME, 2026-12-21, 1404 s wall on 8 cores in all). Each cell is the worst value at that corner.
+
+| Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| transimpedance | ac.zt_dbohm | ≥ 66 | dBohm | 76.38 | 78.3 | 78.09 | 75.28 | 74.89 |
+| bandwidth | ac.bw_mhz | ≥ 220 | MHz | 394.3 | 358.3 | 338.9 | 448.8 | 417.4 |
+| noise | noise.in_rms_ua | ≤ 0.3 | uA | 0.1813 | 0.1571 | 0.1865 | 0.1711 | 0.1989 |
+| threshold_error | threshold.error_ua | ≤ 1 | uA | 0.1691 (worst of 8) | 0.3061 (worst of 8) | 0.3367 (worst of 8) | 0.4583 (worst of 8) | 0.3943 (worst of 8) |
+| threshold_error_uncalibrated | threshold.error_uncal_ua | printed (stretch) | uA | 8.569 (worst of 8) | 9.355 (worst of 8) | 7.804 (worst of 8) | 9.136 (worst of 8) | 7.336 (worst of 8) |
+| function_typical | channel.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | – | – | – | – |
+| function | channel.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | 1 | 1 | 1 | 1 |
+| dark | channel.stop_edges_dark | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 |
+| stability | step.overshoot_pct | ≤ 20 | % | 0.206 | 0.1725 | 0.8452 | 0.2331 | 0.2306 |
+| stability_replica | step.overshoot_replica_pct | ≤ 20 | % | 0.289 | 0.2393 | 0.2615 | 0.3099 | 0.3238 |
+| overload_recovery | overload.rearm_ns | ≤ 50 (stretch) | ns | 45.2 | 52.89 | 55.25 | 31.8 | 2.743 |
+| transimpedance_stretch | ac.zt_dbohm | ≥ 70 (stretch) | dBohm | 76.38 | 78.3 | 78.09 | 75.28 | 74.89 |
+| wake_time | channel.wake_us | ≤ 1.5 | us | 1.175 | 1.175 | 1.175 | 1.175 | 1.175 |
+| startup | startup.settle_ns | ≤ 300 | ns | 230.4 | 207.1 | 265.7 | 163.7 | 178.9 |
+| active_power | power.active_mw | ≤ 5.4 | mW | 2.622 | – | – | – | – |
+| sleep_current | power.sleep_ua | ≤ 2 | uA | – | – | – | – | 1.178 |
+| model_bandwidth | model.bw_error_pct | ≤ 10 | % | not run | not run | not run | not run | not run |
+| logic_bench | logic.failures | ≤ 0 |  | not run | – | – | – | – |
+| logic_reset | reset.unknown_outputs | ≤ 0 |  | not run | – | – | – | – |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | not run | – | – | – | – |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | not run | – | – | – | – |
+| flow_violations | flow.route_violations | ≤ 0 |  | not run | – | – | – | – |
+| sleep_clamp | overload.sleep_in_margin_mv | ≥ 0 | mV | 814.6 | 516.7 | 562.4 | 1046 | 1110 |
+| booster_current | tia_op.inverter_ua | ≥ 100 | uA | 194.1 | 149.2 | 176.9 | 201.4 | 217.7 |
+| offset_sigma | offset.trip_code | ≤ 6 |  | 3.339 | 3.88 | 3.016 | 3.671 | 2.972 |
+| offset_mean | offset.trip_code | ≥ 24 and ≤ 30 |  | 27.09 | 28.41 | 27.99 | 26.02 | 25.48 |
+| hysteresis | threshold.hysteresis_ua | ≥ 1.6 | uA | 2.107 (worst of 8) | 1.725 (worst of 8) | 2.022 (worst of 8) | 1.939 (worst of 8) | 2.289 (worst of 8) |
+| decision_bandwidth | ac.decision_bw_mhz | ≥ 220 | MHz | 288.3 | 282.8 | 247.7 | 333.7 | 285.6 |
+| calibration_fail_flag | channel_fail.cal_fail | ≥ 1 |  | 1 | – | – | – | – |
+| calibration_fail_code | channel_fail.code | ≥ 63 and ≤ 63 |  | 63 | – | – | – | – |
+| calibration_fail_armed | channel_fail.armed | ≤ 0 |  | 0 | – | – | – | – |
+| calibration_fail_stop | channel_fail.stop_edges | ≤ 0 |  | 0 | – | – | – | – |
+| skip_dark | channel_skip.stop_edges_dark | ≤ 0 |  | 0 | 0 | – | – | – |
+| skip_function | channel_skip.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | 1 | – | – | – |
+
+The same run printed the following figures for the design review, as a range over the mismatch samples where there are any.
+
+| Figure | Finding | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| ac.rload_ohm | R1 | ohm | 1680 | 1773 | 2063 | 1442 | 1684 |
+| tia_op.inverter_ua | R3, S2 | uA | 194.1 | 149.2 | 176.9 | 201.4 | 217.7 |
+| tia_op.m1_gate_v | R3 | V | 1.206 | 1.362 | 1.241 | 1.171 | 1.052 |
+| tia_op.load_vsd_over_vov | R2 |  | 0.3604 | 0.4002 | 0.3783 | 0.3607 | 0.3329 |
+| tia_op.m1_margin_v | R3 | V | 0.8055 | 0.6079 | 0.5563 | 1.053 | 1.02 |
+| tia_op.sink_margin_v | R3 | V | 0.2149 | 0.3308 | 0.174 | 0.273 | 0.1295 |
+| tia_op.ni_margin_v | R3 | V | 1.125 | 1.302 | 1.142 | 1.109 | 0.9554 |
+| tia_op.pi_margin_v | R3 | V | 0.3621 | 0.08587 | 0.1259 | 0.6094 | 0.6443 |
+| tia_op.pair_margin_v | R3 | V | 0.715 | 0.7184 | 0.6436 | 0.8096 | 0.7342 |
+| tia_op.tail_margin_v | R3 | V | 0.463 | 0.3269 | 0.2548 | 0.6718 | 0.6172 |
+| threshold.dark_trip_code | R5 |  | 23 to 43 | 25 to 45 | 25 to 42 | 22 to 44 | 21 to 41 |
+| threshold.error_signed_ua | R4 | uA | -0.1177 to 0.1691 | -0.3061 to 0.1821 | -0.1031 to 0.3367 | -0.06972 to 0.4583 | -0.1862 to 0.3943 |
+| power.sleep_vibias_v | R9 | V | 0.003909 | not run | not run | not run | 0.003819 |
+| threshold.code | F2, F3 |  | 33 to 53 | 35 to 55 | 35 to 52 | 32 to 54 | 31 to 51 |
+| channel.code | F2, F3 |  | 37 | 38 | 38 | 36 | 36 |
+| threshold.first_sample_ns | F3, G4 | ns | 949.7 to 949.8 | 949.7 to 949.8 | 949.6 to 949.7 | 949.7 to 949.8 | 949.7 to 949.8 |
+| channel.first_sample_ns | F3, G4 | ns | 374.7 | 374.8 | 374.7 | 374.8 | 374.7 |
+| threshold.trip_fall_ua | F4 | uA | 2.457 to 3.062 | 2.606 to 3.359 | 2.661 to 3.209 | 2.581 to 3.335 | 2.162 to 2.929 |
+| noise.decision_in_rms_ua | F4, F5 | uA | 0.2914 | 0.2454 | 0.2781 | 0.2878 | 0.3203 |
+| threshold.cmp_margin_v | F7 | V | 0.54 | 0.486 | 0.486 | 0.594 | 0.594 to 0.594 |
+| channel.cmp_margin_v | F7 | V | 0.54 | 0.486 | 0.486 | 0.594 | 0.594 |
+| startup.pd_in_v | F8 | V | 2.455e-07 | 2.918e-08 | 1.548e-06 | 2.889e-08 | 2.17e-05 |
+| startup.pd_inr_v | F8 | V | 4.627e-07 | 1.962e-07 | 1.914e-06 | 1.74e-07 | 2.745e-05 |
+| offset.lsb_ua | F1 | uA | 0.4883 to 0.5195 | 0.4727 to 0.5117 | 0.4883 to 0.5117 | 0.4883 to 0.5273 | 0.4961 to 0.5273 |
+
+Each bench took the following time in that run, as wall seconds of its runs, each run one ngspice thread with eight running at once.
+
+| Bench | Runs | Seconds in all | Longest run (s) |
+|---|---|---|---|
+| ac | 5 | 38 | 10 |
+| channel | 5 | 588 | 133 |
+| channel_fail | 1 | 60 | 60 |
+| channel_skip | 2 | 145 | 74 |
+| noise | 5 | 43 | 10 |
+| offset | 150 | 2958 | 40 |
+| overload | 5 | 396 | 95 |
+| power | 2 | 126 | 66 |
+| startup | 5 | 139 | 31 |
+| step | 5 | 143 | 32 |
+| threshold | 40 | 5492 | 166 |
+| tia_op | 5 | 2 | 0 |
+| all | | 10131 | |
 <!-- results end -->
 
 The core's own configuration, `signoff/afe_core.toml`, holds the drawn core
@@ -54,6 +139,11 @@ to its bandwidth alone, and requires zero DRC errors in the kit's KLayout
 deck and in Magic, and an LVS match with netgen.
 
 <!-- core begin: written by gratia/report.py -->
+The rows below are the figures of the same run 4. Each cell is the worst value at that corner.
+
+| Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| core_bandwidth | core.bw_mhz | ≥ 220 | MHz | 423.6 | 387.4 | 364.1 | 481.2 | 448.3 |
 <!-- core end -->
 
 ### 2.2 Schematic
