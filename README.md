@@ -38,11 +38,12 @@ Rows that are not met, and parts not built yet, are listed in
 ### 2.1 Drawn core
 
 The core is drawn by `layout/afe_core.py` from the kit's Magic device
-generators, and covers 28,639 um2 (afe_core.area_um2 of run 4 below). The loads of the two TIAs are interleaved finger by finger,
-their input sinks and booster devices in units of two fingers (ABBA), each
-row with a dummy at both ends. The two M1 sit in mirror image in their own
-p-wells inside one deep n-well tied to VDD, and the postamp pair is a
-common-centroid quad of half devices.
+generators, and covers 28,639 um2 (afe_core.area_um2 of run 4 below). The
+loads of the two TIAs are interleaved finger by finger, their input sinks
+and booster devices in units of two fingers (ABBA), each row with a dummy at
+both ends. The two M1 sit in mirror image in their own p-wells inside one
+deep n-well tied to VDD, and the postamp pair is a common-centroid quad of
+half devices.
 
 ![Layout of afe_core](doc/afe_core.png)
 
