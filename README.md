@@ -135,6 +135,11 @@ Each bench took the following time in that run, as wall seconds of its runs, eac
 | all | | 10131 | |
 <!-- results end -->
 
+A second clean-clone run of `bash .ci/run`, on commit d3bb4e5 (only
+documents changed since run 4), gave the same figures digit for digit and
+took 1791 s, with every bench about a quarter slower. The wall time of a
+CI run on this machine varies by that much.
+
 The core's own configuration, `signoff/afe_core.toml`, holds the drawn core
 to its bandwidth alone, and requires zero DRC errors in the kit's KLayout
 deck and in Magic, and an LVS match with netgen.
