@@ -33,11 +33,12 @@ xdn2   NREF  NREF  VSS VSS  sky130_fd_pr__nfet_01v8      w=1    l=1
 *  TIA lines
 * ----------------------------------------------------------------------------
 * input sink diode, two unit fingers of the TIA sink at 20 uA, so the
-* 3 pF of sink gates on NSINK settles within the wake wait
+* 1.5 pF of sink gates on NSINK settles within the wake wait
 xpsk   NSINK PREF  VDD VDD  sky130_fd_pr__pfet_01v8      w=4    l=1
 + ad=1.16  as=1.16  pd=8.58  ps=8.58
 xdsk   NSINK NSINK SKDEG VSS  sky130_fd_pr__nfet_01v8    w=3    l=2    nf=2
 + ad=0.44  as=0.87  pd=3.58  ps=7.16
+* 15 times the sinks' degeneration, 5.9 kohm at tt, to keep the mirror ratio
 xrsk   SKDEG VSS   VSS  sky130_fd_pr__res_high_po_0p35 l=5
 
 * Booster PMOS diode, four unit fingers of its current source at 40 uA. The
