@@ -1,0 +1,260 @@
+// ============================================================================
+//  logic_tb.sv    self-checking testbench of cal_ctrl around the channel model
+// ============================================================================
+`timescale 1ps/1fs
+
+// The bench current into INR sets the dark trip code of each case: the
+// channel trips at the fractional code TRIP, so the search must end on
+// ceil(TRIP) - 1. Clock and stimulus sit half a picosecond off the model's
+// steps, so that no event shares a time slot with a model step.
+module logic_tb;
+
+    import channel_params::*;
+
+    localparam int  PERIOD         = 50000;
+    localparam real TRANSIMPEDANCE = R_LOAD * A_POST;
+    localparam real THRESHOLD      = 5.0e-6;
+    localparam real QUANTISATION   = 0.25e-6;
+    localparam int  NOMINAL_CODE   = 36;
+
+    logic       clk = 1'b0;
+    logic       en = 1'b0;
+    logic       cal_skip = 1'b0;
+    logic       cmp;
+    logic       pd;
+    logic       hyst_en;
+    logic [9:0] dac;
+    logic       armed;
+    logic [5:0] code;
+    logic       cal_fail;
+    logic       stop;
+    real        i_det = 0.0;
+    real        i_inr = 0.0;
+    real        v_decision;
+    real        v_first;
+
+    int  quantisation_failures = 0;
+    int  sequence_failures = 0;
+    int  cases = 0;
+    real error_low = 1.0;
+    real error_high = -1.0;
+    int  stop_edges = 0;
+    time last_change = 0;
+
+    cal_ctrl control (
+        .clk      (clk),
+        .en       (en),
+        .cal_skip (cal_skip),
+        .cmp      (cmp),
+        .pd       (pd),
+        .hyst_en  (hyst_en),
+        .dac      (dac),
+        .armed    (armed),
+        .code     (code),
+        .cal_fail (cal_fail)
+    );
+
+    gratia_channel channel (
+        .i_det      (i_det),
+        .i_inr      (i_inr),
+        .pd         (pd),
+        .hyst_en    (hyst_en),
+        .dac        (dac),
+        .cmp        (cmp),
+        .v_decision (v_decision),
+        .v_first    (v_first)
+    );
+
+    assign stop = cmp & armed;
+
+    initial begin
+        #0.5;
+        forever #(PERIOD / 2) clk = !clk;
+    end
+
+    // quantisation misses are counted apart from the sequence
+    task automatic fail(input string message, input bit quantisation = 1'b0);
+        if (quantisation)
+            quantisation_failures++;
+        else
+            sequence_failures++;
+        $display("FAIL at %0d ns: %s", $time / 1000, message);
+    endtask
+
+    // ========================================================================
+    //  Monitors
+    // ========================================================================
+
+    always @(posedge stop) stop_edges++;
+
+    // arming waits a full cycle after the last DAC or HYST_EN change
+    always @(dac or hyst_en) begin
+        if (armed)
+            fail("DAC or HYST_EN changed while ARMED");
+        last_change = $time;
+    end
+
+    always @(posedge armed)
+        if ($time - last_change < PERIOD - 1000)
+            fail($sformatf("ARMED rose %0d ps after a DAC or HYST_EN change", $time - last_change));
+
+    always @(posedge pd)
+        if (armed)
+            fail("PD rose while ARMED was high");
+
+    // ========================================================================
+    //  Stimulus
+    // ========================================================================
+
+    function automatic real inr_for_trip(input real trip);
+        return I_OFFSET + I_PEDESTAL - V_OFFSET_SEARCH / TRANSIMPEDANCE - I_LSB * trip;
+    endfunction
+
+    // 10 uA, 3.8 ns FWHM, 1 ns rise, in 10 ps steps
+    task automatic return_pulse();
+        for (int step = 0; step <= 505; step++) begin
+            if (step < 125)
+                i_det = 10.0e-6 * step / 125.0;
+            else if (step < 380)
+                i_det = 10.0e-6;
+            else
+                i_det = 10.0e-6 * (505 - step) / 125.0;
+            #10;
+        end
+        i_det = 0.0;
+    endtask
+
+    // input current at the first STOP edge of a slow ramp over 4 to 6 uA
+    task automatic armed_trip(output real trip, output bit found);
+        found = 1'b0;
+        trip  = 0.0;
+        for (int step = 0; step <= 1000; step++) begin
+            i_det = 4.0e-6 + 2.0e-9 * step;
+            #1000;
+            if (stop && !found) begin
+                trip  = i_det;
+                found = 1'b1;
+            end
+        end
+        i_det = 0.0;
+    endtask
+
+    task automatic wake();
+        @(posedge clk);
+        #10000 en = 1'b1;
+        repeat (30) @(posedge clk);
+    endtask
+
+    task automatic sleep();
+        #10000 en = 1'b0;
+        #1000;
+        if (armed)
+            fail("ARMED still high 1 ns after EN fell");
+        repeat (4) @(posedge clk);
+        if (!pd)
+            fail("PD low four cycles after EN fell");
+    endtask
+
+    // One wake at dark trip code TRIP. A valid code must arm with the sum, a
+    // code of 0 or above 53 must fail the calibration; either must stay
+    // dark, and a return must give one STOP edge only if armed.
+    task automatic calibrate(input real trip, input bit skip, input bit measure, input string name);
+        int  edges;
+        int  expected;
+        int  result;
+        real error;
+        real trip_current;
+        bit  found;
+        bit  invalid;
+
+        cases++;
+        result   = int'($ceil(trip)) - 1;
+        invalid  = !skip && (result == 0 || result > 53);
+        expected = skip ? NOMINAL_CODE : invalid ? 63 : result + 10;
+        i_inr    = inr_for_trip(trip);
+        cal_skip = skip;
+        edges    = stop_edges;
+        wake();
+
+        if (cal_fail !== invalid)
+            fail($sformatf("%s: CAL_FAIL %b, expected %b", name, cal_fail, invalid));
+        if (code !== expected)
+            fail($sformatf("%s: CODE %0d, expected %0d", name, code, expected));
+        if (armed !== !invalid)
+            fail($sformatf("%s: ARMED %b, expected %b", name, armed, !invalid));
+        repeat (10) @(posedge clk);
+        if (stop_edges != edges)
+            fail($sformatf("%s: %0d STOP edges with a dark input", name, stop_edges - edges));
+
+        if (measure) begin
+            armed_trip(trip_current, found);
+            error = trip_current - THRESHOLD;
+            if (!found)
+                fail($sformatf("%s: no STOP edge on the ramp to 6 uA", name));
+            else if (error > QUANTISATION || error < -QUANTISATION)
+                fail($sformatf("%s: armed error %.3f uA", name, error * 1e6), 1'b1);
+            if (found) begin
+                error_low  = error < error_low ? error : error_low;
+                error_high = error > error_high ? error : error_high;
+            end
+            $display("trip %.3f  code %0d  armed error %.4f uA", trip, code, error * 1e6);
+        end else begin
+            edges = stop_edges;
+            return_pulse();
+            repeat (2) @(posedge clk);
+            if (stop_edges - edges != (invalid ? 0 : 1))
+                fail($sformatf("%s: %0d STOP edges for a 10 uA return", name, stop_edges - edges));
+        end
+        sleep();
+    endtask
+
+    // ========================================================================
+    //  Cases
+    // ========================================================================
+
+    initial begin
+        automatic int trip_codes[6] = '{0, 1, 53, 54, 58, 63};
+        real trip;
+
+        repeat (3) @(posedge clk);
+
+        // quantisation over one LSB
+        for (int step = 0; step < 20; step++)
+            calibrate(27.025 + 0.05 * step, 1'b0, 1'b1, $sformatf("offset step %0d", step));
+
+        // overflow of the sum
+        foreach (trip_codes[index])
+            calibrate(trip_codes[index] + 0.5, 1'b0, 1'b0, $sformatf("trip code %0d", trip_codes[index]));
+
+        // nominal code
+        calibrate(27.5, 1'b1, 1'b0, "CAL_SKIP");
+
+        // EN dropped mid-search, then a full wake
+        cases++;
+        i_inr = inr_for_trip(30.5);
+        cal_skip = 1'b0;
+        @(posedge clk);
+        #10000 en = 1'b1;
+        repeat (14) @(posedge clk);
+        sleep();
+        calibrate(30.5, 1'b0, 1'b0, "wake after a dropped search");
+
+        // EN dropped while armed, between clock edges
+        cases++;
+        i_inr = inr_for_trip(22.5);
+        wake();
+        if (!armed)
+            fail("EN while armed: not armed");
+        #7000;
+        sleep();
+
+        $display("cases = %0d", cases);
+        $display("error_low_ua = %.4f", error_low * 1e6);
+        $display("error_high_ua = %.4f", error_high * 1e6);
+        $display("quantisation_failures = %0d", quantisation_failures);
+        $display("sequence_failures = %0d", sequence_failures);
+        $display("failures = %0d", quantisation_failures + sequence_failures);
+        $finish;
+    end
+
+endmodule

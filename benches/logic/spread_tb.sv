@@ -1,0 +1,66 @@
+// ============================================================================
+//  spread_tb.sv    calibration codes of the noisy channel model
+// ============================================================================
+`timescale 1ps/1fs
+
+// CALIBRATIONS wakes of the channel at its own offset, each a full search
+// with the model's noise on, and the code of each written out.
+module spread_tb;
+
+    localparam int PERIOD       = 50000;
+    localparam int CALIBRATIONS = 200;
+
+    logic       clk = 1'b0;
+    logic       en = 1'b0;
+    logic       cmp;
+    logic       pd;
+    logic       hyst_en;
+    logic [9:0] dac;
+    logic       armed;
+    logic [5:0] code;
+    logic       cal_fail;
+    real        v_decision;
+    real        v_first;
+
+    cal_ctrl control (
+        .clk      (clk),
+        .en       (en),
+        .cal_skip (1'b0),
+        .cmp      (cmp),
+        .pd       (pd),
+        .hyst_en  (hyst_en),
+        .dac      (dac),
+        .armed    (armed),
+        .code     (code),
+        .cal_fail (cal_fail)
+    );
+
+    gratia_channel channel (
+        .i_det      (0.0),
+        .i_inr      (0.0),
+        .pd         (pd),
+        .hyst_en    (hyst_en),
+        .dac        (dac),
+        .cmp        (cmp),
+        .v_decision (v_decision),
+        .v_first    (v_first)
+    );
+
+    initial begin
+        #0.5;
+        forever #(PERIOD / 2) clk = !clk;
+    end
+
+    initial begin
+        repeat (3) @(posedge clk);
+        for (int index = 0; index < CALIBRATIONS; index++) begin
+            #10000 en = 1'b1;
+            repeat (28) @(posedge clk);
+            $display("code = %0d armed = %0b cal_fail = %0b", code, armed, cal_fail);
+            #10000 en = 1'b0;
+            repeat (4) @(posedge clk);
+        end
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,213 @@
+# ============================================================================
+#  model.py    channel model fitted to block runs, against the transistors
+# ============================================================================
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gratia import fit, measure
+from gratia.waves import MeasureError, read_table, read_values
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+MODEL = ROOT / "model" / "gratia_channel.sv"
+BANDWIDTH_BENCH = ROOT / "model" / "bandwidth_tb.sv"
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+FREQUENCY = np.logspace(6, 10, 161)
+NOISE_BAND = (1e6, 220e6)
+SEARCH_FIT_HIGH = 100e6
+IMPULSE_CHARGE = 1e-15
+
+
+# ----------------------------------------------------------------------------
+#  Block runs
+# ----------------------------------------------------------------------------
+
+def run_deck(folder, name):
+    """Runs one deck of benches/model in folder and returns its log."""
+    shutil.copy(DECKS / f"{name}.sp", folder / f"{name}.sp")
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder,
+                            capture_output=True, text=True, timeout=1800)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    failed = re.search(r"^\s*error|simulation\(s\) aborted|no such vector", text, re.IGNORECASE | re.MULTILINE)
+    if result.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit {result.returncode}"
+        raise MeasureError(f"{name}.sp failed in {folder} ({reason.strip()})")
+    return log
+
+
+def block_runs(folder, header, netlist):
+    """Core, comparator and DAC alone, at the corner of header."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "signoff.inc").write_text(
+        f".include {header}\n.include {netlist}\n.include {ROOT / 'cells' / 'channel.spice'}\n")
+    core = read_values(run_deck(folder, "core"), ["vp_v", "vn_v", "in_v", "inr_v"])
+    common_mode = (core["vp_v"] + core["vn_v"]) / 2
+    (folder / "level.inc").write_text(
+        f".param common_mode={common_mode:.6f}\n.param replica_input={core['inr_v']:.6f}\n")
+    run_deck(folder, "comparator")
+    run_deck(folder, "dac")
+    return core
+
+
+def _complex(table, name):
+    return table[f"{name}_re"] + 1j * table[f"{name}_im"]
+
+
+# ----------------------------------------------------------------------------
+#  Fit
+# ----------------------------------------------------------------------------
+
+def fit_channel(folder, vdd):
+    """Model parameters from the block runs in folder, and the fit errors."""
+    names = ["frequency"] + [f"{node}_{part}" for node in ("det", "in", "outm", "outr", "vd") for part in ("re", "im")]
+    main = read_table(folder / "main.dat", names)
+    frequency = main["frequency"]
+    current = (_complex(main, "det") - _complex(main, "in")) / fit.DETECTOR_R
+    tia = _complex(main, "outm") - _complex(main, "outr")
+    decision = _complex(main, "vd")
+
+    # TIA pair and detector
+    parameters, rgc_error = fit.fit_rgc(frequency, _complex(main, "in") / current, tia)
+
+    # postamp, unloaded, and its output impedance
+    (parameters["A_POST"], parameters["TAU_POST"]), post_error = fit.fit_pole(frequency, decision / tia)
+    output = read_table(folder / "output.dat", ["frequency", "zd_re", "zd_im"])
+    (parameters["R_POST"], parameters["C_POST"]), _ = fit.fit_parallel_rc(output["frequency"], _complex(output, "zd"))
+
+    # comparator input and first stage; the stage inverts, and its gain
+    # is taken at the trip point with the band limit in
+    armed = read_table(folder / "armed.dat", ["frequency", "y_re", "y_im", "h_re", "h_im"])
+    (parameters["R_COMPARATOR"], parameters["C_COMPARATOR"]), _ = fit.fit_series_rc(armed["frequency"], _complex(armed, "y"))
+    (_, parameters["TAU_ARMED"]), _ = fit.fit_pole(armed["frequency"], -_complex(armed, "h"))
+    band_limited = read_table(folder / "search.dat", ["frequency", "h_re", "h_im"])
+    (parameters["A_FIRST"], parameters["TAU_SEARCH"]), _ = fit.fit_pole(
+        band_limited["frequency"], -_complex(band_limited, "h"), high=SEARCH_FIT_HIGH)
+
+    # trip points of the comparator alone
+    search = read_values(folder / "comparator.log", ["search_below_v", "search_above_v"])
+    parameters["V_OFFSET_SEARCH"] = (search["search_below_v"] + search["search_above_v"]) / 2
+    ramp = read_table(folder / "ramp.dat", ["time", "vd", "out"])
+    parameters["V_OFFSET_ARMED"] = fit.trip_point(ramp["vd"], ramp["out"], vdd / 2)
+    parameters["V_HYSTERESIS"] = parameters["V_OFFSET_ARMED"] - fit.trip_point(ramp["vd"], ramp["out"], vdd / 2, rising=False)
+
+    # core offset as a detector current
+    core = read_values(folder / "core.log", ["vp_v", "vn_v"])
+    parameters["I_OFFSET"] = (core["vp_v"] - core["vn_v"]) / decision[0].real
+
+    # DAC and pedestal, net currents into INR
+    dac = read_values(folder / "dac.log", ["zero_ua", "half_ua", "full_ua"])
+    parameters["I_PEDESTAL"] = -dac["zero_ua"] * 1e-6
+    parameters["I_HALF"] = (dac["half_ua"] - dac["zero_ua"]) * 1e-6
+    parameters["I_LSB"] = (dac["full_ua"] - dac["zero_ua"]) * 1e-6 / 63
+
+    # white densities of the core's input-referred current, and of the
+    # comparator's input voltage inside its band limit
+    noise = read_table(folder / "noise.dat", ["frequency", "density"])
+    band = NOISE_BAND[1] - NOISE_BAND[0]
+    parameters["NOISE_CURRENT"] = measure.integrated_rms(noise["frequency"], noise["density"], *NOISE_BAND) / math.sqrt(band)
+    comparator_noise = read_table(folder / "comparator_noise.dat", ["frequency", "density"])
+    corner = 1 / (2 * math.pi * parameters["TAU_SEARCH"])
+    parameters["NOISE_VOLTAGE"] = (measure.integrated_rms(comparator_noise["frequency"], comparator_noise["density"], 1e6, corner)
+                                   / math.sqrt(corner - 1e6))
+
+    for name in ("I_PEDESTAL", "I_HALF", "I_LSB"):
+        if not parameters[name] > 0:
+            raise MeasureError(f"{name} of {parameters[name]:.4g} A is not positive")
+    if not parameters["V_HYSTERESIS"] > 0:
+        raise MeasureError("the comparator shows no hysteresis")
+    return parameters, {"fit_rgc_pct": rgc_error * 100, "fit_post_pct": post_error * 100}
+
+
+def write_parameters(path, parameters, corner, seed=1, noise=False):
+    """The parameters as the package channel_params of the model."""
+    lines = [
+        "// " + "=" * 76,
+        "//  channel_params.sv    channel model parameters at one corner",
+        "// " + "=" * 76,
+        f"// Generated by gratia/model.py from the block runs at {corner}.",
+        "package channel_params;",
+        f"    localparam real C_DET = {fit.DETECTOR_C:.6e};",
+        f"    localparam real R_DET = {fit.DETECTOR_R:.6e};",
+    ]
+    for name, value in parameters.items():
+        lines.append(f"    localparam real {name} = {value:.9e};")
+    lines.append(f"    localparam bit NOISE_ON = 1'b{int(noise)};")
+    lines.append(f"    localparam int unsigned NOISE_SEED = {seed};")
+    lines.append("endpackage")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+#  Bandwidths
+# ----------------------------------------------------------------------------
+
+def model_response(folder):
+    """Transimpedance of the model over FREQUENCY, from its simulated impulse response."""
+    image = folder / "bandwidth.vvp"
+    sources = [folder / "channel_params.sv", MODEL, BANDWIDTH_BENCH]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True,
+                   capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["vvp", "-n", str(image), f"+out={folder / 'impulse.dat'}"],
+                            capture_output=True, text=True, timeout=1200)
+    if result.returncode != 0:
+        raise MeasureError(f"the model's impulse run failed: {result.stdout[-400:]}")
+    record = read_table(folder / "impulse.dat", ["time", "vd"])
+    return np.abs(fit.impulse_spectrum(record["time"], record["vd"], FREQUENCY))
+
+
+def chain_response(folder):
+    run_deck(folder, "chain")
+    table = read_table(folder / "chain.dat", ["frequency", "zt"])
+    return table["frequency"], table["zt"]
+
+
+def compare(folder, header, netlist, corner, vdd):
+    block_runs(folder, header, netlist)
+    parameters, errors = fit_channel(folder, vdd)
+    write_parameters(folder / "channel_params.sv", parameters, corner)
+    model = model_response(folder)
+    frequency, chain = chain_response(folder)
+    model_bw = measure.bandwidth_hz(FREQUENCY, model)
+    chain_bw = measure.bandwidth_hz(frequency, chain)
+    figures = {
+        "bw_mhz": model_bw / 1e6,
+        "chain_bw_mhz": chain_bw / 1e6,
+        "bw_error_pct": abs(model_bw - chain_bw) / chain_bw * 100,
+        "zt_dbohm": measure.low_frequency_db(FREQUENCY, model),
+        "chain_zt_dbohm": measure.low_frequency_db(frequency, chain),
+    }
+    figures.update(errors)
+    return figures
+
+
+def main(argv):
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    corner, vdd = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_VDD")
+    if not (str(folder) and folder.is_dir() and header and netlist and corner and vdd):
+        print("model: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD must be set",
+              file=sys.stderr)
+        return 2
+    try:
+        figures = compare(folder, header, netlist, corner, float(vdd))
+    except (MeasureError, subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
