@@ -8,7 +8,7 @@ RTL        := rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
 CORE_GDS   := $(BUILD)/gds/afe_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout picture test signoff check crossings mismatch clean
+.PHONY: all cosim layout picture test signoff check crossings mismatch calibration clean
 
 all: cosim layout
 
@@ -70,6 +70,12 @@ mismatch: cosim layout
 	done
 	python3 -m gratia.spread $(BUILD)/mismatch/threshold.ss_cold/spec threshold ss_cold dark_trip_code codes \
 	    | tee -a $(BUILD)/mismatch/summary.txt
+
+# 200 noisy calibrations of the model fitted at ss_hot
+calibration: layout
+	rm -rf $(BUILD)/calibration
+	signoff sim sweeps/calibration.toml spread --corner ss_hot --out $(BUILD)/calibration \
+	    | tee $(BUILD)/calibration.log
 
 $(CORE_GDS): layout/afe_core.py
 	$(PYTHON_EXE) layout/afe_core.py
