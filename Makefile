@@ -8,7 +8,7 @@ RTL        := rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
 CORE_GDS   := $(BUILD)/gds/afe_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout picture test signoff check crossings mismatch clean
+.PHONY: all cosim layout picture test flow signoff check crossings mismatch clean
 
 all: cosim layout
 
@@ -20,6 +20,10 @@ picture: doc/afe_core.png
 
 test:
 	python3 -m pytest -q tests
+
+# stock OpenROAD flow of cal_ctrl on sky130hd, timed at slow and fast
+flow:
+	python3 flow/run.py $(BUILD)/flow
 
 # every configuration in signoff/, the included limits files aside
 signoff: cosim layout
