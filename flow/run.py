@@ -107,9 +107,9 @@ def figures(logs, corner_logs):
     drc = read_metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")
     antenna = read_metric(logs / "5_2_route.json", "detailedroute__antenna__violating__nets")
     return {
-        "flow.setup_slack_ns": min(slacks["setup"] for slacks in corners.values()),
-        "flow.hold_slack_ns": min(slacks["hold"] for slacks in corners.values()),
-        "flow.route_violations": drc + antenna,
+        "setup_slack_ns": min(slacks["setup"] for slacks in corners.values()),
+        "hold_slack_ns": min(slacks["hold"] for slacks in corners.values()),
+        "route_violations": drc + antenna,
     }
 
 
@@ -198,9 +198,9 @@ def main(arguments):
         slacks = read_corner(corner_logs[corner])
         print(f"{corner} corner slack {slacks['setup']:.3f} ns setup and {slacks['hold']:.3f} ns hold")
 
-    print(f"flow.setup_slack_ns = {values['flow.setup_slack_ns']:.6g}")
-    print(f"flow.hold_slack_ns = {values['flow.hold_slack_ns']:.6g}")
-    print(f"flow.route_violations = {values['flow.route_violations']:.0f}")
+    print(f"setup_slack_ns = {values['setup_slack_ns']:.6g}")
+    print(f"hold_slack_ns = {values['hold_slack_ns']:.6g}")
+    print(f"route_violations = {values['route_violations']:.0f}")
 
 
 if __name__ == "__main__":

@@ -39,9 +39,9 @@ def test_known_figures(tmp_path):
         "fast": write_sta(tmp_path / "sta_fast.log", 9.0, -0.125),
     }
     assert figures(tmp_path, corners) == {
-        "flow.setup_slack_ns": 7.5,
-        "flow.hold_slack_ns": -0.125,
-        "flow.route_violations": 3,
+        "setup_slack_ns": 7.5,
+        "hold_slack_ns": -0.125,
+        "route_violations": 3,
     }
 
 
@@ -51,8 +51,8 @@ def test_worst_corner_in_either_order(tmp_path, order):
     slacks = {"slow": (3.25, 0.5), "fast": (6.0, 0.0625)}
     corners = {corner: write_sta(tmp_path / f"sta_{corner}.log", *slacks[corner]) for corner in order}
     values = figures(tmp_path, corners)
-    assert values["flow.setup_slack_ns"] == 3.25
-    assert values["flow.hold_slack_ns"] == 0.0625
+    assert values["setup_slack_ns"] == 3.25
+    assert values["hold_slack_ns"] == 0.0625
 
 
 # ----------------------------------------------------------------------------
