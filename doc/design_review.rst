@@ -59,8 +59,9 @@ Where the covering run does not exist yet, the table says so.
      - Erodes margin
      - A half-unit cell at INR turns on with HYST_EN.
      - threshold bench at every corner over mismatch. The logic bench
-       sweep of the model's offset is not built yet (the model is not
-       built).
+       sweeps the model's dark trip code over one LSB in steps of 0.05 LSB
+       (row logic_bench). Unmet at tt: the armed error spans -0.18 uA to
+       +0.30 uA (design note 7.1), listed in the pending list.
    * - R5
      - Adding 10 codes to a binary DAC switches up to 62 units near
        mid-range.
@@ -75,8 +76,10 @@ Where the covering run does not exist yet, the table says so.
      - 7-bit sum; a trip code of 0 or above 53 raises CAL_FAIL, holds
        ARMED low and saturates CODE at 63.
      - Icarus testbench of cal_ctrl with trip codes 0, 1, 26, 53, 54, 58
-       and 63. The ``channel_fail`` bench at tt draws 20 uA out of INR
-       (see G5).
+       and 63. The logic bench around the model with trip codes 0, 1, 53,
+       54, 58 and 63 (row logic_sequence), and the fault
+       ``six_bit_sum.patch``. The ``channel_fail`` bench at tt draws 20 uA
+       out of INR (see G5).
    * - R7
      - ARMED rising on the edge that loads the final code passes the
        comparator's settling glitch to STOP.
@@ -86,7 +89,9 @@ Where the covering run does not exist yet, the table says so.
        before PD.
      - channel bench counts STOP edges from EN rising, arming included;
        Icarus testbench checks that ARMED never rises within one cycle of a
-       DAC or HYST_EN change, and that ARMED falls before PD. The channel
+       DAC or HYST_EN change, and that ARMED falls before PD. The logic
+       bench checks the same around the model, with EN dropped mid-search
+       and while armed, and CAL_SKIP (row logic_sequence). The channel
        bench ``channel_skip`` at tt and ss_cold, rows ``skip_dark`` and
        ``skip_function``.
    * - R8
@@ -96,7 +101,8 @@ Where the covering run does not exist yet, the table says so.
      - A switched MOS capacitor band-limits the comparator's first stage to
        about 20 MHz while HYST_EN is low.
      - threshold bench (the rising trip point is taken with the capacitor
-       released). The 200 calibrations around the model are not built yet.
+       released). ``make calibration`` runs 200 calibrations of the model
+       fitted at ss_hot with its noise on (README, section 2.6).
    * - R9
      - IBIAS has no path in power-down, so the bench current either breaks
        the operating point or returns through VDD.
