@@ -8,7 +8,7 @@ RTL        := rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
 CORE_GDS   := $(BUILD)/gds/afe_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout picture test signoff check crossings mismatch clean
+.PHONY: all cosim layout picture test signoff check crossings mismatch channel plots clean
 
 all: cosim layout
 
@@ -70,6 +70,31 @@ mismatch: cosim layout
 	done
 	python3 -m gratia.spread $(BUILD)/mismatch/threshold.ss_cold/spec threshold ss_cold dark_trip_code codes \
 	    | tee -a $(BUILD)/mismatch/summary.txt
+
+# ----------------------------------------------------------------------------
+#  Datasheet plots
+# ----------------------------------------------------------------------------
+
+SIGNOFF_SPEC   ?= $(BUILD)/signoff/gratia/spec
+MISMATCH_SPECS ?= $(BUILD)/mismatch/offset.tt/spec $(BUILD)/mismatch/offset.ff_hot/spec
+SIGNOFF_RUN    ?= last make check, on the commit checked out then
+MISMATCH_RUN   ?= last make mismatch, on the commit checked out then
+
+# the channel bench at tt, and its transient
+channel: cosim layout
+	rm -rf $(BUILD)/channel
+	signoff sim signoff/gratia.toml channel --corner tt --out $(BUILD)/channel
+	python3 -m gratia.plots transient $(BUILD)/channel/spec/channel/tt --out doc/channel_transient.png \
+	    --run "make channel on commit $$(git rev-parse --short HEAD)"
+
+# Drawn from the folders of earlier runs, which are not rerun here. The
+# commit of such a run is not known to the recipe, so the caller names it in
+# SIGNOFF_RUN and MISMATCH_RUN.
+plots:
+	python3 -m gratia.plots transimpedance $(SIGNOFF_SPEC) --out doc/transimpedance.png \
+	    --run "$(SIGNOFF_RUN)"
+	python3 -m gratia.plots histogram $(MISMATCH_SPECS) --out doc/trip_code_histogram.png \
+	    --run "$(MISMATCH_RUN)"
 
 $(CORE_GDS): layout/afe_core.py
 	$(PYTHON_EXE) layout/afe_core.py
