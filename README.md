@@ -272,22 +272,27 @@ sample CMP sat at least 0.486 V outside the bridge's undefined band.
 
 ## 3 Use
 
-The first command installs the Python packages, builds the logic's
-co-simulation library and draws the core, and the second runs the unit tests
-and the sign-off of both configurations.
+The first command installs the Python packages and runs the main job, the
+channel bench at tt (wake, calibration, a dark microsecond and one 10 uA
+return), which prints its figures and draws `doc/channel_transient.png`.
+The second runs the unit tests and the sign-off of both configurations.
 
 ```
-python3 -m pip install -r requirements.txt && make cosim layout
+python3 -m pip install -r requirements.txt && make channel
 make check
 ```
 
 `make check` needs `signoff`, the sign-off command of this machine, as well
-as ngspice 45, Verilator, Icarus Verilog, Magic, netgen and the klayout
-Python module (`$PYTHON_EXE`). Only a last line of `SIGNOFF PASS` from
-`signoff run` is sign-off. While rows stand in `signoff/pending`, its
-verdict is `SIGNOFF OPEN`. Two longer runs sit outside CI: `make crossings`
-runs every bench once at the crossings of the ranges, and `make mismatch`
-runs the dark offset over 200 samples and the threshold over 30.
+as ngspice 45, Verilator, Icarus Verilog, Magic, netgen, the stock
+OpenROAD flow in `$FLOW_HOME` and the klayout Python module
+(`$PYTHON_EXE`). Only a last line of `SIGNOFF PASS` from `signoff run` is
+sign-off. While rows stand in `signoff/pending`, its verdict is
+`SIGNOFF OPEN`. Longer runs sit outside CI: `make crossings` runs every
+bench once at the crossings of the ranges, `make mismatch` runs the dark
+offset over 200 samples and the threshold over 30, `make calibration` runs
+200 noisy calibrations of the model at ss_hot, `make flow` runs the
+OpenROAD flow alone, and `make plots` draws the datasheet's plots from the
+last `make check` and `make mismatch`.
 
 ## 4 Contents
 
@@ -298,9 +303,11 @@ The project is laid out as follows.
 | cells | one SPICE subcircuit a block: tia, clamp, postamp, comparator, dac, bias, afe_core, channel |
 | layout | klayout.db script that draws afe_core from the kit's Magic device generators, and its picture |
 | rtl | cal_ctrl and its d_cosim wrapper |
-| benches | ngspice decks of the sign-off benches, and cal_ctrl.inc around the logic |
-| gratia | Python measurements that the benches run after ngspice, the mismatch spread and the results tables |
+| model | real-number SystemVerilog model of the channel and its impulse-response testbench |
+| benches | ngspice decks of the sign-off benches and cal_ctrl.inc around the logic; `model/` holds the block decks that fit the model, `logic/` the testbenches of cal_ctrl around it and alone |
+| flow | OpenROAD flow configuration, constraints and run script of cal_ctrl |
+| gratia | Python measurements that the benches run after ngspice, the model fit and its benches, the mismatch spread, the plots and the results tables |
 | signoff | sign-off configurations of the channel and the drawn core, locked limits and the pending list |
-| sweeps | configuration of the crossings run |
-| tests | unit tests of the measurements, the Icarus testbench of cal_ctrl, and the planted faults |
-| doc | design review table, design notes and the layout picture |
+| sweeps | configurations of the crossings run and of the model's noisy calibrations |
+| tests | unit tests, the Icarus testbench of cal_ctrl, test inputs in `cases/` and the planted faults |
+| doc | datasheet, design review table, design notes, the plots and the layout picture |
