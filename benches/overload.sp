@@ -46,14 +46,15 @@ cstop  stop  0     5f
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd in cmp
+save vdd in cmp stop
 tran 0.5n 2000n 0 1n
 let vsupply = v(vdd)
-wrdata overload.dat vsupply in cmp
+wrdata overload.dat vsupply in cmp stop
+let t_overload_ns = 900
 let t_overload_end_ns = 921
 let t_quiet_end_ns = 1400
 let t_sleep_pulse_ns = 1800
 let t_end_ns = 2000
-print t_overload_end_ns t_quiet_end_ns t_sleep_pulse_ns t_end_ns
+print t_overload_ns t_overload_end_ns t_quiet_end_ns t_sleep_pulse_ns t_end_ns
 .endc
 .end

@@ -153,8 +153,8 @@ def power(folder):
 
 
 def overload(folder):
-    table = read_table(folder / "overload.dat", ["time", "vsupply", "in", "cmp"])
-    names = ["t_overload_end_ns", "t_quiet_end_ns", "t_sleep_pulse_ns", "t_end_ns"]
+    table = read_table(folder / "overload.dat", ["time", "vsupply", "in", "cmp", "stop"])
+    names = ["t_overload_ns", "t_overload_end_ns", "t_quiet_end_ns", "t_sleep_pulse_ns", "t_end_ns"]
     times = {name: value * 1e-9 for name, value in read_values(folder / "run.log", names).items()}
     time, vdd = table["time"], float(np.median(table["vsupply"]))
     ended, quiet = times["t_overload_end_ns"], times["t_quiet_end_ns"]
@@ -166,7 +166,9 @@ def overload(folder):
         high = np.nonzero(window & (table["cmp"] > vdd / 2))[0][-1]
         falls.append(measure.crossing_time(time, table["cmp"], vdd / 2, rising=False, after=time[high - 1]))
     sleeping = time >= times["t_sleep_pulse_ns"]
+    start = times["t_overload_ns"]
     return {
+        "stop_latency_ns": (measure.crossing_time(time, table["stop"], vdd / 2, after=start) - start) * 1e9,
         "rearm_ns": (max(falls) - ended) * 1e9,
         "in_max_v": float(np.max(table["in"][window])),
         "sleep_in_max_v": float(np.max(table["in"][sleeping])),
@@ -225,11 +227,17 @@ class ChannelRun:
         }
         # A channel that never arms has no wake time, so the figure is left
         # out and its row stays unmeasured.
+        if figures["stop_edges_pulse"] > 0:
+            figures["stop_latency_ns"] = self.stop_latency() * 1e9
         if self.wake_time() is not None:
             figures["wake_us"] = self.wake_time() * 1e6
         else:
             print(f"post {bench}: ARMED never rose, so wake_us is not measured", file=sys.stderr)
         return figures
+
+    def stop_latency(self):
+        """Start of the return to the first STOP rising edge after it."""
+        return measure.crossing_time(self.time, self.table["stop"], self.vdd / 2, after=self.pulse) - self.pulse
 
     def wake_time(self):
         """EN rising to ARMED rising, or None for a channel that never arms."""

@@ -144,6 +144,7 @@ def test_channel_counts_dark_and_pulse_edges_apart(tmp_path):
     figures = post.channel(tmp_path)
     assert figures["stop_edges_dark"] == 1
     assert figures["stop_edges_pulse"] == 1
+    assert figures["stop_latency_ns"] == pytest.approx(2.0, abs=0.1)
     assert figures["wake_us"] == pytest.approx(1.2, abs=0.001)
     assert figures["code"] == 36
     assert figures["first_sample_ns"] == pytest.approx(374.65, abs=0.1)
@@ -192,6 +193,7 @@ def test_channel_with_no_return_edge(tmp_path):
     figures = post.channel(tmp_path)
     assert figures["stop_edges_dark"] == 0
     assert figures["stop_edges_pulse"] == 0
+    assert "stop_latency_ns" not in figures
 
 
 THRESHOLD_TIMES = {"t_rise_ns": 1925, "t_top_ns": 2425, "t_fall_end_ns": 3300, "t_ramp2_ns": 4025, "t_ramp2_end_ns": 4625}
@@ -279,15 +281,32 @@ def test_power_in_both_windows(tmp_path):
     assert figures["sleep_vibias_v"] == pytest.approx(0.002, rel=1e-3)
 
 
-def test_overload_recovery_and_sleep_margin(tmp_path):
+def overload_columns(stop_at):
     time = np.linspace(0, 2e-6, 20001)
     cmp = np.where((time > 901e-9) & (time < 951e-9), 1.8, 0.0)
+    stop = np.where((time > stop_at) & (time < 951e-9), 1.8, 0.0)
     level = np.where((time > 1800e-9) & (time < 1821e-9), 0.9, 0.6)
-    write_table(tmp_path / "overload.dat", {"time": time, "vsupply": np.full_like(time, 1.8), "in": level, "cmp": cmp})
-    write_log(tmp_path / "run.log", {"t_overload_end_ns": 921, "t_quiet_end_ns": 1400, "t_sleep_pulse_ns": 1800, "t_end_ns": 2000})
+    return {"time": time, "vsupply": np.full_like(time, 1.8), "in": level, "cmp": cmp, "stop": stop}
+
+
+OVERLOAD_TIMES = {"t_overload_ns": 900, "t_overload_end_ns": 921, "t_quiet_end_ns": 1400, "t_sleep_pulse_ns": 1800,
+                  "t_end_ns": 2000}
+
+
+def test_overload_recovery_latency_and_sleep_margin(tmp_path):
+    write_table(tmp_path / "overload.dat", overload_columns(903.5e-9))
+    write_log(tmp_path / "run.log", OVERLOAD_TIMES)
     figures = post.overload(tmp_path)
     assert figures["rearm_ns"] == pytest.approx(30, abs=0.2)
+    assert figures["stop_latency_ns"] == pytest.approx(3.5, abs=0.15)
     assert figures["sleep_in_margin_mv"] == pytest.approx(900, abs=1)
+
+
+def test_overload_without_a_stop_edge_fails(tmp_path):
+    write_table(tmp_path / "overload.dat", overload_columns(3e-6))
+    write_log(tmp_path / "run.log", OVERLOAD_TIMES)
+    with pytest.raises(MeasureError):
+        post.overload(tmp_path)
 
 
 def test_post_without_a_folder_fails(tmp_path, capsys):
