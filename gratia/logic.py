@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from gratia import model
-from gratia.waves import MeasureError
+from gratia.waves import MeasureError, print_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "logic"
@@ -90,7 +90,7 @@ def fitted_model(folder, noise=False, seed=1):
     model.block_runs(folder, header, netlist)
     parameters, _ = model.fit_channel(folder, float(vdd))
     model.write_parameters(folder / "channel_params.sv", parameters, corner, seed=seed, noise=noise)
-    return [folder / "channel_params.sv", model.MODEL, CAL_CTRL]
+    return [folder / "channel_params.sv", model.MODEL, model.RECEIVER, CAL_CTRL]
 
 
 # ----------------------------------------------------------------------------
@@ -133,8 +133,7 @@ def main(argv):
         detail = getattr(error, "stderr", "") or ""
         print(f"logic {argv[1]}: {error} {detail[-800:]}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from gratia import measure
-from gratia.waves import MeasureError, read_table, read_values
+from gratia.waves import MeasureError, print_figures, read_table, read_values
 
 NOISE_BAND = (1e6, 220e6)
 DECISION_NOISE_BAND = (1e6, 3e9)
@@ -264,8 +264,7 @@ def main(argv):
     except MeasureError as error:
         print(f"post {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

@@ -62,3 +62,9 @@ def read_values(path, names):
     if missing:
         raise MeasureError(f"{path}: the deck printed no {', '.join(missing)}")
     return found
+
+
+def print_figures(figures):
+    """Figures as the 'name = number' lines that sign-off reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -30,8 +30,6 @@ module logic_tb;
     logic       stop;
     real        i_det = 0.0;
     real        i_inr = 0.0;
-    real        v_decision;
-    real        v_first;
 
     int  quantisation_failures = 0;
     int  sequence_failures = 0;
@@ -41,31 +39,7 @@ module logic_tb;
     int  stop_edges = 0;
     time last_change = 0;
 
-    cal_ctrl control (
-        .clk      (clk),
-        .en       (en),
-        .cal_skip (cal_skip),
-        .cmp      (cmp),
-        .pd       (pd),
-        .hyst_en  (hyst_en),
-        .dac      (dac),
-        .armed    (armed),
-        .code     (code),
-        .cal_fail (cal_fail)
-    );
-
-    gratia_channel channel (
-        .i_det      (i_det),
-        .i_inr      (i_inr),
-        .pd         (pd),
-        .hyst_en    (hyst_en),
-        .dac        (dac),
-        .cmp        (cmp),
-        .v_decision (v_decision),
-        .v_first    (v_first)
-    );
-
-    assign stop = cmp & armed;
+    gratia_receiver receiver (.*);
 
     initial begin
         #0.5;

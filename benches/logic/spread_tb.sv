@@ -12,39 +12,19 @@ module spread_tb;
 
     logic       clk = 1'b0;
     logic       en = 1'b0;
-    logic       cmp;
+    logic       cal_skip = 1'b0;
+    real        i_det = 0.0;
+    real        i_inr = 0.0;
     logic       pd;
     logic       hyst_en;
     logic [9:0] dac;
     logic       armed;
     logic [5:0] code;
     logic       cal_fail;
-    real        v_decision;
-    real        v_first;
+    logic       cmp;
+    logic       stop;
 
-    cal_ctrl control (
-        .clk      (clk),
-        .en       (en),
-        .cal_skip (1'b0),
-        .cmp      (cmp),
-        .pd       (pd),
-        .hyst_en  (hyst_en),
-        .dac      (dac),
-        .armed    (armed),
-        .code     (code),
-        .cal_fail (cal_fail)
-    );
-
-    gratia_channel channel (
-        .i_det      (0.0),
-        .i_inr      (0.0),
-        .pd         (pd),
-        .hyst_en    (hyst_en),
-        .dac        (dac),
-        .cmp        (cmp),
-        .v_decision (v_decision),
-        .v_first    (v_first)
-    );
+    gratia_receiver receiver (.*);
 
     initial begin
         #0.5;
