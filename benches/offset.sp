@@ -8,8 +8,9 @@
 .csparam vsupply={vdd}
 
 * Every DC solution of this circuit ends in gmin stepping, so the direct
-* attempt is skipped to save its iterations.
-.option noopiter
+* attempt is skipped to save its iterations. KLU solves each point about a
+* quarter faster than the default sparse solver.
+.option noopiter klu
 
 * ----------------------------------------------------------------------------
 *  Supplies and bias
@@ -34,63 +35,224 @@ vhi    hi    0     {vdd}
 vseg   seg   0     0
 xch    vdd 0 in inr ibias lo lo lo lo lo hi hi hi seg lo lo lo lo cmp stop channel
 
-* A dc sweep costs a gmin-stepped solution at every point, so the INR
-* current at which CMP crosses VDD/2 is bisected instead, one operating
-* point a step, down to 62.5 nA. CMP is high below the trip and low above.
+* A dc sweep costs a gmin-stepped solution at every point, so each trip is
+* found from single operating points. CMP is high below the trip and low
+* above, and each trip is the middle of a bracket that CMP has confirmed on
+* both sides. The points are placed by Newton steps on the most sensitive
+* comparator node that is still nearly linear there: the first-stage load
+* difference, stage2, stage2_b or CMPA.
 .control
-save cmp
+save cmp xch.cmpa xch.xcmp.stage2_b xch.xcmp.stage2 xch.xcmp.load_p xch.xcmp.load_n xch.icmp
+foreach unit a b c d e f g h
+  save @m.xch.xdac.xu6{$unit}.xcs.msky130_fd_pr__pfet_01v8_lvt[id]
+end
 
-* code 24
-set start = -16e-6
-set end = 16e-6
-set below = $start
-set above = $end
-repeat 9
-  let middle = ($below + $above)/2
-  set middle = "$&middle"
-  alter iinr dc = $middle
+* search settings
+let limit      = 16e-6
+let start      = 2e-6
+let width_low  = 10e-9
+let width_high = 20e-9
+let margin     = 4e-9
+let most_low   = 12
+let most_high  = 8
+
+* Nodes by index: load_p - load_n, stage2, stage2_b and CMPA. A target is
+* the node's value at the trip, and its tolerance covers samples 1 to 3 of
+* the five corners. The targets of stage2 and stage2_b follow VDD and the
+* NMOS threshold, read at ICMP, by a fit to those samples. The span is where
+* a node is still nearly linear, and the slope is typical, in V per A of
+* bench current.
+let target    = vector(4) * 0
+let span      = vector(4)
+let slope     = vector(4)
+let tolerance = vector(4)
+let target[3]    = 0.445 * vsupply
+let span[0]      = 1
+let span[1]      = 0.23 * vsupply
+let span[2]      = 0.35 * vsupply
+let span[3]      = 0.35 * vsupply
+let slope[0]     = 12e3
+let slope[1]     = -0.36e6
+let slope[2]     = 4.5e6
+let slope[3]     = -50e6
+let tolerance[0] = 12e-3
+let tolerance[1] = 20e-3
+let tolerance[2] = 25e-3
+let tolerance[3] = 0.07 * vsupply
+
+* search state
+let now         = vector(4)
+let last_x      = vector(4)
+let last_value  = vector(4)
+let has_last    = vector(4) * 0
+let x           = start
+let below       = -limit
+let above       = limit
+let has_below   = 0
+let has_above   = 0
+let width       = width_low
+let phase       = 0
+let points      = 0
+let unsolved    = 0
+let queued      = 0
+let has_queued  = 0
+let segment     = 0
+let low_below   = -limit
+let low_above   = limit
+let low_points  = 0
+let high_below  = -limit
+let high_above  = limit
+let high_points = 0
+
+while phase < 2
+
+  * operating point
+  alter iinr dc = x
+  let cmp_now = -1e3
+  let segment_now = 0
   op
-  if v(cmp) > vsupply/2
-    set below = $middle
-  else
-    set above = $middle
+  let cmp_now = v(cmp)
+  let now[0] = v(xch.xcmp.load_p) - v(xch.xcmp.load_n)
+  let now[1] = v(xch.xcmp.stage2)
+  let now[2] = v(xch.xcmp.stage2_b)
+  let now[3] = v(xch.cmpa)
+  let target[1] = 0.3072 * vsupply - 1.0647 * v(xch.icmp) + 1.0581
+  let target[2] = 0.3979 * vsupply - 1.8856 * v(xch.icmp) + 1.5663
+  foreach unit a b c d e f g h
+    let segment_now = segment_now + abs(@m.xch.xdac.xu6{$unit}.xcs.msky130_fd_pr__pfet_01v8_lvt[id])
   end
   destroy all
-end
-let low_start_ua = $start*1e6
-let low_end_ua = $end*1e6
-let low_below_ua = $below*1e6
-let low_above_ua = $above*1e6
-print low_start_ua low_end_ua low_below_ua low_above_ua
+  let points = points + 1
 
-* code 32, 3.8 uA to 4.2 uA lower over the samples
-alter vseg dc = $&vsupply
-let start = ($below + $above)/2 - 5e-6
-let end = ($below + $above)/2 - 3e-6
-set start = "$&start"
-set end = "$&end"
-set below = $start
-set above = $end
-repeat 5
-  let middle = ($below + $above)/2
-  set middle = "$&middle"
-  alter iinr dc = $middle
-  op
-  if v(cmp) > vsupply/2
-    set below = $middle
-  else
-    set above = $middle
+  * A point that did not solve leaves the old values in place, so the
+  * search stops there and the count fails the run.
+  if cmp_now < -1 | segment_now <= 0
+    let unsolved = unsolved + 1
+    break
   end
-  destroy all
-end
-let high_start_ua = $start*1e6
-let high_end_ua = $end*1e6
-let high_below_ua = $below*1e6
-let high_above_ua = $above*1e6
-print high_start_ua high_end_ua high_below_ua high_above_ua
 
+  * bracket
+  if cmp_now > vsupply/2
+    let below = x
+    let has_below = 1
+  else
+    let above = x
+    let has_above = 1
+  end
+  if phase = 0
+    let low_below = below
+    let low_above = above
+    let low_points = points
+  else
+    let high_below = below
+    let high_above = above
+    let high_points = points
+  end
+  let closed = has_below & has_above & (above - below <= width)
+
+  * The D6 units flow into DUMP at code 24 and give 0.17 % to 0.27 % more
+  * into INR, so their sum is scaled by 1.0022. The code-24 bracket shifted
+  * by it and widened by the margin is tried first at code 32.
+  if (phase = 0) & closed
+    let segment = 1.0022 * segment_now
+    alter vseg dc = vsupply
+    let phase = 1
+    let points = 0
+    let width = width_high
+    let has_last = vector(4) * 0
+    let below = -limit
+    let above = limit
+    let has_below = 0
+    let has_above = 0
+    let x = low_below - segment - margin
+    let queued = low_above - segment + margin
+    let has_queued = 1
+    continue
+  end
+  if (phase = 1) & closed
+    break
+  end
+  if (phase = 0 & points >= most_low) | (phase = 1 & points >= most_high)
+    break
+  end
+  if has_queued
+    let x = queued
+    let has_queued = 0
+    continue
+  end
+
+  * deepest node within its span
+  let level = 0
+  let index = 1
+  while index < 4
+    if abs(now[index] - target[index]) < span[index]
+      let level = index
+    end
+    let index = index + 1
+  end
+
+  * Newton step on the slope through the last point in the same span
+  let gain = slope[level]
+  let spread = 0.3
+  if has_last[level] & abs(x - last_x[level]) > 1e-12
+    let secant = (now[level] - last_value[level]) / (x - last_x[level])
+    if secant * slope[level] > 0
+      let gain = secant
+      let spread = 0.05
+    end
+  end
+  let guess = x + (target[level] - now[level]) / gain
+  let error = tolerance[level] / abs(gain) + spread * abs(guess - x)
+
+  let index = 0
+  while index < 4
+    if abs(now[index] - target[index]) < span[index]
+      let last_x[index] = x
+      let last_value[index] = now[index]
+      let has_last[index] = 1
+    end
+    let index = index + 1
+  end
+
+  * The trip lies within the error of the guess and within the bracket. If
+  * that range ends within the width of a confirmed point, the next point
+  * closes the bracket from there, else it goes to the middle of the range.
+  let low_end = guess - error
+  let high_end = guess + error
+  if low_end < below
+    let low_end = below
+  end
+  if high_end > above
+    let high_end = above
+  end
+  let next = guess
+  if low_end < high_end
+    let next = (low_end + high_end) / 2
+  end
+  if has_below & (high_end - below <= 0.95 * width)
+    let next = below + 0.95 * width
+  else
+    if has_above & (above - low_end <= 0.95 * width)
+      let next = above - 0.95 * width
+    end
+  end
+  if next <= below | next >= above
+    let next = (below + above) / 2
+  end
+  let x = next
+end
+
+* results
+let low_below_ua = low_below * 1e6
+let low_above_ua = low_above * 1e6
+let high_below_ua = high_below * 1e6
+let high_above_ua = high_above * 1e6
+let segment_ua = segment * 1e6
+let unsolved_points = unsolved
 let code_low = 24
 let code_high = 32
-print code_low code_high
+print low_below_ua low_above_ua low_points
+print high_below_ua high_above_ua high_points segment_ua
+print unsolved_points code_low code_high
 .endc
 .end

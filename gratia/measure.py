@@ -194,18 +194,12 @@ def band_margin(levels, vdd, low=0.3, high=0.7):
     return float(np.min(np.maximum(low * vdd - levels, levels - high * vdd)))
 
 
-def bisected_current(start, end, below, above, resolution):
-    """Middle of the last bracket of a bisection that began on [start, end].
-
-    A bracket that still touches an end of the first one means that the
-    crossing lies outside it, and a wide one that the search stopped early.
-    """
-    if not start < end or not start <= below < above <= end:
-        raise MeasureError(f"the bracket {below:.4g} to {above:.4g} does not lie inside {start:.4g} to {end:.4g}")
+def bracketed_current(below, above, resolution):
+    """Middle of a bracket whose ends the comparator confirmed on either side of its trip."""
+    if not below < above:
+        raise MeasureError(f"the bracket {below:.4g} to {above:.4g} is empty or reversed")
     if above - below > resolution:
         raise MeasureError(f"the bracket {below:.4g} to {above:.4g} is wider than {resolution:.4g}")
-    if below == start or above == end:
-        raise MeasureError(f"the crossing lies at or beyond an end of {start:.4g} to {end:.4g}")
     return (below + above) / 2
 
 

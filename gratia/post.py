@@ -19,7 +19,7 @@ THRESHOLD_UA = 5.0
 STARTUP_LINES = ("nsink", "pinv", "vload", "ntail", "vclamp", "icmp", "idac", "ngate", "outm", "outr")
 CODE_BITS = tuple(f"c{bit}" for bit in range(6))
 CHANNEL_COLUMNS = ("vsupply", "clk", "en", "pd", "cmp", "armed", "stop", "cal_fail", *CODE_BITS)
-BISECTION_UA = 0.1
+BRACKET_UA = 0.025
 
 
 # ----------------------------------------------------------------------------
@@ -125,15 +125,17 @@ def threshold(folder):
 
 
 def offset(folder):
-    names = ["code_low", "code_high"]
+    names = ["code_low", "code_high", "unsolved_points"]
     for side in ("low", "high"):
-        names += [f"{side}_start_ua", f"{side}_end_ua", f"{side}_below_ua", f"{side}_above_ua"]
+        names += [f"{side}_below_ua", f"{side}_above_ua", f"{side}_points"]
     values = read_values(folder / "run.log", names)
-    trips = {side: measure.bisected_current(*(values[f"{side}_{name}_ua"] for name in ("start", "end", "below", "above")),
-                                            BISECTION_UA)
+    if values["unsolved_points"] != 0:
+        raise MeasureError(f"{values['unsolved_points']:.0f} operating points of the search did not solve")
+    trips = {side: measure.bracketed_current(values[f"{side}_below_ua"], values[f"{side}_above_ua"], BRACKET_UA)
              for side in ("low", "high")}
     code, lsb = measure.fractional_code(values["code_low"], trips["low"], values["code_high"], trips["high"])
-    return {"trip_code": code, "lsb_ua": lsb, "trip_low_ua": trips["low"], "trip_high_ua": trips["high"]}
+    return {"trip_code": code, "lsb_ua": lsb, "trip_low_ua": trips["low"], "trip_high_ua": trips["high"],
+            "points": int(values["low_points"] + values["high_points"])}
 
 
 def power(folder):

@@ -206,14 +206,14 @@ def test_band_margin_of_nothing_fails():
         measure.band_margin([], 1.8)
 
 
-def test_bisected_current_takes_the_middle_of_the_last_bracket():
-    assert measure.bisected_current(-32, 32, 0.125, 0.1875, 0.1) == pytest.approx(0.15625)
+def test_bracketed_current_takes_the_middle():
+    assert measure.bracketed_current(4.3145, 4.324, 0.02) == pytest.approx(4.31925)
 
 
-@pytest.mark.parametrize("below,above", [(-32, -31.9375), (31.9375, 32), (0.1, 0.3), (0.3, 0.1), (40, 40.05)])
-def test_bisected_current_at_an_end_wide_or_garbled_fails(below, above):
+@pytest.mark.parametrize("below,above", [(4.324, 4.3145), (4.3, 4.3), (4.3, 4.35), (float("nan"), 4.3)])
+def test_bracketed_current_reversed_empty_wide_or_garbled_fails(below, above):
     with pytest.raises(MeasureError):
-        measure.bisected_current(-32, 32, below, above, 0.1)
+        measure.bracketed_current(below, above, 0.02)
 
 
 @pytest.mark.parametrize("order", [False, True])

@@ -241,28 +241,47 @@ def test_threshold_that_never_falls_fails(tmp_path):
         post.threshold(tmp_path)
 
 
-def offset_log(path, low=(-32, 32, 0.125, 0.1875), high=(-5.84375, -1.84375, -3.84375, -3.78125)):
-    values = {"code_low": 24, "code_high": 32}
-    for side, numbers in (("low", low), ("high", high)):
-        values.update({f"{side}_{name}_ua": number for name, number in zip(("start", "end", "below", "above"), numbers)})
+def offset_log(path, low=(0.1525, 0.1625), high=(-3.819, -3.801), unsolved=0):
+    values = {"code_low": 24, "code_high": 32, "unsolved_points": unsolved}
+    for side, (below, above), points in (("low", low, 5), ("high", high, 2)):
+        values.update({f"{side}_below_ua": below, f"{side}_above_ua": above, f"{side}_points": points})
     write_log(path, values)
 
 
-def test_offset_trip_code_from_two_bisections(tmp_path):
+def test_offset_trip_code_from_two_brackets(tmp_path):
     offset_log(tmp_path / "run.log")
     figures = post.offset(tmp_path)
-    assert figures["lsb_ua"] == pytest.approx((0.15625 + 3.8125) / 8)
-    assert figures["trip_code"] == pytest.approx(24 + 0.15625 / figures["lsb_ua"])
+    assert figures["trip_low_ua"] == pytest.approx(0.1575)
+    assert figures["trip_high_ua"] == pytest.approx(-3.81)
+    assert figures["lsb_ua"] == pytest.approx(0.4959375)
+    assert figures["trip_code"] == pytest.approx(24.3175803, abs=1e-6)
+    assert figures["points"] == 7
 
 
-def test_offset_out_of_its_range_fails(tmp_path):
-    offset_log(tmp_path / "run.log", low=(-32, 32, 31.9375, 32))
+@pytest.mark.parametrize("low,high", [((0.1525, 0.1825), (-3.819, -3.801)), ((0.1625, 0.1525), (-3.819, -3.801)),
+                                      ((2.0, 16.0), (-3.819, -3.801)), ((0.1525, 0.1625), (-16.0, 16.0))])
+def test_offset_with_a_wide_reversed_or_open_bracket_fails(tmp_path, low, high):
+    offset_log(tmp_path / "run.log", low=low, high=high)
+    with pytest.raises(MeasureError):
+        post.offset(tmp_path)
+
+
+def test_offset_with_an_unsolved_point_fails(tmp_path):
+    offset_log(tmp_path / "run.log", unsolved=1)
     with pytest.raises(MeasureError):
         post.offset(tmp_path)
 
 
 def test_offset_with_a_missing_value_fails(tmp_path):
-    write_log(tmp_path / "run.log", {"code_low": 24, "code_high": 32})
+    write_log(tmp_path / "run.log", {"code_low": 24, "code_high": 32, "unsolved_points": 0})
+    with pytest.raises(MeasureError):
+        post.offset(tmp_path)
+
+
+def test_offset_with_a_garbled_value_fails(tmp_path):
+    offset_log(tmp_path / "run.log")
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("low_above_ua = 1.625000e-01", "low_above_ua = 1.6250x0e-01"))
     with pytest.raises(MeasureError):
         post.offset(tmp_path)
 
