@@ -43,6 +43,9 @@ xch    vdd 0 in inr ibias lo lo lo lo lo hi hi hi seg lo lo lo lo cmp stop chann
 * difference, stage2, stage2_b or CMPA.
 .control
 save cmp xch.cmpa xch.xcmp.stage2_b xch.xcmp.stage2 xch.xcmp.load_p xch.xcmp.load_n xch.icmp
+
+* The D6 unit sources are read by the device name inside the kit's
+* subcircuit. If that name changes, every point counts as unsolved.
 foreach unit a b c d e f g h
   save @m.xch.xdac.xu6{$unit}.xcs.msky130_fd_pr__pfet_01v8_lvt[id]
 end
@@ -53,29 +56,29 @@ let start      = 2e-6
 let width_low  = 10e-9
 let width_high = 20e-9
 let margin     = 4e-9
-let most_low   = 12
-let most_high  = 8
+let most_low   = 16
+let most_high  = 12
 
 * Nodes by index: load_p - load_n, stage2, stage2_b and CMPA. A target is
-* the node's value at the trip, and its tolerance covers samples 1 to 3 of
-* the five corners. The targets of stage2 and stage2_b follow VDD and the
-* NMOS threshold, read at ICMP, by a fit to those samples. The span is where
-* a node is still nearly linear, and the slope is typical, in V per A of
-* bench current.
+* the node's value at the trip and its tolerance the spread over the five
+* corners with mismatch. Those of stage2 and stage2_b follow VDD and the
+* NMOS threshold at ICMP, fitted to samples 1 to 3 of each corner. A target
+* that misses costs points, not accuracy. The span is where a node is still
+* nearly linear, and the slope is typical, in V per A of bench current.
 let target    = vector(4) * 0
 let span      = vector(4)
 let slope     = vector(4)
 let tolerance = vector(4)
 let target[3]    = 0.445 * vsupply
 let span[0]      = 1
-let span[1]      = 0.23 * vsupply
+let span[1]      = 0.3 * vsupply
 let span[2]      = 0.35 * vsupply
 let span[3]      = 0.35 * vsupply
 let slope[0]     = 12e3
 let slope[1]     = -0.36e6
 let slope[2]     = 4.5e6
 let slope[3]     = -50e6
-let tolerance[0] = 12e-3
+let tolerance[0] = 25e-3
 let tolerance[1] = 20e-3
 let tolerance[2] = 25e-3
 let tolerance[3] = 0.07 * vsupply
@@ -151,8 +154,9 @@ while phase < 2
   let closed = has_below & has_above & (above - below <= width)
 
   * The D6 units flow into DUMP at code 24 and give 0.17 % to 0.27 % more
-  * into INR, so their sum is scaled by 1.0022. The code-24 bracket shifted
-  * by it and widened by the margin is tried first at code 32.
+  * into INR (samples 1 to 3 of each corner), so their sum is scaled by
+  * 1.0022. The code-24 bracket shifted by it and widened by the margin is
+  * tried first at code 32, and the search goes on from there if it misses.
   if (phase = 0) & closed
     let segment = 1.0022 * segment_now
     alter vseg dc = vsupply
@@ -215,8 +219,9 @@ while phase < 2
   end
 
   * The trip lies within the error of the guess and within the bracket. If
-  * that range ends within the width of a confirmed point, the next point
-  * closes the bracket from there, else it goes to the middle of the range.
+  * that range ends within one and a half widths of a confirmed point, the
+  * next point tries to close the bracket from there, else it goes to the
+  * middle of the range.
   let low_end = guess - error
   let high_end = guess + error
   if low_end < below
@@ -229,12 +234,20 @@ while phase < 2
   if low_end < high_end
     let next = (low_end + high_end) / 2
   end
-  if has_below & (high_end - below <= 0.95 * width)
-    let next = below + 0.95 * width
-  else
-    if has_above & (above - low_end <= 0.95 * width)
-      let next = above - 0.95 * width
+  let from_below = has_below & (high_end - below <= 1.5 * width)
+  let from_above = has_above & (above - low_end <= 1.5 * width)
+  if from_below & from_above
+    if guess - below < above - guess
+      let from_above = 0
+    else
+      let from_below = 0
     end
+  end
+  if from_below
+    let next = below + 0.95 * width
+  end
+  if from_above
+    let next = above - 0.95 * width
   end
   if next <= below | next >= above
     let next = (below + above) / 2
