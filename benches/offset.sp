@@ -63,8 +63,8 @@ let most_high  = 12
 * the node's value at the trip and its tolerance the spread over the five
 * corners with mismatch. Those of stage2 and stage2_b follow VDD and the
 * NMOS threshold at ICMP, fitted to samples 1 to 3 of each corner. A target
-* that misses costs points, not accuracy. The span is where a node is still
-* nearly linear, and the slope is typical, in V per A of bench current.
+* that misses costs points, not accuracy. The span is where a node still
+* follows the bench current, and the slope is typical, in V per A.
 let target    = vector(4) * 0
 let span      = vector(4)
 let slope     = vector(4)
@@ -107,6 +107,7 @@ let high_below  = -limit
 let high_above  = limit
 let high_points = 0
 
+* phase 0 searches at code 24 and phase 1 at code 32
 while phase < 2
 
   * operating point
@@ -195,7 +196,9 @@ while phase < 2
     let index = index + 1
   end
 
-  * Newton step on the slope through the last point in the same span
+  * Newton step on the slope through the last point in the same span. Its
+  * error adds the target's tolerance and 30 % of the step on a typical
+  * slope, or 5 % on a secant.
   let gain = slope[level]
   let spread = 0.3
   if has_last[level] & abs(x - last_x[level]) > 1e-12
