@@ -228,14 +228,15 @@ Where the covering run does not exist yet, the table says so.
      - 150 dark-offset transients would cost about 37 minutes of CI.
      - Serious
      - The offset bench is DC only. A DC sweep needed gmin stepping at every
-       point (about 1.2 s each), so it bisects on operating points instead,
-       about 17 s a run.
+       point (about 1.2 s each), so it brackets the trip on about 7
+       operating points instead, about 9 s a run (design note 6.1).
      - CPU seconds of each bench in the README.
    * - G3
      - A logic bench cannot read the model bench's fit.
      - Serious
      - The logic bench fits its own model at tt.
-     - Not built yet (the model and logic bench are pending).
+     - ``logic`` bench, a command bench with no corners that runs the core,
+       comparator and DAC block decks at tt before its testbench.
    * - G4
      - Holding the clock from EN keeps PD high and repeats the cold wake.
      - Serious
