@@ -151,15 +151,18 @@ def bench_times(spec_folder):
     """Runs and wall seconds of each bench, from the run folders' file times.
 
     A run lasts from its deck being written to its post step's log, or to
-    ngspice's log for a bench with no post step. Each run is one ngspice
-    thread, so its wall time is close to its CPU time.
+    ngspice's log for a bench with no post step. A command bench's run
+    lasts from its command line being written to the command's log.
     """
     spec_folder = Path(spec_folder)
     times = {}
     for bench in sorted(folder for folder in spec_folder.iterdir() if folder.is_dir()):
         for run in sorted(folder for folder in bench.iterdir() if folder.is_dir()):
-            deck = run / "run.sp"
-            log = run / "post.log" if (run / "post.log").is_file() else run / "run.log"
+            if (run / "run.sp").is_file():
+                deck = run / "run.sp"
+                log = run / "post.log" if (run / "post.log").is_file() else run / "run.log"
+            else:
+                deck, log = run / "command.log.cmd", run / "command.log"
             if not deck.is_file() or not log.is_file():
                 raise ReportError(f"{run}: the run has no deck or no log")
             times.setdefault(bench.name, []).append(max(0.0, log.stat().st_mtime - deck.stat().st_mtime))
@@ -203,8 +206,8 @@ def main(argv):
         if section == "results":
             text += ("\n\nThe same run printed the following figures for the design review, as a range over the"
                      " mismatch samples where there are any.\n\n" + review_table(spec)
-                     + "\n\nEach bench took the following time in that run, as wall seconds of its runs, each"
-                     " run one ngspice thread with eight running at once.\n\n" + times_table(spec))
+                     + "\n\nEach bench took the following time in that run, as wall seconds of its runs with eight"
+                     " running at once. Each ngspice run is one thread, and the flow runs on four.\n\n" + times_table(spec))
         rewrite("README.md", section, text)
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)

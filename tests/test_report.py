@@ -118,3 +118,20 @@ def test_bench_without_post_step_timed_by_its_log(tmp_path):
         (run / name).write_text("")
         os.utime(run / name, (moment, moment))
     assert report.bench_times(tmp_path)["tia_op"] == (1, pytest.approx(3.0), pytest.approx(3.0))
+
+
+def test_command_bench_timed_by_its_command_log(tmp_path):
+    run = tmp_path / "flow" / "tt"
+    run.mkdir(parents=True)
+    for name, moment in (("command.log.cmd", 100.0), ("command.log", 270.0)):
+        (run / name).write_text("")
+        os.utime(run / name, (moment, moment))
+    assert report.bench_times(tmp_path)["flow"] == (1, pytest.approx(170.0), pytest.approx(170.0))
+
+
+def test_unfinished_command_bench_fails(tmp_path):
+    run = tmp_path / "flow" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log.cmd").write_text("")
+    with pytest.raises(report.ReportError):
+        report.bench_times(tmp_path)

@@ -1,0 +1,550 @@
+.. ===========================================================================
+..  datasheet.rst    receiver channel datasheet
+.. ===========================================================================
+
+gratia receiver channel
+=======================
+
+1 Description
+-------------
+
+gratia is the receiver channel of one flash LiDAR pixel on the SKY130 1.8 V
+devices. It takes the current pulse of an avalanche photodiode at IN and
+gives one STOP edge for each return above its threshold. An
+inverter-feedback regulated-cascode (RGC) TIA with a MOS load converts the
+current, a matched dark replica of the TIA sets the reference, and a
+resistor-loaded post-amplifier drives a continuous-time comparator with
+hysteresis. The threshold is a current: a 6-bit DAC of 0.5 uA LSB and a
+pedestal sink act at the replica's input, and the calibration logic finds
+the dark trip code at every wake and adds 5 uA to it. Between frames the
+channel is powered down.
+
+2 Block diagram
+---------------
+
+The channel contains the blocks below. Every analog block is a hand-written
+SPICE subcircuit on the kit's devices. The core (both TIAs, the dummy
+detector, the clamp and the post-amplifier) is drawn and extracted, and the
+comparator, DAC, bias block and logic interface are simulated from their
+schematics.
+
+.. code-block:: text
+
+                     +---------+ OUTM  +---------+ VP,VN +------------+ CMP
+   detector --IN-+-->|  tia    |------>|         |------>| comparator |--+--[and2]-- STOP
+   (1 pF, 100R)  |   +---------+       | postamp |       |   + hyst   |  |     |
+              [clamp]                  |         |       +------------+  |   ARMED
+                     +---------+ OUTR  |         |             ^ HYST_EN |     |
+   dummy det. -INR-->|  tia    |------>|         |             |         v     |
+   [dac]+[ped]---+   | replica |       +---------+       +--------------------------+
+     ^ DAC[9:0]      +---------+                         | cal_ctrl (SystemVerilog) |<-- EN, CLK, CAL_SKIP
+     +---------------------------------------------------|                          |--> ARMED, CODE, CAL_FAIL
+                                                         +--------------------------+
+   IBIAS --> [bias] --> NSINK, PINV, VLOAD, VCLAMP, NTAIL, ICMP, IDAC; PD from cal_ctrl
+
+3 Pins
+------
+
+The channel's pins are listed in the following table. The logic pins meet
+cal_ctrl through kit buffers (sky130_fd_sc_hd__buf_2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 62
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - VDD, VSS
+     - supply
+     - analog
+     - 1.62 V to 1.98 V
+   * - IN
+     - input
+     - analog
+     - detector anode; the return current flows into the channel
+   * - INR
+     - input
+     - analog
+     - replica input, brought out for test currents; left open in use
+   * - IBIAS
+     - input
+     - analog
+     - 10 uA reference current into the pin
+   * - CLK
+     - input
+     - logic
+     - 20 MHz clock
+   * - EN
+     - input
+     - logic
+     - asynchronous; high wakes and calibrates the channel, low powers it down
+   * - CAL_SKIP
+     - input
+     - logic
+     - high loads the nominal code 36 without a search
+   * - STOP
+     - output
+     - logic
+     - rises once for each return above the threshold while ARMED
+   * - ARMED
+     - output
+     - logic
+     - calibrated and armed
+   * - CODE[5:0]
+     - output
+     - logic
+     - threshold code in use
+   * - CAL_FAIL
+     - output
+     - logic
+     - the dark trip code was 0 or above 53, so no threshold can be set; ARMED stays low
+
+4 Operating conditions
+----------------------
+
+Every figure in section 5 holds over the conditions in the following table.
+The five corners of the sign-off run are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V,
+85 C), with the poly resistors and capacitors at their high values at the
+slow corners and their low values at the fast ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - IBIAS
+     -
+     - 10
+     -
+     - uA
+   * - CLK frequency
+     -
+     - 20
+     -
+     - MHz
+   * - Detector capacitance, in series with 100 ohm
+     -
+     - 1
+     -
+     - pF
+
+5 Electrical characteristics
+----------------------------
+
+The figures below are the least, typical (tt) and greatest values over the
+five corners of run 5, the CI sign-off run of commit 54367c1. The core is
+simulated from its drawn layout, extracted for capacitance only, and the
+comparator, DAC, bias block and logic interface from their schematics, so
+"extracted" in the source column means that netlist. Figures taken over
+fixed-seed mismatch samples give the worst sample of each corner. The noise
+figures are estimates from ``.noise``, because ngspice has no periodic noise
+analysis and its devices are silent in a transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 9 30
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Transimpedance, detector to VP - VN
+     - 74.89
+     - 76.38
+     - 78.30
+     - dBohm
+     - extracted
+   * - Bandwidth, -3 dB, 1 pF detector
+     - 338.9
+     - 394.3
+     - 448.8
+     - MHz
+     - extracted
+   * - Bandwidth to the comparator's first-stage loads
+     - 247.8
+     - 288.4
+     - 333.8
+     - MHz
+     - extracted
+   * - Input-referred noise, 1 MHz to 220 MHz
+     - 0.157
+     - 0.181
+     - 0.199
+     - uA rms
+     - extracted, .noise estimate
+   * - Input-referred noise at the decision node, 1 MHz to 3 GHz
+     - 0.245
+     - 0.291
+     - 0.320
+     - uA rms
+     - extracted, .noise estimate
+   * - Threshold error after calibration, against 5 uA
+     -
+     - 0.182
+     - 0.406
+     - uA
+     - extracted, 8 samples a corner
+   * - Threshold error with the nominal code, no search
+     -
+     - 8.63
+     - 9.41
+     - uA
+     - extracted, 8 samples a corner
+   * - Hysteresis, input-referred
+     - 1.72
+     - 2.11
+     - 2.64
+     - uA
+     - extracted, 8 samples a corner
+   * - Dark trip code, mean of 30 samples
+     - 25.48
+     - 27.09
+     - 28.42
+     - code
+     - extracted, DC operating points
+   * - Dark trip code, sigma of 30 samples
+     - 2.98
+     - 3.33
+     - 3.88
+     - code
+     - extracted, DC operating points
+   * - Step overshoot, main TIA
+     - 0.17
+     - 0.21
+     - 0.85
+     - %
+     - extracted
+   * - Step overshoot, replica TIA
+     - 0.24
+     - 0.29
+     - 0.32
+     - %
+     - extracted
+   * - Bias start-up to 1 % of every line
+     - 164
+     - 230
+     - 266
+     - ns
+     - extracted
+   * - Wake time, EN to ARMED, 20 MHz clock
+     - 1.175
+     - 1.175
+     - 1.175
+     - us
+     - extracted, logic in d_cosim
+   * - STOP latency, 10 uA return
+     - 3.12
+     - 3.50
+     - 3.94
+     - ns
+     - extracted
+   * - STOP latency, 2 mA return
+     - 0.99
+     - 1.15
+     - 1.38
+     - ns
+     - extracted
+   * - Rearm after a 2 mA, 20 ns overload (stretch row, 50 ns)
+     - 2.7
+     - 45.9
+     - 56.2
+     - ns
+     - extracted
+   * - Active power, armed and dark
+     -
+     - 2.62
+     - 3.03
+     - mW
+     - extracted, tt and ff_hot only
+   * - Power-down supply current
+     -
+     - 0.013
+     - 1.18
+     - uA
+     - extracted, tt and ff_hot only
+   * - Model bandwidth less transistor bandwidth
+     - 0.62
+     - 1.30
+     - 4.82
+     - %
+     - model against extracted
+   * - Core area
+     -
+     - 28,639
+     -
+     - um2
+     - layout
+
+The STOP latency runs from the start of the return, whose current reaches
+its peak 1.25 ns later at 10 uA and 1 ns later at 2 mA, to STOP at half the
+supply. The stretch row on the rearm time is not met at ss_cold (53.7 ns)
+and ss_hot (56.2 ns), because the booster's coupling capacitor passes a
+recovery current of about 4 uA into IN after the overload. The design notes
+give the cause and the trade against start-up that kept it (note 6.3).
+
+6 Wake and calibration
+----------------------
+
+EN is synchronised by two flops, and every other flop is reset while the
+synchronised EN is low. A search and CAL_SKIP share one ending, so the comparator state
+left by a search can never reach STOP. The phases after EN rises are listed
+in the following table, in cycles of the 20 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Phase
+     - Cycles
+     - Action
+   * - EN synchroniser
+     - 2
+     - PD falls on the third clock edge after EN
+   * - Wake wait
+     - 6
+     - bias lines and TIA outputs settle (at most 266 ns to 1 %)
+   * - Search
+     - 12
+     - six bits from code 32 down, the trial code set on a rising edge and
+       CMP sampled on the falling edge 1.5 cycles later, with hysteresis off
+       and the comparator band-limited to about 20 MHz
+   * - Code load
+     - 1
+     - the trip code plus 10, formed in 7 bits; a trip code of 0 or above
+       53 raises CAL_FAIL and loads 63
+   * - HYST_EN
+     - 1
+     - hysteresis and the half-unit cell turn on, the band limit is released
+   * - ARMED
+     - 1
+     - STOP follows CMP; ARMED stays low after CAL_FAIL
+
+The first search sample falls 375 ns after PD falls at every corner, and
+EN to ARMED takes 1.175 us. With CAL_SKIP high the search is left out and
+code 36 is loaded, and EN to ARMED takes 0.575 us (tt and ss_cold). EN
+falling clears ARMED at once, through a gate on the raw EN, and PD rises
+two to three clock edges later.
+
+7 Calibration statistics
+------------------------
+
+The spread of the calibration comes from three runs, listed in the
+following table. Mismatch moves the dark trip code, and noise moves the last
+decisions of one search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 12 10 10 30
+
+   * - Run
+     - Samples
+     - Mean
+     - Sigma
+     - Result
+   * - Dark trip code at tt, ``make mismatch``, commit e3d176a
+     - 200
+     - 27.97
+     - 4.29
+     - 14.51 to 40.56, no CAL_FAIL
+   * - Dark trip code at ff_hot, same run
+     - 200
+     - 26.32
+     - 3.97
+     - 13.19 to 37.71, no CAL_FAIL
+   * - Threshold error at ss_cold, same run (uA)
+     - 30
+     - 0.152
+     - 0.096
+     - at most 0.321 uA
+   * - CODE of the model at ss_hot with noise, ``make calibration``, commit 971c947
+     - 200
+     - 37.995
+     - 0.07
+     - 38 in 199 wakes, 37 in one
+
+The mismatch run used the offset bench's former bisection, which agrees
+with the present search within 0.09 code. The valid trip codes 1 to 53 lie
+6.1 sigma from the mean at tt. The model's calibrations ran at its own
+offset, whose dark trip point lay at code 28.39, with the
+noise of the block runs' ``.noise`` at ss_hot (11.9 pA per root hertz at the
+detector and 20.7 nV per root hertz at the comparator input). The one low
+code needed noise of 0.39 LSB at the decision of code 28. The histogram in
+section 11 shows the mismatch runs.
+
+8 Channel model
+---------------
+
+The real-number model ``model/gratia_channel.sv`` holds the analog chain as
+state equations, stepped every 1 ps by semi-implicit Euler, each state
+taking the values already updated in the same step. Icarus and Verilator
+give the same record to the last printed digit (``tests/test_model.py``).
+Its parameters are fitted at each corner by ``gratia/model.py`` to block
+runs of the drawn core alone (read at OUTM, OUTR, VP and VN), the
+comparator alone and the DAC alone, and written as the package
+``channel_params``. No parameter comes from a run of the whole chain. The
+model contains the following parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Part
+     - Equations
+     - Fitted from
+   * - Detector
+     - 1 pF behind 100 ohm, as the bench's detector model
+     - fixed
+   * - RGC input and TIA
+     - IN node C_IN, common-gate M1 of GM_M1 and G_M1, booster gain
+       A_BOOST with time constant TAU_BOOST, MOS load R_LOAD with C_LOAD
+     - input impedance and detector-to-(OUTM - OUTR) transfer, 20 MHz to
+       3 GHz
+   * - Replica
+     - the same TIA with its dummy detector, fed by the DAC and pedestal
+     - shares the TIA fit
+   * - Postamp
+     - gain A_POST and pole TAU_POST behind an output impedance R_POST
+       parallel to C_POST
+     - (VP - VN) over (OUTM - OUTR), and VP - VN for a current between VN
+       and VP
+   * - Comparator input
+     - R_COMPARATOR in series with C_COMPARATOR from VP to VN
+     - input admittance of the comparator alone, armed
+   * - Comparator first stage
+     - gain A_FIRST, time constant TAU_ARMED or TAU_SEARCH by HYST_EN
+     - first-stage loads of the comparator alone
+   * - Decision and hysteresis
+     - rising trip at V_OFFSET_SEARCH or V_OFFSET_ARMED, falling trip
+       V_HYSTERESIS lower while HYST_EN is high
+     - bisected operating points and slow ramps of the comparator alone
+   * - Offset
+     - I_OFFSET added to the detector current
+     - VP - VN of the dark core over its transimpedance
+   * - DAC
+     - I_LSB a unit, I_HALF with HYST_EN, less I_PEDESTAL
+     - DAC alone with INR held at the replica's input level
+   * - Noise
+     - white NOISE_CURRENT at the detector and NOISE_VOLTAGE at the
+       comparator input, on only where the run asks for it
+     - .noise of the core (1 MHz to 220 MHz) and of the comparator inside
+       its band limit
+   * - Power-down
+     - every node discharged and CMP low while PD is high
+     -
+
+The fitted parameters at tt in run 5 include C_IN of 0.53 pF, GM_M1 of
+2.2 mS with a booster gain of 62 and a time constant of 1.43 ns, R_LOAD of
+1680 ohm, A_POST of 3.97 behind 6.9 kohm and 24 fF, a comparator input of
+11 fF behind 2.0 kohm, an LSB of 0.5045 uA and a half-unit cell of
+0.176 uA. The model's bandwidth agrees with the transistors' within 1.3 %
+at tt and 4.8 % at ss_cold (README, section 2.6).
+
+9 Calibration logic
+-------------------
+
+cal_ctrl (``rtl/cal_ctrl.sv``) is synthesisable SystemVerilog. It is
+checked by three benches: the logic bench around the model (30 cases, no
+failed check in run 5), a reset test in Icarus (no output bit unknown after
+reset) and the stock OpenROAD flow on sky130_fd_sc_hd. The flow's results
+in run 5 are listed in the following table. Each corner is timed alone
+with 5 % early and late derates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Slow (ss_100C_1v60)
+     - Fast (ff_n40C_1v95)
+     - Reported
+   * - Setup slack (ns)
+     - 13.00
+     - 14.16
+     - 13.00
+   * - Hold slack (ns)
+     - 0.451
+     - 0.120
+     - 0.120
+   * - Detailed-route and antenna violations
+     -
+     -
+     - 0
+   * - Standard cells
+     -
+     -
+     - 251
+
+The setup figure is set by the 25 ns bound on EN to ARMED, and register
+paths have more slack.
+
+10 Faults caught by sign-off
+----------------------------
+
+The sign-off run plants each fault below in a copy of the project and
+requires the named check to fail. The configuration of the drawn core
+(``signoff/afe_core.toml``) holds the layout fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - band_limit_enables_swapped
+     - the comparator's band-limit gates take swapped enables
+     - decision_bandwidth row (ac bench)
+   * - decision_wire_load_doubled
+     - wire loads of 25 fF on VP and VN in the channel, which the extracted
+       core already holds
+     - model_bandwidth row (model bench)
+   * - six_bit_sum
+     - the sum of the trip code and 10 formed in 6 bits
+     - logic_sequence row (logic bench)
+   * - replica_well_on_vss
+     - the replica M1's p-well tied to VSS in the layout
+     - LVS of the drawn core
+
+11 Plots
+--------
+
+The plots below are drawn by ``gratia/plots.py`` from the runs that each
+caption names.
+
+.. figure:: transimpedance.png
+
+   Transimpedance from the detector current to VP - VN at the five corners
+   (run 5, CI sign-off of commit 54367c1).
+
+.. figure:: channel_transient.png
+
+   Channel transient at tt from EN rising through wake, search and arming
+   to STOP for a 10 uA return (``make channel`` on commit 54367c1).
+
+.. figure:: trip_code_histogram.png
+
+   Dark trip code over 200 mismatch samples at tt and at ff_hot
+   (``make mismatch``, commit e3d176a).
+
+.. figure:: afe_core.png
+
+   Layout of the drawn core (``make picture``).

@@ -31,14 +31,18 @@ the postamp) simulated from its drawn layout, extracted for capacitance
 only, and with the comparator, DAC, bias block and logic interface from
 their schematics. The noise is a `.noise` estimate. The threshold rows run 8
 fixed-seed mismatch samples at each corner, and the offset rows 30. The
-model, logic, reset and flow rows are not built yet and show as not run.
-Rows that are not met, and parts not built yet, are listed in
-`signoff/pending`.
+model row compares the real-number model, fitted to block runs at each
+corner, with the whole chain's own transistor run (section 2.6). The logic
+rows run cal_ctrl around the model fitted at tt and alone in Icarus, and
+the flow rows come from the stock OpenROAD flow. In run 5 both
+configurations end in `SIGNOFF PASS`. The stretch row overload_recovery is
+not met at ss_cold and ss_hot, and it is listed in `signoff/pending`
+with the architecture's out-of-date figures.
 
 ### 2.1 Drawn core
 
 The core is drawn by `layout/afe_core.py` from the kit's Magic device
-generators, and covers 28,639 um2 (afe_core.area_um2 of run 4 below). The
+generators, and covers 28,639 um2 (afe_core.area_um2 of run 5 below). The
 loads of the two TIAs are interleaved finger by finger, their input sinks
 and booster devices in units of two fingers (ABBA), each row with a dummy at
 both ends. The two M1 sit in mirror image in their own p-wells inside one
@@ -48,44 +52,45 @@ half devices.
 ![Layout of afe_core](doc/afe_core.png)
 
 <!-- results begin: written by gratia/report.py -->
-The rows below are the figures of run 4 (`bash .ci/run` on a clean clone of commit bfe569c with an empty HOME, 2026-12-21, 1404 s wall on 8 cores in all). Each cell is the worst value at that corner.
+The rows below are the figures of run 5 (`bash .ci/run` on a clean clone of commit 54367c1 with an empty HOME, 2026-12-21, 1225 s wall on 8 cores in all). Each cell is the worst value at that corner.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | transimpedance | ac.zt_dbohm | ≥ 66 | dBohm | 76.38 | 78.3 | 78.09 | 75.28 | 74.89 |
-| bandwidth | ac.bw_mhz | ≥ 220 | MHz | 394.3 | 358.3 | 338.9 | 448.8 | 417.4 |
-| noise | noise.in_rms_ua | ≤ 0.3 | uA | 0.1813 | 0.1571 | 0.1865 | 0.1711 | 0.1989 |
-| threshold_error | threshold.error_ua | ≤ 1 | uA | 0.1691 (worst of 8) | 0.3061 (worst of 8) | 0.3367 (worst of 8) | 0.4583 (worst of 8) | 0.3943 (worst of 8) |
-| threshold_error_uncalibrated | threshold.error_uncal_ua | printed (stretch) | uA | 8.569 (worst of 8) | 9.355 (worst of 8) | 7.804 (worst of 8) | 9.136 (worst of 8) | 7.336 (worst of 8) |
+| bandwidth | ac.bw_mhz | ≥ 220 | MHz | 394.3 | 358.4 | 338.9 | 448.8 | 417.4 |
+| noise | noise.in_rms_ua | ≤ 0.3 | uA | 0.1813 | 0.1571 | 0.1865 | 0.171 | 0.1989 |
+| threshold_error | threshold.error_ua | ≤ 1 | uA | 0.1817 (worst of 8) | 0.3566 (worst of 8) | 0.2794 (worst of 8) | 0.4059 (worst of 8) | 0.3303 (worst of 8) |
+| threshold_error_uncalibrated | threshold.error_uncal_ua | printed (stretch) | uA | 8.628 (worst of 8) | 9.409 (worst of 8) | 7.861 (worst of 8) | 9.14 (worst of 8) | 7.37 (worst of 8) |
 | function_typical | channel.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | – | – | – | – |
 | function | channel.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | 1 | 1 | 1 | 1 |
 | dark | channel.stop_edges_dark | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 |
-| stability | step.overshoot_pct | ≤ 20 | % | 0.206 | 0.1725 | 0.8452 | 0.2331 | 0.2306 |
+| stability | step.overshoot_pct | ≤ 20 | % | 0.206 | 0.1725 | 0.8463 | 0.2331 | 0.2306 |
 | stability_replica | step.overshoot_replica_pct | ≤ 20 | % | 0.289 | 0.2393 | 0.2615 | 0.3099 | 0.3238 |
-| overload_recovery | overload.rearm_ns | ≤ 50 (stretch) | ns | 45.2 | 52.89 | 55.25 | 31.8 | 2.743 |
+| overload_recovery | overload.rearm_ns | ≤ 50 (stretch) | ns | 45.85 | 53.71 | 56.16 | 32.23 | 2.738 |
 | transimpedance_stretch | ac.zt_dbohm | ≥ 70 (stretch) | dBohm | 76.38 | 78.3 | 78.09 | 75.28 | 74.89 |
 | wake_time | channel.wake_us | ≤ 1.5 | us | 1.175 | 1.175 | 1.175 | 1.175 | 1.175 |
 | startup | startup.settle_ns | ≤ 300 | ns | 230.4 | 207.1 | 265.7 | 163.7 | 178.9 |
 | active_power | power.active_mw | ≤ 5.4 | mW | 2.622 | – | – | – | – |
 | sleep_current | power.sleep_ua | ≤ 2 | uA | – | – | – | – | 1.178 |
-| model_bandwidth | model.bw_error_pct | ≤ 10 | % | not run | not run | not run | not run | not run |
-| logic_bench | logic.failures | ≤ 0 |  | not run | – | – | – | – |
-| logic_reset | reset.unknown_outputs | ≤ 0 |  | not run | – | – | – | – |
-| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | not run | – | – | – | – |
-| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | not run | – | – | – | – |
-| flow_violations | flow.route_violations | ≤ 0 |  | not run | – | – | – | – |
+| model_bandwidth | model.bw_error_pct | ≤ 10 | % | 1.3 | 4.823 | 1.523 | 1.637 | 0.6178 |
+| logic_bench | logic.failures | ≤ 0 |  | 0 | – | – | – | – |
+| logic_reset | reset.unknown_outputs | ≤ 0 |  | 0 | – | – | – | – |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 13 | – | – | – | – |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.1202 | – | – | – | – |
+| flow_violations | flow.route_violations | ≤ 0 |  | 0 | – | – | – | – |
 | sleep_clamp | overload.sleep_in_margin_mv | ≥ 0 | mV | 814.6 | 516.7 | 562.4 | 1046 | 1110 |
 | booster_current | tia_op.inverter_ua | ≥ 100 | uA | 194.1 | 149.2 | 176.9 | 201.4 | 217.7 |
-| offset_sigma | offset.trip_code | ≤ 6 |  | 3.339 | 3.88 | 3.016 | 3.671 | 2.972 |
-| offset_mean | offset.trip_code | ≥ 24 and ≤ 30 |  | 27.09 | 28.41 | 27.99 | 26.02 | 25.48 |
-| hysteresis | threshold.hysteresis_ua | ≥ 1.6 | uA | 2.107 (worst of 8) | 1.725 (worst of 8) | 2.022 (worst of 8) | 1.939 (worst of 8) | 2.289 (worst of 8) |
-| decision_bandwidth | ac.decision_bw_mhz | ≥ 220 | MHz | 288.3 | 282.8 | 247.7 | 333.7 | 285.6 |
+| offset_sigma | offset.trip_code | ≤ 6 |  | 3.333 | 3.881 | 3.018 | 3.675 | 2.98 |
+| offset_mean | offset.trip_code | ≥ 24 and ≤ 30 |  | 27.09 | 28.42 | 27.99 | 26.02 | 25.48 |
+| hysteresis | threshold.hysteresis_ua | ≥ 1.6 | uA | 2.107 (worst of 8) | 1.724 (worst of 8) | 2.022 (worst of 8) | 1.938 (worst of 8) | 2.296 (worst of 8) |
+| decision_bandwidth | ac.decision_bw_mhz | ≥ 220 | MHz | 288.4 | 282.8 | 247.8 | 333.8 | 285.7 |
 | calibration_fail_flag | channel_fail.cal_fail | ≥ 1 |  | 1 | – | – | – | – |
 | calibration_fail_code | channel_fail.code | ≥ 63 and ≤ 63 |  | 63 | – | – | – | – |
 | calibration_fail_armed | channel_fail.armed | ≤ 0 |  | 0 | – | – | – | – |
 | calibration_fail_stop | channel_fail.stop_edges | ≤ 0 |  | 0 | – | – | – | – |
 | skip_dark | channel_skip.stop_edges_dark | ≤ 0 |  | 0 | 0 | – | – | – |
 | skip_function | channel_skip.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | 1 | – | – | – |
+| logic_sequence | logic.sequence_failures | ≤ 0 |  | 0 | – | – | – | – |
 
 The same run printed the following figures for the design review, as a range over the mismatch samples where there are any.
 
@@ -102,50 +107,55 @@ The same run printed the following figures for the design review, as a range ove
 | tia_op.pair_margin_v | R3 | V | 0.715 | 0.7184 | 0.6436 | 0.8096 | 0.7342 |
 | tia_op.tail_margin_v | R3 | V | 0.463 | 0.3269 | 0.2548 | 0.6718 | 0.6172 |
 | threshold.dark_trip_code | R5 |  | 23 to 43 | 25 to 45 | 25 to 42 | 22 to 44 | 21 to 41 |
-| threshold.error_signed_ua | R4 | uA | -0.1177 to 0.1691 | -0.3061 to 0.1821 | -0.1031 to 0.3367 | -0.06972 to 0.4583 | -0.1862 to 0.3943 |
+| threshold.error_signed_ua | R4 | uA | -0.1817 to 0.1088 | -0.3566 to 0.1254 | -0.165 to 0.2794 | -0.1229 to 0.4059 | -0.2493 to 0.3303 |
 | power.sleep_vibias_v | R9 | V | 0.003909 | not run | not run | not run | 0.003819 |
 | threshold.code | F2, F3 |  | 33 to 53 | 35 to 55 | 35 to 52 | 32 to 54 | 31 to 51 |
 | channel.code | F2, F3 |  | 37 | 38 | 38 | 36 | 36 |
 | threshold.first_sample_ns | F3, G4 | ns | 949.7 to 949.8 | 949.7 to 949.8 | 949.6 to 949.7 | 949.7 to 949.8 | 949.7 to 949.8 |
 | channel.first_sample_ns | F3, G4 | ns | 374.7 | 374.8 | 374.7 | 374.8 | 374.7 |
-| threshold.trip_fall_ua | F4 | uA | 2.457 to 3.062 | 2.606 to 3.359 | 2.661 to 3.209 | 2.581 to 3.335 | 2.162 to 2.929 |
-| noise.decision_in_rms_ua | F4, F5 | uA | 0.2914 | 0.2454 | 0.2781 | 0.2878 | 0.3203 |
+| threshold.trip_fall_ua | F4 | uA | 2.396 to 3 | 2.557 to 3.304 | 2.6 to 3.153 | 2.522 to 3.272 | 2.11 to 2.858 |
+| noise.decision_in_rms_ua | F4, F5 | uA | 0.2914 | 0.2455 | 0.2781 | 0.2878 | 0.3203 |
 | threshold.cmp_margin_v | F7 | V | 0.54 | 0.486 | 0.486 | 0.594 | 0.594 to 0.594 |
 | channel.cmp_margin_v | F7 | V | 0.54 | 0.486 | 0.486 | 0.594 | 0.594 |
 | startup.pd_in_v | F8 | V | 2.455e-07 | 2.918e-08 | 1.548e-06 | 2.889e-08 | 2.17e-05 |
 | startup.pd_inr_v | F8 | V | 4.627e-07 | 1.962e-07 | 1.914e-06 | 1.74e-07 | 2.745e-05 |
-| offset.lsb_ua | F1 | uA | 0.4883 to 0.5195 | 0.4727 to 0.5117 | 0.4883 to 0.5117 | 0.4883 to 0.5273 | 0.4961 to 0.5273 |
+| offset.lsb_ua | F1 | uA | 0.4878 to 0.5168 | 0.4753 to 0.5103 | 0.4839 to 0.51 | 0.4894 to 0.5237 | 0.4977 to 0.523 |
 
-Each bench took the following time in that run, as wall seconds of its runs, each run one ngspice thread with eight running at once.
+Each bench took the following time in that run, as wall seconds of its runs with eight running at once. Each ngspice run is one thread, and the flow runs on four.
 
 | Bench | Runs | Seconds in all | Longest run (s) |
 |---|---|---|---|
-| ac | 5 | 38 | 10 |
-| channel | 5 | 588 | 133 |
-| channel_fail | 1 | 60 | 60 |
-| channel_skip | 2 | 145 | 74 |
+| ac | 5 | 47 | 10 |
+| channel | 5 | 522 | 109 |
+| channel_fail | 1 | 58 | 58 |
+| channel_skip | 2 | 132 | 67 |
+| flow | 1 | 188 | 188 |
+| logic | 1 | 60 | 60 |
+| model | 5 | 110 | 25 |
 | noise | 5 | 43 | 10 |
-| offset | 150 | 2958 | 40 |
-| overload | 5 | 396 | 95 |
-| power | 2 | 126 | 66 |
-| startup | 5 | 139 | 31 |
-| step | 5 | 143 | 32 |
-| threshold | 40 | 5492 | 166 |
-| tia_op | 5 | 2 | 0 |
-| all | | 10131 | |
+| offset | 150 | 1388 | 18 |
+| overload | 5 | 336 | 71 |
+| power | 2 | 112 | 63 |
+| reset | 1 | 1 | 1 |
+| startup | 5 | 133 | 29 |
+| step | 5 | 123 | 29 |
+| threshold | 40 | 4839 | 136 |
+| tia_op | 5 | 3 | 1 |
+| all | | 8094 | |
 <!-- results end -->
 
-A second clean-clone run of `bash .ci/run`, on commit d3bb4e5 (only
-documents changed since run 4), gave the same figures digit for digit and
-took 1791 s, with every bench about a quarter slower. The wall time of a
-CI run on this machine varies by that much.
+Run 4 (commit bfe569c) took 1404 s, and a repeat of it on commit d3bb4e5
+took 1791 s with the same figures, so the wall time of a CI run on this
+machine varies by about a quarter. Run 5 added the model, logic, reset and
+flow benches and two faults, and took 1225 s, because the offset bench
+now needs half its former CPU time (design note 6.1).
 
 The core's own configuration, `signoff/afe_core.toml`, holds the drawn core
 to its bandwidth alone, and requires zero DRC errors in the kit's KLayout
 deck and in Magic, and an LVS match with netgen.
 
 <!-- core begin: written by gratia/report.py -->
-The rows below are the figures of the same run 4. Each cell is the worst value at that corner.
+The rows below are the figures of the same run 5. Each cell is the worst value at that corner.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -269,6 +279,58 @@ sample CMP sat at least 0.486 V outside the bridge's undefined band.
 | threshold code, settled bias | 37 | 38 | 38 | 36 | 36 |
 | threshold error (uA) | 0.003 | 0.168 | 0.071 | 0.009 | 0.314 |
 | least CMP margin (V) | 0.540 | 0.486 | 0.486 | 0.594 | 0.594 |
+
+### 2.6 Model, logic and flow
+
+The model bench runs the drawn core alone, the comparator alone and the DAC
+alone at each corner, fits the parameters of `model/gratia_channel.sv` to
+them, simulates the model's impulse response in Icarus, and compares its
+bandwidth with the whole chain's ac run at the same corner. The fit error
+is the rms relative error of the fitted RGC input impedance and TIA
+transfer from 20 MHz to 3 GHz. The figures below are those of run 5.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| model bandwidth (MHz) | 399.5 | 375.7 | 344.1 | 456.2 | 414.9 |
+| transistor bandwidth (MHz) | 394.3 | 358.4 | 338.9 | 448.8 | 417.4 |
+| bandwidth error (%) | 1.30 | 4.82 | 1.52 | 1.64 | 0.62 |
+| model transimpedance (dBohm) | 76.48 | 78.32 | 78.18 | 75.35 | 75.04 |
+| RGC fit error (%) | 3.7 | 3.4 | 4.1 | 3.2 | 4.2 |
+
+The logic bench fits the model at tt from its own block runs and runs 30
+cases of `benches/logic/logic_tb.sv` in Verilator. Twenty sweep the dark
+trip code over one LSB in steps of 0.05 LSB, where the armed error ran from
+-0.238 uA to +0.242 uA. Six take the dark trip codes 0, 1, 53, 54, 58 and
+63, and the rest cover CAL_SKIP, EN dropped during the search and EN
+dropped while armed. Monitors check that ARMED never rises within one
+cycle of a DAC or HYST_EN change and always falls before PD rises. No check
+failed in run 5. The reset test holds EN low for three clock edges with
+every flop unknown, and no output bit was unknown from then on.
+
+`make calibration` (commit 971c947) fitted the model at ss_hot, turned on
+its noise (11.9 pA per root hertz at the detector and 20.7 nV per root
+hertz at the comparator, both from `.noise` of the block runs), and
+calibrated it 200 times at its own offset, whose dark trip point lay at
+code 28.39. CODE was 38 in 199 calibrations and 37 in one (mean 37.995,
+sigma 0.07 codes), with no CAL_FAIL. The one low code needed noise of
+0.39 LSB at the decision of code 28.
+
+The flow bench (`flow/run.py`, also `make flow`) takes cal_ctrl through the
+stock OpenROAD flow on sky130_fd_sc_hd. Yosys reads the RTL with its slang
+frontend, and timing is repaired at the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty corners together with a hold margin of 0.1 ns, again
+after clock tree synthesis, where `flow/cal_ctrl.sdc` is read once more so
+that the port budgets count from the built tree. The constraints give a
+20 MHz clock, 10 ns input and output budgets, a buf_2 driver on every
+input, 5 fF on every output, and 5 % early and late derates. EN is
+asynchronous, so its paths have no hold check, and its path to ARMED is
+bounded at 25 ns. The tie cell is padded by one site at each legalisation,
+to avoid an npc.2 spacing error. OpenSTA then times the routed netlist with
+its parasitics, one corner at a time. In run 5 the worst setup slack was
+13.0 ns (the EN to ARMED bound at the slow corner), the worst hold slack
+0.120 ns (fast corner) and the routed design had no detailed-route or
+antenna violation. The flow's own `make lvs` was not run, because it fails
+as installed.
 
 ## 3 Use
 
