@@ -111,22 +111,15 @@ def test_statistic_rows_read_by_corner(tmp_path):
     assert values["offset_sigma"] == {"tt": [3.3], "ff_hot": [2.9]}
 
 
-def test_bench_without_post_step_timed_by_its_log(tmp_path):
-    run = tmp_path / "tia_op" / "tt"
+@pytest.mark.parametrize("bench,start,end,seconds", [("tia_op", "run.sp", "run.log", 3.0),
+                                                     ("flow", "command.log.cmd", "command.log", 170.0)])
+def test_run_without_post_step_timed_by_its_log(tmp_path, bench, start, end, seconds):
+    run = tmp_path / bench / "tt"
     run.mkdir(parents=True)
-    for name, moment in (("run.sp", 100.0), ("run.log", 103.0)):
+    for name, moment in ((start, 100.0), (end, 100.0 + seconds)):
         (run / name).write_text("")
         os.utime(run / name, (moment, moment))
-    assert report.bench_times(tmp_path)["tia_op"] == (1, pytest.approx(3.0), pytest.approx(3.0))
-
-
-def test_command_bench_timed_by_its_command_log(tmp_path):
-    run = tmp_path / "flow" / "tt"
-    run.mkdir(parents=True)
-    for name, moment in (("command.log.cmd", 100.0), ("command.log", 270.0)):
-        (run / name).write_text("")
-        os.utime(run / name, (moment, moment))
-    assert report.bench_times(tmp_path)["flow"] == (1, pytest.approx(170.0), pytest.approx(170.0))
+    assert report.bench_times(tmp_path)[bench] == (1, pytest.approx(seconds), pytest.approx(seconds))
 
 
 def test_unfinished_command_bench_fails(tmp_path):
