@@ -305,9 +305,9 @@ give the cause and the trade against start-up that kept it (note 6.3).
 ----------------------
 
 EN is synchronised by two flops, and every other flop is reset while the
-synchronised EN is low. A search and CAL_SKIP share one ending, so the comparator state
-left by a search can never reach STOP. The phases after EN rises are listed
-in the following table, in cycles of the 20 MHz clock.
+synchronised EN is low. A search and CAL_SKIP share one ending, so the
+comparator state left by a search can never reach STOP. The phases after
+EN rises are listed in the following table, in cycles of the 20 MHz clock.
 
 .. list-table::
    :header-rows: 1
@@ -347,8 +347,8 @@ two to three clock edges later.
 7 Calibration statistics
 ------------------------
 
-The spread of the calibration comes from three runs, listed in the
-following table. Mismatch moves the dark trip code, and noise moves the last
+The spread of the calibration comes from the two runs in the following
+table. Mismatch moves the dark trip code, and noise moves the last
 decisions of one search.
 
 .. list-table::
