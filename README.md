@@ -169,44 +169,45 @@ estimated wire loads remain in the core's cells, so these figures are those
 of the bare schematic.
 
 <!-- schematic begin: written by gratia/report.py -->
-The rows below are the figures of run 3 (`signoff run signoff/gratia.toml -D core_layout=` on commit 825adb2, 2026-12-20, spec check 817 s on 8 cores). Each cell is the worst value at that corner.
+The rows below are the figures of run 6 (`signoff run signoff/gratia.toml -D core_layout=` on a clean clone of commit 54367c1, 2026-12-21, 761 s wall on 8 cores). Each cell is the worst value at that corner.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | transimpedance | ac.zt_dbohm | ≥ 66 | dBohm | 76.38 | 78.3 | 78.11 | 75.16 | 74.8 |
-| bandwidth | ac.bw_mhz | ≥ 220 | MHz | 487.7 | 448.2 | 422.8 | 553.2 | 512 |
+| bandwidth | ac.bw_mhz | ≥ 220 | MHz | 487.8 | 448.3 | 422.8 | 553.2 | 512 |
 | noise | noise.in_rms_ua | ≤ 0.3 | uA | 0.179 | 0.1558 | 0.1833 | 0.1695 | 0.1963 |
-| threshold_error | threshold.error_ua | ≤ 1 | uA | 0.3926 (worst of 8) | 0.2042 (worst of 8) | 0.2499 (worst of 8) | 0.3623 (worst of 8) | 0.4103 (worst of 8) |
-| threshold_error_uncalibrated | threshold.error_uncal_ua | printed (stretch) | uA | 3.195 (worst of 8) | 3.599 (worst of 8) | 3.104 (worst of 8) | 3.161 (worst of 8) | 2.535 (worst of 8) |
+| threshold_error | threshold.error_ua | ≤ 1 | uA | 0.333 (worst of 8) | 0.258 (worst of 8) | 0.1878 (worst of 8) | 0.2983 (worst of 8) | 0.3463 (worst of 8) |
+| threshold_error_uncalibrated | threshold.error_uncal_ua | printed (stretch) | uA | 3.273 (worst of 8) | 3.65 (worst of 8) | 3.163 (worst of 8) | 3.22 (worst of 8) | 2.571 (worst of 8) |
 | function_typical | channel.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | – | – | – | – |
 | function | channel.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | 1 | 1 | 1 | 1 |
 | dark | channel.stop_edges_dark | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 |
 | stability | step.overshoot_pct | ≤ 20 | % | 0.2102 | 0.1706 | 0.1863 | 0.2318 | 0.2393 |
-| stability_replica | step.overshoot_replica_pct | ≤ 20 | % | 0.2858 | 0.2295 | 0.2584 | 0.298 | 0.3257 |
-| overload_recovery | overload.rearm_ns | ≤ 50 (stretch) | ns | 44.44 | 51.99 | 54.24 | 31.76 | 2.397 |
+| stability_replica | step.overshoot_replica_pct | ≤ 20 | % | 0.2859 | 0.2295 | 0.2584 | 0.298 | 0.3257 |
+| overload_recovery | overload.rearm_ns | ≤ 50 (stretch) | ns | 45.05 | 52.74 | 55.07 | 32.14 | 2.397 |
 | transimpedance_stretch | ac.zt_dbohm | ≥ 70 (stretch) | dBohm | 76.38 | 78.3 | 78.11 | 75.16 | 74.8 |
 | wake_time | channel.wake_us | ≤ 1.5 | us | 1.175 | 1.175 | 1.175 | 1.175 | 1.175 |
-| startup | startup.settle_ns | ≤ 300 | ns | 199.6 | 169.9 | 217.6 | 153.6 | 161 |
+| startup | startup.settle_ns | ≤ 300 | ns | 199.6 | 169.9 | 217.6 | 153.6 | 161.3 |
 | active_power | power.active_mw | ≤ 5.4 | mW | 2.622 | – | – | – | – |
 | sleep_current | power.sleep_ua | ≤ 2 | uA | – | – | – | – | 1.125 |
-| model_bandwidth | model.bw_error_pct | ≤ 10 | % | not run | not run | not run | not run | not run |
-| logic_bench | logic.failures | ≤ 0 |  | not run | – | – | – | – |
-| logic_reset | reset.unknown_outputs | ≤ 0 |  | not run | – | – | – | – |
-| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | not run | – | – | – | – |
-| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | not run | – | – | – | – |
-| flow_violations | flow.route_violations | ≤ 0 |  | not run | – | – | – | – |
+| model_bandwidth | model.bw_error_pct | ≤ 10 | % | 1.132 | 4.168 | 1.476 | 0.6733 | 0.3821 |
+| logic_bench | logic.failures | ≤ 0 |  | 0 | – | – | – | – |
+| logic_reset | reset.unknown_outputs | ≤ 0 |  | 0 | – | – | – | – |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 13 | – | – | – | – |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.1202 | – | – | – | – |
+| flow_violations | flow.route_violations | ≤ 0 |  | 0 | – | – | – | – |
 | sleep_clamp | overload.sleep_in_margin_mv | ≥ 0 | mV | 815 | 517 | 557.9 | 1047 | 1110 |
 | booster_current | tia_op.inverter_ua | ≥ 100 | uA | 194.1 | 149.2 | 176.9 | 201.4 | 217.7 |
-| offset_sigma | offset.trip_code | ≤ 6 |  | 4.309 | 4.856 | 3.893 | 4.691 | 3.866 |
-| offset_mean | offset.trip_code | ≥ 24 and ≤ 30 |  | 27.76 | 28.76 | 28.43 | 26.86 | 26.37 |
-| hysteresis | threshold.hysteresis_ua | ≥ 1.6 | uA | 2.041 (worst of 8) | 1.68 (worst of 8) | 1.966 (worst of 8) | 1.88 (worst of 8) | 2.241 (worst of 8) |
-| decision_bandwidth | ac.decision_bw_mhz | ≥ 220 | MHz | 325.5 | 325.1 | 280.6 | 377.3 | 318 |
+| offset_sigma | offset.trip_code | ≤ 6 |  | 4.306 | 4.851 | 3.901 | 4.699 | 3.858 |
+| offset_mean | offset.trip_code | ≥ 24 and ≤ 30 |  | 27.76 | 28.75 | 28.43 | 26.87 | 26.36 |
+| hysteresis | threshold.hysteresis_ua | ≥ 1.6 | uA | 2.03 (worst of 8) | 1.679 (worst of 8) | 1.966 (worst of 8) | 1.883 (worst of 8) | 2.24 (worst of 8) |
+| decision_bandwidth | ac.decision_bw_mhz | ≥ 220 | MHz | 325.6 | 325.2 | 280.7 | 377.4 | 318 |
 | calibration_fail_flag | channel_fail.cal_fail | ≥ 1 |  | 1 | – | – | – | – |
 | calibration_fail_code | channel_fail.code | ≥ 63 and ≤ 63 |  | 63 | – | – | – | – |
 | calibration_fail_armed | channel_fail.armed | ≤ 0 |  | 0 | – | – | – | – |
 | calibration_fail_stop | channel_fail.stop_edges | ≤ 0 |  | 0 | – | – | – | – |
 | skip_dark | channel_skip.stop_edges_dark | ≤ 0 |  | 0 | 0 | – | – | – |
 | skip_function | channel_skip.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | 1 | – | – | – |
+| logic_sequence | logic.sequence_failures | ≤ 0 |  | 0 | – | – | – | – |
 <!-- schematic end -->
 
 ### 2.3 Crossings
