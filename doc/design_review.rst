@@ -57,7 +57,8 @@ Where the covering run does not exist yet, the table says so.
      - A half-LSB pedestal present during the search and when armed
        cancels, so the quantisation error is one-sided.
      - Erodes margin
-     - A half-unit cell at INR turns on with HYST_EN, 0.176 uA at tt.
+     - A half-unit cell at INR turns on with HYST_EN, 0.176 uA at tt
+       (run 5).
      - threshold bench at every corner over mismatch. The logic bench
        sweeps the model's dark trip code over one LSB in steps of 0.05 LSB
        (row logic_bench). The half cell is sized to centre the armed error

@@ -83,12 +83,9 @@ def verilator(folder, top, sources):
 
 def fitted_model(folder, noise=False, seed=1):
     """Block runs at the corner of the signoff header, and the model's parameters."""
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    corner, vdd = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_VDD")
-    if not (header and netlist and corner and vdd):
-        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD must be set")
+    header, netlist, corner, vdd = model.signoff_corner()
     model.block_runs(folder, header, netlist)
-    parameters, _ = model.fit_channel(folder, float(vdd))
+    parameters, _ = model.fit_channel(folder, vdd)
     model.write_parameters(folder / "channel_params.sv", parameters, corner, seed=seed, noise=noise)
     return [folder / "channel_params.sv", model.MODEL, model.RECEIVER, CAL_CTRL]
 

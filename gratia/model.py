@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from gratia import fit, measure
+from gratia.post import NOISE_BAND
 from gratia.waves import MeasureError, print_figures, read_table, read_values
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,9 +24,7 @@ BANDWIDTH_BENCH = ROOT / "model" / "bandwidth_tb.sv"
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 FREQUENCY = np.logspace(6, 10, 161)
-NOISE_BAND = (1e6, 220e6)
 SEARCH_FIT_HIGH = 100e6
-IMPULSE_CHARGE = 1e-15
 
 
 # ----------------------------------------------------------------------------
@@ -174,6 +173,16 @@ def chain_response(folder):
     return table["frequency"], table["zt"]
 
 
+def signoff_corner():
+    """Header, netlist, corner name and supply that signoff gives a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    values = [os.environ.get(name) for name in names]
+    if not all(values):
+        raise MeasureError(f"{', '.join(names)} must be set")
+    header, netlist, corner, vdd = values
+    return header, netlist, corner, float(vdd)
+
+
 def compare(folder, header, netlist, corner, vdd):
     block_runs(folder, header, netlist)
     parameters, errors = fit_channel(folder, vdd)
@@ -195,14 +204,11 @@ def compare(folder, header, netlist, corner, vdd):
 
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    corner, vdd = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_VDD")
-    if not (str(folder) and folder.is_dir() and header and netlist and corner and vdd):
-        print("model: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD must be set",
-              file=sys.stderr)
+    if not str(folder) or not folder.is_dir():
+        print("model: SIGNOFF_DIR is not a folder", file=sys.stderr)
         return 2
     try:
-        figures = compare(folder, header, netlist, corner, float(vdd))
+        figures = compare(folder, *signoff_corner())
     except (MeasureError, subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -227,10 +227,10 @@ class ChannelRun:
             "stop_edges_pulse": self.stop_edges(self.pulse, self.end),
             "code": self.code_at(self.pulse),
         }
-        # A channel that never arms has no wake time, so the figure is left
-        # out and its row stays unmeasured.
         if figures["stop_edges_pulse"] > 0:
             figures["stop_latency_ns"] = self.stop_latency() * 1e9
+        # A channel that never arms has no wake time, so the figure is left
+        # out and its row stays unmeasured.
         if self.wake_time() is not None:
             figures["wake_us"] = self.wake_time() * 1e6
         else:

@@ -48,3 +48,10 @@ def test_icarus_and_verilator_agree(tmp_path):
                    capture_output=True, timeout=600)
     assert (icarus / "impulse.dat").read_text() == (tmp_path / "verilator.dat").read_text()
     assert magnitude[0] == pytest.approx(1680.08 * 3.9686, rel=1e-3)
+
+
+def test_corner_without_signoff_environment_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(MeasureError):
+        model.signoff_corner()

@@ -301,7 +301,7 @@ transfer from 20 MHz to 3 GHz. The figures below are those of run 5.
 The logic bench fits the model at tt from its own block runs and runs 30
 cases of `benches/logic/logic_tb.sv` in Verilator. Twenty sweep the dark
 trip code over one LSB in steps of 0.05 LSB, where the armed error ran from
--0.238 uA to +0.242 uA. Six take the dark trip codes 0, 1, 53, 54, 58 and
+-0.238 uA to +0.242 uA in run 5. Six take the dark trip codes 0, 1, 53, 54, 58 and
 63, and the rest cover CAL_SKIP, EN dropped during the search and EN
 dropped while armed. Monitors check that ARMED never rises within one
 cycle of a DAC or HYST_EN change and always falls before PD rises. No check
