@@ -23,7 +23,7 @@ rdet   det   in    100
 * ----------------------------------------------------------------------------
 *  Core
 * ----------------------------------------------------------------------------
-xafe   vdd 0 in inr vp vn nsink pinv vload vclamp ntail 0  afe_core
+xafe   vdd 0 in inr vp vn nsink pinv vload vclamp ntail 0 vdd  afe_core
 
 * ----------------------------------------------------------------------------
 *  Comparator input stage as load

@@ -28,7 +28,7 @@ iinr   0     inr   pwl(0 0 22n 0 22.1n 1u)
 *  Analog chain, armed at code 36
 * ----------------------------------------------------------------------------
 xbias  vdd 0 ibias lo nsink pinv vload vclamp ntail icmp idac  bias
-xafe   vdd 0 in inr vp vn nsink pinv vload vclamp ntail lo     afe_core
+xafe   vdd 0 in inr vp vn nsink pinv vload vclamp ntail lo hi  afe_core
 xcmp   vdd 0 vp vn icmp lo hi cmp                              comparator
 xdac   vdd 0 inr idac lo lo lo hi hi hi hi hi lo lo lo hi      dac
 

@@ -31,8 +31,8 @@ xcdd   ddet  0     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 *  Blocks, powered
 * ----------------------------------------------------------------------------
 xbias  vdd 0 ibias lo nsink pinv vload vclamp ntail icmp idac  bias
-xmain  vdd 0 in  outm nsink pinv vload lo                      tia
-xrepl  vdd 0 inr outr nsink pinv vload lo                      tia
+xmain  vdd 0 in  outm nsink pinv vload lo vdd                  tia
+xrepl  vdd 0 inr outr nsink pinv vload lo vdd                  tia
 xclamp vdd 0 in vclamp                                         clamp
 xpost  vdd 0 outm outr vp vn ntail                             postamp
 

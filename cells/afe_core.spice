@@ -4,13 +4,13 @@
 * The replica sees the same source impedance as the main TIA through its
 * dummy detector, and the DAC and pedestal act on INR.
 
-.subckt afe_core VDD VSS IN INR VP VN NSINK PINV VLOAD VCLAMP NTAIL PD
+.subckt afe_core VDD VSS IN INR VP VN NSINK PINV VLOAD VCLAMP NTAIL PD HYST_EN
 
 * ----------------------------------------------------------------------------
 *  TIAs
 * ----------------------------------------------------------------------------
-xmain  VDD VSS IN   OUTM NSINK PINV VLOAD PD  tia
-xrepl  VDD VSS INR  OUTR NSINK PINV VLOAD PD  tia
+xmain  VDD VSS IN   OUTM NSINK PINV VLOAD PD HYST_EN  tia
+xrepl  VDD VSS INR  OUTR NSINK PINV VLOAD PD HYST_EN  tia
 
 * ----------------------------------------------------------------------------
 *  Dummy detector

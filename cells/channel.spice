@@ -13,7 +13,7 @@
 *  Analog blocks
 * ----------------------------------------------------------------------------
 xbias  VDD VSS IBIAS PDA NSINK PINV VLOAD VCLAMP NTAIL ICMP IDAC  bias
-xafe   VDD VSS IN INR VP VN NSINK PINV VLOAD VCLAMP NTAIL PDA      afe_core
+xafe   VDD VSS IN INR VP VN NSINK PINV VLOAD VCLAMP NTAIL PDA HYSTA  afe_core
 xcmp   VDD VSS VP VN ICMP PDA HYSTA CMPA                          comparator
 xdac   VDD VSS INR IDAC PDA DA0 DA1 DA2 DA3 DA4 DA5 DA6 DA7 DA8 DA9 HYSTA  dac
 

@@ -5,7 +5,7 @@
 * takes the body effect out of the gate stack IN + VGS(M1). Without it the
 * inverter PMOS is left under 0.2 V at ss_cold and the booster loses its gain.
 
-.subckt tia VDD VSS IN OUT NSINK PINV VLOAD PD
+.subckt tia VDD VSS IN OUT NSINK PINV VLOAD PD HYST_EN
 
 * ----------------------------------------------------------------------------
 *  Common-gate input and MOS load
@@ -39,7 +39,16 @@ xpi    G1   PG    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=80   l=0.7  nf=20
 + ad=12.2  as=12.8  pd=90.3  ps=96.0
 * PMOS gate follows IN above about 10 MHz, so both devices give gain
 xcc    PG   IN    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrb    PINV PG    VSS  sky130_fd_pr__res_high_po_0p35 l=19.5
+* 80 kohm in four units while armed. After an overload the coupling capacitor recharges
+* through it, and that current enters IN like a return, so a high value
+* keeps it under the threshold. The switch bypasses it while HYST_EN is
+* low, so PG still settles within the wake wait.
+xrb1   PINV PGA   VSS  sky130_fd_pr__res_high_po_0p35 l=19.5
+xrb2   PGA  PGB   VSS  sky130_fd_pr__res_high_po_0p35 l=19.5
+xrb3   PGB  PGC   VSS  sky130_fd_pr__res_high_po_0p35 l=19.5
+xrb4   PGC  PG    VSS  sky130_fd_pr__res_high_po_0p35 l=19.5
+xrbs   PG   HYST_EN PINV VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35
++ ad=0.44  as=0.44  pd=3.58  ps=3.58
 
 * ----------------------------------------------------------------------------
 *  Power-down

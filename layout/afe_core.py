@@ -29,6 +29,7 @@ MOS = {
     "pi":     ("pfet_01v8_lvt",      80.0,  0.7,  20,  2),
     "pd":     ("nfet_01v8",          1.0,   0.15, 1,   1),
     "pdin":   ("nfet_01v8",          1.0,   0.15, 1,   1),
+    "rbs":    ("pfet_01v8_lvt",      1.5,   0.35, 1,   1),
     "clamp":  ("pfet_01v8_lvt",      140.0, 0.5,  14,  14),
     "pair":   ("nfet_01v8",          16.0,  0.5,  8,   4),
     "tail":   ("nfet_01v8",          40.0,  0.5,  20,  20),
@@ -514,9 +515,9 @@ class Router:
 # ----------------------------------------------------------------------------
 
 PORTS = ["VDD", "VSS", "IN", "INR", "VP", "VN", "NSINK", "PINV", "VLOAD",
-         "VCLAMP", "NTAIL", "PD", "OUTM", "OUTR"]
-MAIN_NETS = {"IN", "OUTM", "G1M", "PGM", "SDEGM", "VN"}
-REPLICA_NETS = {"INR", "OUTR", "G1R", "PGR", "SDEGR", "VP"}
+         "VCLAMP", "NTAIL", "PD", "HYST_EN", "OUTM", "OUTR"]
+MAIN_NETS = {"IN", "OUTM", "G1M", "PGM", "PGAM", "PGBM", "PGCM", "SDEGM", "VN"}
+REPLICA_NETS = {"INR", "OUTR", "G1R", "PGR", "PGAR", "PGBR", "PGCR", "SDEGR", "VP"}
 QUIET_NETS = {"OUTM", "OUTR", "VP", "VN"}
 
 
@@ -603,8 +604,10 @@ def floorplan(units):
 
     # power-down switches, postamp tail and clamp
     rows.append(("misc", False, "VSS", [
+        (units["mos_rbs"], {"d": "PGM", "s": "PINV", "g": "HYST_EN", "body": "VDD"}, False),
         (units["mos_pd"], {"d": "G1M", "s": "VSS", "g": "PD"}, False),
         (units["mos_pdin"], {"d": "IN", "s": "VSS", "g": "PD"}, False),
+        (units["mos_rbs"], {"d": "PGR", "s": "PINV", "g": "HYST_EN", "body": "VDD"}, False),
         (units["mos_pd"], {"d": "G1R", "s": "VSS", "g": "PD"}, False),
         (units["mos_pdin"], {"d": "INR", "s": "VSS", "g": "PD"}, False),
         (units["mos_tail"], {"d": "TAIL", "s": "VSS", "g": "NTAIL"}, False),
@@ -620,8 +623,14 @@ def floorplan(units):
     rows.append(("res", False, "VSS", [
         (units["res_rdeg"], {"a": "VSS", "b": "SDEGM"}, False),
         (units["res_rdeg"], {"a": "VSS", "b": "SDEGR"}, False),
-        (units["res_rb"], {"a": "PINV", "b": "PGM"}, False),
-        (units["res_rb"], {"a": "PINV", "b": "PGR"}, False),
+        (units["res_rb"], {"a": "PINV", "b": "PGAM"}, False),
+        (units["res_rb"], {"a": "PGAM", "b": "PGBM"}, False),
+        (units["res_rb"], {"a": "PGBM", "b": "PGCM"}, False),
+        (units["res_rb"], {"a": "PGCM", "b": "PGM"}, False),
+        (units["res_rb"], {"a": "PINV", "b": "PGAR"}, False),
+        (units["res_rb"], {"a": "PGAR", "b": "PGBR"}, False),
+        (units["res_rb"], {"a": "PGBR", "b": "PGCR"}, False),
+        (units["res_rb"], {"a": "PGCR", "b": "PGR"}, False),
         (units["res_rdd"], {"a": "DDET", "b": "INR"}, False)]))
     return rows
 

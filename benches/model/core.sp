@@ -24,7 +24,7 @@ iout   vn    vp    dc 0 ac 0
 * ----------------------------------------------------------------------------
 *  Core
 * ----------------------------------------------------------------------------
-xafe   vdd 0 in inr vp vn nsink pinv vload vclamp ntail 0  afe_core
+xafe   vdd 0 in inr vp vn nsink pinv vload vclamp ntail 0 vdd  afe_core
 
 .control
 set wr_singlescale
