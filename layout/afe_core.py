@@ -604,10 +604,8 @@ def floorplan(units):
 
     # power-down switches, postamp tail and clamp
     rows.append(("misc", False, "VSS", [
-        (units["mos_rbs"], {"d": "PGM", "s": "PINV", "g": "HYST_EN", "body": "VDD"}, False),
         (units["mos_pd"], {"d": "G1M", "s": "VSS", "g": "PD"}, False),
         (units["mos_pdin"], {"d": "IN", "s": "VSS", "g": "PD"}, False),
-        (units["mos_rbs"], {"d": "PGR", "s": "PINV", "g": "HYST_EN", "body": "VDD"}, False),
         (units["mos_pd"], {"d": "G1R", "s": "VSS", "g": "PD"}, False),
         (units["mos_pdin"], {"d": "INR", "s": "VSS", "g": "PD"}, False),
         (units["mos_tail"], {"d": "TAIL", "s": "VSS", "g": "NTAIL"}, False),
@@ -619,7 +617,7 @@ def floorplan(units):
                             {"d": "INR", "s": "SDEGR", "g": "NSINK"}, tied("VSS"), 2):
         rows.append(("sink", True, "VSS", row))
 
-    # degeneration, booster bias and dummy detector resistors
+    # degeneration, booster bias and its switch, dummy detector resistor
     rows.append(("res", False, "VSS", [
         (units["res_rdeg"], {"a": "VSS", "b": "SDEGM"}, False),
         (units["res_rdeg"], {"a": "VSS", "b": "SDEGR"}, False),
@@ -627,10 +625,12 @@ def floorplan(units):
         (units["res_rb"], {"a": "PGAM", "b": "PGBM"}, False),
         (units["res_rb"], {"a": "PGBM", "b": "PGCM"}, False),
         (units["res_rb"], {"a": "PGCM", "b": "PGM"}, False),
+        (units["mos_rbs"], {"d": "PGM", "s": "PINV", "g": "HYST_EN", "body": "VDD"}, False),
         (units["res_rb"], {"a": "PINV", "b": "PGAR"}, False),
         (units["res_rb"], {"a": "PGAR", "b": "PGBR"}, False),
         (units["res_rb"], {"a": "PGBR", "b": "PGCR"}, False),
         (units["res_rb"], {"a": "PGCR", "b": "PGR"}, False),
+        (units["mos_rbs"], {"d": "PGR", "s": "PINV", "g": "HYST_EN", "body": "VDD"}, False),
         (units["res_rdd"], {"a": "DDET", "b": "INR"}, False)]))
     return rows
 
