@@ -25,7 +25,7 @@ rdet   det   in    100
 * ----------------------------------------------------------------------------
 vlo    lo    0     0
 vhi    hi    0     {vdd}
-xch    vdd 0 in inr ibias lo hi lo lo hi hi hi hi hi lo lo lo lo cmp stop channel
+xch    vdd 0 in inr ibias lo hi lo lo hi hi hi hi hi lo lo lo lo lo lo cmp stop channel
 
 .control
 set wr_singlescale

@@ -33,7 +33,7 @@ iinr   0     inr   dc 0
 vlo    lo    0     0
 vhi    hi    0     {vdd}
 vseg   seg   0     0
-xch    vdd 0 in inr ibias lo lo lo lo lo hi hi hi seg lo lo lo lo cmp stop channel
+xch    vdd 0 in inr ibias lo lo lo lo lo hi hi hi seg lo lo lo lo lo lo cmp stop channel
 
 * A dc sweep costs a gmin-stepped solution at every point, so each trip is
 * found from single operating points. CMP is high below the trip and low

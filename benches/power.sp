@@ -39,9 +39,10 @@ rdet   det   in    100
 * ----------------------------------------------------------------------------
 *  Channel and logic
 * ----------------------------------------------------------------------------
-xch    vdd 0 in inr ibias pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 armed cmp stop  channel
-xlog   vdd 0 clk en skip cmp pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 armed
-+      c0 c1 c2 c3 c4 c5 cal_fail  cal_logic vdd={vdd}
+xch    vdd 0 in inr ibias pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1 armed cmp stop
++      channel
+xlog   vdd 0 clk en skip cmp 0 0 pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1
++      armed c0 c1 c2 c3 c4 c5 cal_fail  cal_logic vdd={vdd}
 cstop  stop  0     5f
 
 .control

@@ -27,7 +27,7 @@ cdet   det   0     1p
 rdet   det   in    100
 vlo    lo    0     0
 vhi    hi    0     {vdd}
-xch    vdd 0 in inr ibias pd lo lo lo lo hi hi hi hi lo lo lo lo cmp stop channel
+xch    vdd 0 in inr ibias pd lo lo lo lo hi hi hi hi lo lo lo lo lo lo cmp stop channel
 
 .control
 set wr_singlescale

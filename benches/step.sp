@@ -30,7 +30,7 @@ iinr   0     inr   pwl(0 0 22n 0 22.1n 1u)
 xbias  vdd 0 ibias lo nsink pinv vload vclamp ntail icmp idac  bias
 xafe   vdd 0 in inr vp vn nsink pinv vload vclamp ntail lo     afe_core
 xcmp   vdd 0 vp vn icmp lo hi cmp                              comparator
-xdac   vdd 0 inr idac lo lo lo hi hi hi hi hi lo lo lo hi      dac
+xdac   vdd 0 inr idac lo lo lo hi hi hi hi hi lo lo lo hi lo lo  dac
 
 .control
 set wr_singlescale

@@ -2,12 +2,13 @@
 *  channel.spice    receiver channel from detector input to STOP
 * ============================================================================
 * INR is the replica input, brought out for test currents. The logic-side
-* pins (PD, HYST_EN, D0 to D9, ARMED and CMP) meet the calibration logic.
+* pins (PD, HYST_EN, D0 to D9, BANK0, BANK1, ARMED and CMP) meet the
+* calibration logic.
 * Each crosses a kit buffer, so the analog blocks see real edges and the
 * logic sees a real load.
 
 .subckt channel VDD VSS IN INR IBIAS PD HYST_EN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
-+ ARMED CMP STOP
++ BANK0 BANK1 ARMED CMP STOP
 
 * ----------------------------------------------------------------------------
 *  Analog blocks
@@ -15,7 +16,8 @@
 xbias  VDD VSS IBIAS PDA NSINK PINV VLOAD VCLAMP NTAIL ICMP IDAC  bias
 xafe   VDD VSS IN INR VP VN NSINK PINV VLOAD VCLAMP NTAIL PDA      afe_core
 xcmp   VDD VSS VP VN ICMP PDA HYSTA CMPA                          comparator
-xdac   VDD VSS INR IDAC PDA DA0 DA1 DA2 DA3 DA4 DA5 DA6 DA7 DA8 DA9 HYSTA  dac
+xdac   VDD VSS INR IDAC PDA DA0 DA1 DA2 DA3 DA4 DA5 DA6 DA7 DA8 DA9 HYSTA
++      BANKA0 BANKA1  dac
 
 * ----------------------------------------------------------------------------
 *  Logic to analog
@@ -32,6 +34,8 @@ xbd6   D6      VSS VSS VDD VDD DA6    sky130_fd_sc_hd__buf_2
 xbd7   D7      VSS VSS VDD VDD DA7    sky130_fd_sc_hd__buf_2
 xbd8   D8      VSS VSS VDD VDD DA8    sky130_fd_sc_hd__buf_2
 xbd9   D9      VSS VSS VDD VDD DA9    sky130_fd_sc_hd__buf_2
+xbk0   BANK0   VSS VSS VDD VDD BANKA0 sky130_fd_sc_hd__buf_2
+xbk1   BANK1   VSS VSS VDD VDD BANKA1 sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 *  Analog to logic and STOP
@@ -46,6 +50,8 @@ xstop  CMPA ARMEDA VSS VSS VDD VDD STOP  sky130_fd_sc_hd__and2_1
 * estimated wire load, logic lines across the channel
 cwpd     PDA    VSS  10f
 cwhy     HYSTA  VSS  10f
+cwk0     BANKA0 VSS  5f
+cwk1     BANKA1 VSS  5f
 cwd0     DA0    VSS  5f
 cwd1     DA1    VSS  5f
 cwd2     DA2    VSS  5f

@@ -25,7 +25,24 @@ xsd    DUMP   LINE   UNIT   VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 .ends dac_unit
 
+* ----------------------------------------------------------------------------
+*  Bank unit
+* ----------------------------------------------------------------------------
+* A plain unit gives 0.5045 uA at INR at tt. The source 35 nm longer trims
+* a bank unit to 0.4998 uA, so the three settings add 1.4995, 2.9990 and
+* 4.4984 uA, within 0.002 uA of 1.5, 3 and 4.5 uA.
+
+.subckt dac_bank_unit VDD IDAC INR DUMP LINE LINEB
+xcs    UNIT   IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.235
++ ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xsi    INR    LINEB  UNIT   VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35
++ ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xsd    DUMP   LINE   UNIT   VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35
++ ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+.ends dac_bank_unit
+
 .subckt dac VDD VSS INR IDAC PD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 HALF
++ BANK0 BANK1
 
 * ----------------------------------------------------------------------------
 *  Reference
@@ -180,6 +197,25 @@ xsdh   DUMP   HALF   UH     VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ----------------------------------------------------------------------------
+*  Threshold bank
+* ----------------------------------------------------------------------------
+* The bank lines rise with HYST_EN, so the bank adds to the armed threshold
+* only and leaves the search alone.
+
+* BANK0, 3 units, 1.5 uA
+xk0a   VDD IDAC INR DUMP BANK0 BANK0B dac_bank_unit
+xk0b   VDD IDAC INR DUMP BANK0 BANK0B dac_bank_unit
+xk0c   VDD IDAC INR DUMP BANK0 BANK0B dac_bank_unit
+
+* BANK1, 6 units, 3.0 uA
+xk1a   VDD IDAC INR DUMP BANK1 BANK1B dac_bank_unit
+xk1b   VDD IDAC INR DUMP BANK1 BANK1B dac_bank_unit
+xk1c   VDD IDAC INR DUMP BANK1 BANK1B dac_bank_unit
+xk1d   VDD IDAC INR DUMP BANK1 BANK1B dac_bank_unit
+xk1e   VDD IDAC INR DUMP BANK1 BANK1B dac_bank_unit
+xk1f   VDD IDAC INR DUMP BANK1 BANK1B dac_bank_unit
+
+* ----------------------------------------------------------------------------
 *  Dump
 * ----------------------------------------------------------------------------
 * wide, so the level moves about 0.2 V between one unit and all of them
@@ -256,6 +292,14 @@ xin9   D9B    D9     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15
 xiph   HALFB  HALF   VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.35
 + ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xinh   HALFB  HALF   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15
++ ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xipk0  BANK0B BANK0  VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.35
++ ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xink0  BANK0B BANK0  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15
++ ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xipk1  BANK1B BANK1  VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.35
++ ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xink1  BANK1B BANK1  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ----------------------------------------------------------------------------

@@ -25,6 +25,8 @@ BANDWIDTH_BENCH = ROOT / "model" / "bandwidth_tb.sv"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 FREQUENCY = np.logspace(6, 10, 161)
 SEARCH_FIT_HIGH = 100e6
+DAC_VALUES = ("zero_ua", "half_ua", "full_ua", "bank_low_ua", "bank_high_ua", "bank_both_ua")
+BANK_STEP_UA = 1.5
 
 
 # ----------------------------------------------------------------------------
@@ -105,11 +107,8 @@ def fit_channel(folder, vdd):
     core = read_values(folder / "core.log", ["vp_v", "vn_v"])
     parameters["I_OFFSET"] = (core["vp_v"] - core["vn_v"]) / decision[0].real
 
-    # DAC and pedestal, net currents into INR
-    dac = read_values(folder / "dac.log", ["zero_ua", "half_ua", "full_ua"])
-    parameters["I_PEDESTAL"] = -dac["zero_ua"] * 1e-6
-    parameters["I_HALF"] = (dac["half_ua"] - dac["zero_ua"]) * 1e-6
-    parameters["I_LSB"] = (dac["full_ua"] - dac["zero_ua"]) * 1e-6 / 63
+    # DAC, pedestal and threshold bank
+    parameters.update(dac_currents(folder / "dac.log"))
 
     # white densities of the core's input-referred current, and of the
     # comparator's input voltage inside its band limit
@@ -121,12 +120,37 @@ def fit_channel(folder, vdd):
     parameters["NOISE_VOLTAGE"] = (measure.integrated_rms(comparator_noise["frequency"], comparator_noise["density"], 1e6, corner)
                                    / math.sqrt(corner - 1e6))
 
-    for name in ("I_PEDESTAL", "I_HALF", "I_LSB"):
-        if not parameters[name] > 0:
-            raise MeasureError(f"{name} of {parameters[name]:.4g} A is not positive")
     if not parameters["V_HYSTERESIS"] > 0:
         raise MeasureError("the comparator shows no hysteresis")
     return parameters, {"fit_rgc_pct": rgc_error * 100, "fit_post_pct": post_error * 100}
+
+
+def dac_currents(log):
+    """Pedestal, half cell, LSB and the two bank lines, as net currents into INR."""
+    dac = read_values(log, list(DAC_VALUES))
+    parameters = {
+        "I_PEDESTAL": -dac["zero_ua"] * 1e-6,
+        "I_HALF": (dac["half_ua"] - dac["zero_ua"]) * 1e-6,
+        "I_LSB": (dac["full_ua"] - dac["zero_ua"]) * 1e-6 / 63,
+        "I_BANK_LOW": dac["bank_low_ua"] * 1e-6,
+        "I_BANK_HIGH": dac["bank_high_ua"] * 1e-6,
+    }
+    for name, value in parameters.items():
+        if not value > 0:
+            raise MeasureError(f"{name} of {value:.4g} A is not positive")
+    return parameters
+
+
+def bank_figures(log):
+    """Current that each threshold setting adds at INR, and the largest error off its nominal."""
+    dac = read_values(log, list(DAC_VALUES))
+    figures = {}
+    errors = []
+    for steps, name in enumerate(("bank_low", "bank_high", "bank_both"), start=1):
+        figures[f"{name}_ua"] = dac[f"{name}_ua"]
+        errors.append(abs(dac[f"{name}_ua"] - BANK_STEP_UA * steps))
+    figures["bank_error_ua"] = max(errors)
+    return figures
 
 
 def write_parameters(path, parameters, corner, seed=1, noise=False):
@@ -199,6 +223,7 @@ def compare(folder, header, netlist, corner, vdd):
         "chain_zt_dbohm": measure.low_frequency_db(frequency, chain),
     }
     figures.update(errors)
+    figures.update(bank_figures(folder / "dac.log"))
     return figures
 
 

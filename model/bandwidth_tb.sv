@@ -17,6 +17,7 @@ module bandwidth_tb;
     logic       pd;
     logic       hyst_en;
     logic [9:0] dac;
+    logic [1:0] bank;
     logic       cmp;
     real        v_decision;
     real        v_first;
@@ -29,6 +30,7 @@ module bandwidth_tb;
         .pd         (pd),
         .hyst_en    (hyst_en),
         .dac        (dac),
+        .bank       (bank),
         .cmp        (cmp),
         .v_decision (v_decision),
         .v_first    (v_first)
@@ -49,6 +51,7 @@ module bandwidth_tb;
         pd      = 1'b0;
         hyst_en = 1'b1;
         dac     = 10'b0001111100;
+        bank    = 2'b00;
 
         // 0.5 ps after a model step, so every change lands between steps
         #(SETTLE_PS + 0.5);

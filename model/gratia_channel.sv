@@ -17,6 +17,7 @@ module gratia_channel
     input  logic       pd,
     input  logic       hyst_en,
     input  logic [9:0] dac,
+    input  logic [1:0] bank,
     output logic       cmp,
     output real        v_decision, // VP - VN
     output real        v_first     // comparator first stage
@@ -60,13 +61,15 @@ module gratia_channel
     //  DAC
     // ========================================================================
 
-    // seven segments of 8 units above a binary part of 1, 2 and 4 units
-    function automatic real dac_current(input logic [9:0] lines, input logic half);
+    // seven segments of 8 units above a binary part of 1, 2 and 4 units,
+    // and the threshold bank's two lines
+    function automatic real dac_current(input logic [9:0] lines, input logic half, input logic [1:0] added);
         int units;
         units = lines[0] + 2 * lines[1] + 4 * lines[2];
         for (int segment = 3; segment < 10; segment++)
             units += 8 * lines[segment];
-        return I_LSB * units + (half ? I_HALF : 0.0) - I_PEDESTAL;
+        return I_LSB * units + (half ? I_HALF : 0.0) - I_PEDESTAL
+               + (added[0] ? I_BANK_LOW : 0.0) + (added[1] ? I_BANK_HIGH : 0.0);
     endfunction
 
     // ========================================================================
@@ -92,7 +95,7 @@ module gratia_channel
         end else begin
             noise_i = NOISE_ON ? NOISE_CURRENT * $sqrt(0.5 / STEP) * gaussian() : 0.0;
             noise_v = NOISE_ON ? NOISE_VOLTAGE * $sqrt(0.5 / STEP) * gaussian() : 0.0;
-            i_dac   = dac_current(dac, hyst_en);
+            i_dac   = dac_current(dac, hyst_en, bank);
 
             // detector into the RGC input, booster and MOS load
             v_det  += STEP / C_DET * (i_det + I_OFFSET + noise_i - (v_det - v_in) / R_DET);

@@ -7,9 +7,11 @@ module cal_ctrl (
     input  logic       en,
     input  logic       cal_skip,
     input  logic       cmp,
+    input  logic [1:0] thr,
     output logic       pd,
     output logic       hyst_en,
     output logic [9:0] dac,
+    output logic [1:0] bank,
     output logic       armed,
     output logic [5:0] code,
     output logic       cal_fail
@@ -78,6 +80,7 @@ module cal_ctrl (
     logic [5:0] trial_bit,   trial_bit_next;
     logic       second_half, second_half_next;
     logic       skipped,     skipped_next;
+    logic [1:0] setting,     setting_next;
     logic [5:0] code_next;
     logic       awake,       awake_next;
     logic       hyst_next;
@@ -98,6 +101,7 @@ module cal_ctrl (
         trial_bit_next   = trial_bit;
         second_half_next = second_half;
         skipped_next     = skipped;
+        setting_next     = setting;
         code_next        = code;
         awake_next       = awake;
         hyst_next        = hyst_en;
@@ -105,8 +109,11 @@ module cal_ctrl (
         fail_next        = cal_fail;
 
         case (state)
+            // THR is taken once a wake, so a change while armed waits for
+            // the next wake
             IDLE: begin
                 state_next      = WAKE;
+                setting_next    = thr;
                 awake_next      = 1'b1;
                 code_next       = FIRST_TRIAL;
                 wake_count_next = '0;
@@ -174,8 +181,10 @@ module cal_ctrl (
             trial_bit   <= '0;
             second_half <= 1'b0;
             skipped     <= 1'b0;
+            setting     <= '0;
             code        <= '0;
             dac         <= '0;
+            bank        <= '0;
             awake       <= 1'b0;
             hyst_en     <= 1'b0;
             armed_held  <= 1'b0;
@@ -187,8 +196,10 @@ module cal_ctrl (
             trial_bit   <= trial_bit_next;
             second_half <= second_half_next;
             skipped     <= skipped_next;
+            setting     <= setting_next;
             code        <= code_next;
             dac         <= segments(code_next);
+            bank        <= hyst_next ? setting_next : 2'b00;
             awake       <= awake_next;
             hyst_en     <= hyst_next;
             armed_held  <= armed_next;

@@ -21,6 +21,8 @@ module cal_ctrl_tb;
     logic clock_on = 1'b1;
     logic en       = 1'b0;
     logic cal_skip = 1'b0;
+    logic [1:0] thr = 2'b00;
+    logic [1:0] thr_at_wake = 2'b00;
     real  dark_trip = 26.5;
 
     always #(PERIOD / 2) if (clock_on) clk = !clk;
@@ -28,6 +30,7 @@ module cal_ctrl_tb;
     wire       pd;
     wire       hyst_en;
     wire [9:0] dac;
+    wire [1:0] bank;
     wire       armed;
     wire [5:0] code;
     wire       cal_fail;
@@ -56,9 +59,11 @@ module cal_ctrl_tb;
         .en       (en),
         .cal_skip (cal_skip),
         .cmp      (cmp),
+        .thr      (thr),
         .pd       (pd),
         .hyst_en  (hyst_en),
         .dac      (dac),
+        .bank     (bank),
         .armed    (armed),
         .code     (code),
         .cal_fail (cal_fail)
@@ -71,6 +76,7 @@ module cal_ctrl_tb;
     int passed = 0;
     int failed = 0;
     int offset = 10;
+    bit wrong_bank = 1'b0;
 
     task automatic check(input bit condition, input string what);
         if (condition) begin
@@ -98,16 +104,18 @@ module cal_ctrl_tb;
     realtime last_load    = 0;
     realtime armed_rise;
     realtime hyst_rise;
+    realtime bank_rise;
     realtime pd_fall;
     int      unknown_outputs = 0;
     int      decode_errors   = 0;
+    int      bank_errors     = 0;
     int      arming_errors   = 0;
     int      sleep_errors    = 0;
     bit      watching        = 1'b0;
 
     // $isunknown misreads concatenations of nets in Icarus, so the
     // reduction is used instead
-    function automatic bit unknown(input logic [19:0] outputs);
+    function automatic bit unknown(input logic [21:0] outputs);
         return (^outputs) === 1'bx;
     endfunction
 
@@ -115,8 +123,9 @@ module cal_ctrl_tb;
         return int'((when - first_edge) / PERIOD);
     endfunction
 
-    // armed must be one full cycle clear of every DAC or hysteresis change
-    always @(dac or hyst_en) begin
+    // armed must be one full cycle clear of every DAC, bank or hysteresis
+    // change
+    always @(dac or bank or hyst_en) begin
         last_setting = $realtime;
         if (armed && $realtime - armed_rise < PERIOD)
             arming_errors++;
@@ -130,6 +139,7 @@ module cal_ctrl_tb;
 
     always @(dac)             last_load = $realtime;
     always @(posedge hyst_en) hyst_rise = $realtime;
+    always @(bank)            if (bank !== 2'b00) bank_rise = $realtime;
     always @(negedge pd)      pd_fall   = $realtime;
 
     always @(posedge pd)
@@ -138,10 +148,12 @@ module cal_ctrl_tb;
 
     always @(negedge clk)
         if (watching) begin
-            if (unknown({pd, hyst_en, dac, armed, code, cal_fail}))
+            if (unknown({pd, hyst_en, dac, bank, armed, code, cal_fail}))
                 unknown_outputs++;
             if (dac !== segments(code))
                 decode_errors++;
+            if (bank !== (hyst_en ? thr_at_wake : 2'b00))
+                bank_errors++;
         end
 
     // ========================================================================
@@ -150,15 +162,17 @@ module cal_ctrl_tb;
 
     task automatic check_reset_state(input string when);
         check(pd === 1'b1 && hyst_en === 1'b0 && armed === 1'b0 &&
-              dac === '0 && code === '0 && cal_fail === 1'b0,
+              dac === '0 && bank === '0 && code === '0 && cal_fail === 1'b0,
               $sformatf("outputs not in the reset state %s", when));
     endtask
 
     // raise en at the given phase after a rising edge
     task automatic wake(input real phase);
-        armed_rise = -1;
-        hyst_rise  = -1;
-        pd_fall    = -1;
+        armed_rise  = -1;
+        hyst_rise   = -1;
+        bank_rise   = -1;
+        pd_fall     = -1;
+        thr_at_wake = wrong_bank ? ~thr : thr;
         @(posedge clk);
         #(phase) en = 1'b1;
         @(posedge clk);
@@ -205,6 +219,11 @@ module cal_ctrl_tb;
               $sformatf("trip %0d: cal_fail %b, expected %b", trip, cal_fail, fail));
         check(hyst_en === 1'b1 && cycles_after_first(hyst_rise) == arm_edge - 1,
               $sformatf("trip %0d: hyst_en not raised on edge %0d", trip, arm_edge - 1));
+        check(bank === thr_at_wake,
+              $sformatf("trip %0d: bank %b, expected %b", trip, bank, thr_at_wake));
+        if (thr_at_wake != 2'b00)
+            check(bank_rise == hyst_rise,
+                  $sformatf("trip %0d: bank rose at %t, hyst_en at %t", trip, bank_rise, hyst_rise));
         if (fail) begin
             check(armed === 1'b0 && armed_rise < 0,
                   $sformatf("trip %0d: armed despite cal_fail", trip));
@@ -225,11 +244,13 @@ module cal_ctrl_tb;
     real phases[7] = '{3.0, 11.0, 24.0, 26.0, 37.0, 44.0, 49.5};
 
     initial begin
-        logic [19:0] held;
+        logic [21:0] held;
 
         $timeformat(-9, 1, " ns", 0);
         if ($test$plusargs("wrong_sum"))
             offset = 11;
+        if ($test$plusargs("wrong_bank"))
+            wrong_bank = 1'b1;
 
         // reset from unknown
         repeat (2) @(posedge clk);
@@ -251,10 +272,10 @@ module cal_ctrl_tb;
 
         // state holds with the clock stopped
         calibrate(26, 1'b0, 15.0);
-        held = {pd, hyst_en, dac, armed, code, cal_fail};
+        held = {pd, hyst_en, dac, bank, armed, code, cal_fail};
         clock_on = 1'b0;
         #(40 * PERIOD);
-        check({pd, hyst_en, dac, armed, code, cal_fail} === held,
+        check({pd, hyst_en, dac, bank, armed, code, cal_fail} === held,
               "outputs moved while the clock was stopped");
         clock_on = 1'b1;
         sleep(20.0);
@@ -267,10 +288,38 @@ module cal_ctrl_tb;
         calibrate(40, 1'b0, 33.0);
         sleep(8.0);
 
+        // each threshold setting, with a search and with CAL_SKIP
+        for (int setting = 1; setting < 4; setting++) begin
+            thr = 2'(setting);
+            calibrate(20 + setting, 1'b0, 9.0 * setting);
+            sleep(14.0);
+            calibrate(20, 1'b1, 4.0 * setting);
+            sleep(27.0);
+        end
+
+        // THR changed while armed holds until the next wake
+        thr = 2'b01;
+        calibrate(30, 1'b0, 18.0);
+        thr = 2'b10;
+        repeat (5) @(posedge clk);
+        #1 check(bank === 2'b01, "bank followed THR while armed");
+        sleep(21.0);
+        calibrate(30, 1'b0, 18.0);
+        check(bank === 2'b10, "bank did not take THR at the next wake");
+        sleep(6.0);
+
+        // a setting with a failed calibration still sets the bank
+        thr = 2'b11;
+        calibrate(58, 1'b0, 22.0);
+        sleep(6.0);
+        thr = 2'b00;
+
         check(unknown_outputs == 0,
               $sformatf("%0d clock cycles with an unknown output", unknown_outputs));
         check(decode_errors == 0,
               $sformatf("%0d clock cycles with dac not matching code", decode_errors));
+        check(bank_errors == 0,
+              $sformatf("%0d clock cycles with bank not matching THR and hyst_en", bank_errors));
         check(arming_errors == 0,
               $sformatf("armed rose within one cycle of a setting change %0d times",
                         arming_errors));

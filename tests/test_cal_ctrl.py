@@ -50,3 +50,10 @@ def test_wrong_sum_is_caught(bench):
     returncode, passed, failed, output = run_bench(bench, "+wrong_sum")
     assert returncode != 0, output
     assert failed > 0, output
+
+
+# Expecting the complement of THR on the bank lines must be reported.
+def test_wrong_bank_is_caught(bench):
+    returncode, passed, failed, output = run_bench(bench, "+wrong_bank")
+    assert returncode != 0, output
+    assert failed > 0, output

@@ -55,3 +55,51 @@ def test_corner_without_signoff_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasureError):
         model.signoff_corner()
+
+
+DAC_LOG = """zero_ua = -1.394805419e+01
+half_ua = -1.377173412e+01
+bank_low_ua = 1.4995126611e+00
+bank_high_ua = 3.0112e+00
+bank_both_ua = 4.4984463594e+00
+full_ua = 1.7837384953e+01
+"""
+
+
+def test_dac_currents_of_a_known_log(tmp_path):
+    log = tmp_path / "dac.log"
+    log.write_text(DAC_LOG)
+    currents = model.dac_currents(log)
+    assert currents["I_PEDESTAL"] == pytest.approx(13.948054e-6)
+    assert currents["I_HALF"] == pytest.approx(0.17632e-6, rel=1e-4)
+    assert currents["I_LSB"] == pytest.approx(31.785439e-6 / 63)
+    assert currents["I_BANK_LOW"] == pytest.approx(1.4995127e-6)
+    assert currents["I_BANK_HIGH"] == pytest.approx(3.0112e-6)
+
+
+# the high line is 0.0112 uA over its 3 uA, the worst of the three
+def test_bank_error_is_the_largest_of_either_sign(tmp_path):
+    log = tmp_path / "dac.log"
+    log.write_text(DAC_LOG)
+    figures = model.bank_figures(log)
+    assert figures["bank_error_ua"] == pytest.approx(0.0112, abs=1e-6)
+    log.write_text(DAC_LOG.replace("3.0112e+00", "2.9888e+00"))
+    assert model.bank_figures(log)["bank_error_ua"] == pytest.approx(0.0112, abs=1e-6)
+    log.write_text(DAC_LOG.replace("3.0112e+00", "2.9990e+00").replace("4.4984463594e+00", "4.4800e+00"))
+    assert model.bank_figures(log)["bank_error_ua"] == pytest.approx(0.02, abs=1e-6)
+
+
+def test_dac_log_without_bank_fails(tmp_path):
+    log = tmp_path / "dac.log"
+    log.write_text("\n".join(line for line in DAC_LOG.splitlines() if not line.startswith("bank_high")))
+    with pytest.raises(MeasureError):
+        model.dac_currents(log)
+    with pytest.raises(MeasureError):
+        model.bank_figures(log)
+
+
+def test_bank_line_that_adds_nothing_fails(tmp_path):
+    log = tmp_path / "dac.log"
+    log.write_text(DAC_LOG.replace("bank_low_ua = 1.4995126611e+00", "bank_low_ua = -2.0e-03"))
+    with pytest.raises(MeasureError):
+        model.dac_currents(log)

@@ -14,16 +14,19 @@ module logic_tb;
     localparam int  PERIOD         = 50000;
     localparam real TRANSIMPEDANCE = R_LOAD * A_POST;
     localparam real THRESHOLD      = 5.0e-6;
+    localparam real BANK_STEP      = 1.5e-6;
     localparam real QUANTISATION   = 0.25e-6;
     localparam int  NOMINAL_CODE   = 36;
 
     logic       clk = 1'b0;
     logic       en = 1'b0;
     logic       cal_skip = 1'b0;
+    logic [1:0] thr = 2'b00;
     logic       cmp;
     logic       pd;
     logic       hyst_en;
     logic [9:0] dac;
+    logic [1:0] bank;
     logic       armed;
     logic [5:0] code;
     logic       cal_fail;
@@ -61,16 +64,16 @@ module logic_tb;
 
     always @(posedge stop) stop_edges++;
 
-    // arming waits a full cycle after the last DAC or HYST_EN change
-    always @(dac or hyst_en) begin
+    // arming waits a full cycle after the last DAC, bank or HYST_EN change
+    always @(dac or bank or hyst_en) begin
         if (armed)
-            fail("DAC or HYST_EN changed while ARMED");
+            fail("DAC, bank or HYST_EN changed while ARMED");
         last_change = $time;
     end
 
     always @(posedge armed)
         if ($time - last_change < PERIOD - 1000)
-            fail($sformatf("ARMED rose %0d ps after a DAC or HYST_EN change", $time - last_change));
+            fail($sformatf("ARMED rose %0d ps after a DAC, bank or HYST_EN change", $time - last_change));
 
     always @(posedge pd)
         if (armed)
@@ -84,26 +87,32 @@ module logic_tb;
         return I_OFFSET + I_PEDESTAL - V_OFFSET_SEARCH / TRANSIMPEDANCE - I_LSB * trip;
     endfunction
 
-    // 10 uA, 3.8 ns FWHM, 1 ns rise, in 10 ps steps
-    task automatic return_pulse();
+    // 5 uA above the target (10 uA at THR 00), 3.8 ns FWHM, 1 ns rise, in
+    // 10 ps steps
+    task automatic return_pulse(input real peak);
         for (int step = 0; step <= 505; step++) begin
             if (step < 125)
-                i_det = 10.0e-6 * step / 125.0;
+                i_det = peak * step / 125.0;
             else if (step < 380)
-                i_det = 10.0e-6;
+                i_det = peak;
             else
-                i_det = 10.0e-6 * (505 - step) / 125.0;
+                i_det = peak * (505 - step) / 125.0;
             #10;
         end
         i_det = 0.0;
     endtask
 
-    // input current at the first STOP edge of a slow ramp over 4 to 6 uA
-    task automatic armed_trip(output real trip, output bit found);
+    function automatic real target(input logic [1:0] setting);
+        return THRESHOLD + BANK_STEP * setting;
+    endfunction
+
+    // input current at the first STOP edge of a slow ramp over the target
+    // plus or minus 1 uA
+    task automatic armed_trip(input real centre, output real trip, output bit found);
         found = 1'b0;
         trip  = 0.0;
         for (int step = 0; step <= 1000; step++) begin
-            i_det = 4.0e-6 + 2.0e-9 * step;
+            i_det = centre - 1.0e-6 + 2.0e-9 * step;
             #1000;
             if (stop && !found) begin
                 trip  = i_det;
@@ -129,9 +138,10 @@ module logic_tb;
             fail("PD low four cycles after EN fell");
     endtask
 
-    // One wake at dark trip code TRIP. A valid code must arm with the sum, a
-    // code of 0 or above 53 must fail the calibration; either must stay
-    // dark, and a return must give one STOP edge only if armed.
+    // One wake at dark trip code TRIP and threshold setting thr. A valid code
+    // must arm with the sum, a code of 0 or above 53 must fail the
+    // calibration; either must stay dark, the bank must carry the setting,
+    // and a return must give one STOP edge only if armed.
     task automatic calibrate(input real trip, input bit skip, input bit measure, input string name);
         int  edges;
         int  expected;
@@ -156,28 +166,31 @@ module logic_tb;
             fail($sformatf("%s: CODE %0d, expected %0d", name, code, expected));
         if (armed !== !invalid)
             fail($sformatf("%s: ARMED %b, expected %b", name, armed, !invalid));
+        if (bank !== thr)
+            fail($sformatf("%s: bank %b, expected %b", name, bank, thr));
         repeat (10) @(posedge clk);
         if (stop_edges != edges)
             fail($sformatf("%s: %0d STOP edges with a dark input", name, stop_edges - edges));
 
         if (measure) begin
-            armed_trip(trip_current, found);
-            error = trip_current - THRESHOLD;
+            armed_trip(target(thr), trip_current, found);
+            error = trip_current - target(thr);
             if (!found)
-                fail($sformatf("%s: no STOP edge on the ramp to 6 uA", name));
+                fail($sformatf("%s: no STOP edge on the ramp to %.1f uA", name, target(thr) * 1e6 + 1.0));
             else if (error > QUANTISATION || error < -QUANTISATION)
                 fail($sformatf("%s: armed error %.3f uA", name, error * 1e6), 1'b1);
             if (found) begin
                 error_low  = error < error_low ? error : error_low;
                 error_high = error > error_high ? error : error_high;
             end
-            $display("trip %.3f  code %0d  armed error %.4f uA", trip, code, error * 1e6);
+            $display("THR %b  trip %.3f  code %0d  armed error %.4f uA", thr, trip, code, error * 1e6);
         end else begin
             edges = stop_edges;
-            return_pulse();
+            return_pulse(target(thr) + 5.0e-6);
             repeat (2) @(posedge clk);
             if (stop_edges - edges != (invalid ? 0 : 1))
-                fail($sformatf("%s: %0d STOP edges for a 10 uA return", name, stop_edges - edges));
+                fail($sformatf("%s: %0d STOP edges for a %.1f uA return", name, stop_edges - edges,
+                               target(thr) * 1e6 + 5.0));
         end
         sleep();
     endtask
@@ -189,19 +202,43 @@ module logic_tb;
     initial begin
         automatic int trip_codes[6] = '{0, 1, 53, 54, 58, 63};
         real trip;
+        bit  found;
 
         repeat (3) @(posedge clk);
 
-        // quantisation over one LSB
-        for (int step = 0; step < 20; step++)
-            calibrate(27.025 + 0.05 * step, 1'b0, 1'b1, $sformatf("offset step %0d", step));
+        // quantisation over one LSB at each setting
+        for (int setting = 0; setting < 4; setting++) begin
+            thr = 2'(setting);
+            for (int step = 0; step < 20; step++)
+                calibrate(27.025 + 0.05 * step, 1'b0, 1'b1, $sformatf("THR %0d offset step %0d", setting, step));
+        end
+        thr = 2'b00;
 
         // overflow of the sum
         foreach (trip_codes[index])
             calibrate(trip_codes[index] + 0.5, 1'b0, 1'b0, $sformatf("trip code %0d", trip_codes[index]));
 
-        // nominal code
+        // nominal code, also at the highest setting
         calibrate(27.5, 1'b1, 1'b0, "CAL_SKIP");
+        thr = 2'b11;
+        calibrate(27.5, 1'b1, 1'b0, "CAL_SKIP at THR 11");
+        thr = 2'b00;
+
+        // THR changed while armed waits for the next wake
+        cases++;
+        i_inr = inr_for_trip(26.5);
+        cal_skip = 1'b0;
+        wake();
+        thr = 2'b11;
+        repeat (4) @(posedge clk);
+        if (bank !== 2'b00)
+            fail($sformatf("THR changed while armed: bank %b, expected 00", bank));
+        armed_trip(target(2'b00), trip, found);
+        if (!found || trip - target(2'b00) > QUANTISATION || trip - target(2'b00) < -QUANTISATION)
+            fail($sformatf("THR changed while armed: trip %.3f uA, expected %.1f uA", trip * 1e6, target(2'b00) * 1e6));
+        sleep();
+        calibrate(26.5, 1'b0, 1'b1, "wake after THR changed");
+        thr = 2'b00;
 
         // EN dropped mid-search, then a full wake
         cases++;

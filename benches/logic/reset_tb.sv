@@ -13,13 +13,15 @@ module reset_tb;
     logic       en = 1'b0;
     logic       cal_skip = 1'b0;
     logic       cmp = 1'b0;
+    logic [1:0] thr = 2'b10;
     logic       pd;
     logic       hyst_en;
     logic [9:0] dac;
+    logic [1:0] bank;
     logic       armed;
     logic [5:0] code;
     logic       cal_fail;
-    logic [19:0] unknown = '0;
+    logic [21:0] unknown = '0;
     logic       checking = 1'b0;
 
     cal_ctrl control (.*);
@@ -29,13 +31,13 @@ module reset_tb;
     // the comparator trips below code 29
     always @(dac) cmp = (dac[0] + 2 * dac[1] + 4 * dac[2] + 8 * $countones(dac[9:3])) < 29;
 
-    function automatic logic [19:0] unknown_bits(input logic [19:0] value);
-        for (int index = 0; index < 20; index++)
+    function automatic logic [21:0] unknown_bits(input logic [21:0] value);
+        for (int index = 0; index < 22; index++)
             unknown_bits[index] = $isunknown(value[index]);
     endfunction
 
     always @(clk) if (checking)
-        unknown = unknown | unknown_bits({pd, hyst_en, dac, armed, code, cal_fail});
+        unknown = unknown | unknown_bits({pd, hyst_en, dac, bank, armed, code, cal_fail});
 
     initial begin
         repeat (3) @(posedge clk);
@@ -46,6 +48,7 @@ module reset_tb;
         en = 1'b0;
         repeat (4) @(posedge clk);
         cal_skip = 1'b1;
+        thr = 2'b01;
         en = 1'b1;
         repeat (20) @(posedge clk);
         $display("unknown_outputs = %0d", $countones(unknown));

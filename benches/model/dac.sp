@@ -22,7 +22,9 @@ xbias  vdd 0 ibias 0 nsink pinv vload vclamp ntail icmp idac  bias
 vinr   inr   0     {replica_input}
 vlow   d0    0     0
 vhalf  half  0     0
-xdac   vdd 0 inr idac 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 half  dac
+vbank0 bank0 0     0
+vbank1 bank1 0     0
+xdac   vdd 0 inr idac 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 half bank0 bank1  dac
 vd1    d1    0     0
 vd2    d2    0     0
 vd3    d3    0     0
@@ -37,11 +39,30 @@ vd9    d9    0     0
 op
 let zero_ua = i(vinr)*1e6
 print zero_ua
+set zero_level = $&zero_ua
 alter vhalf dc = $&vdd_value
 op
 let half_ua = i(vinr)*1e6
 print half_ua
 alter vhalf dc = 0
+
+* bank currents added to the threshold, one setting at a time
+alter vbank0 dc = $&vdd_value
+op
+let bank_low_ua = i(vinr)*1e6 - $zero_level
+print bank_low_ua
+alter vbank0 dc = 0
+alter vbank1 dc = $&vdd_value
+op
+let bank_high_ua = i(vinr)*1e6 - $zero_level
+print bank_high_ua
+alter vbank0 dc = $&vdd_value
+op
+let bank_both_ua = i(vinr)*1e6 - $zero_level
+print bank_both_ua
+alter vbank0 dc = 0
+alter vbank1 dc = 0
+
 alter vlow dc = $&vdd_value
 alter vd1 dc = $&vdd_value
 alter vd2 dc = $&vdd_value

@@ -30,6 +30,8 @@ package channel_params;
     localparam real I_PEDESTAL = 1.394806502e-05;
     localparam real I_HALF = 2.360348100e-07;
     localparam real I_LSB = 5.045307800e-07;
+    localparam real I_BANK_LOW = 1.499512661e-06;
+    localparam real I_BANK_HIGH = 2.998979510e-06;
     localparam real NOISE_CURRENT = 1.150766115e-11;
     localparam real NOISE_VOLTAGE = 1.837992461e-08;
     localparam bit NOISE_ON = 1'b0;
