@@ -9,7 +9,7 @@ set input_late   10.0
 set output_late  10.0
 set arm_bound    25.0
 
-set sampled_inputs [get_ports {cal_skip cmp}]
+set sampled_inputs [get_ports {cal_skip cmp thr*}]
 
 # ----------------------------------------------------------------------------
 #  Clock

@@ -16,6 +16,8 @@ from gratia.waves import MeasureError, print_figures, read_table, read_values
 NOISE_BAND = (1e6, 220e6)
 DECISION_NOISE_BAND = (1e6, 3e9)
 THRESHOLD_UA = 5.0
+BANK_STEP_UA = 1.5
+HIGHEST_THRESHOLD_UA = THRESHOLD_UA + 3 * BANK_STEP_UA
 STARTUP_LINES = ("nsink", "pinv", "vload", "ntail", "vclamp", "icmp", "idac", "ngate", "outm", "outr")
 CODE_BITS = tuple(f"c{bit}" for bit in range(6))
 CHANNEL_COLUMNS = ("vsupply", "clk", "en", "pd", "cmp", "armed", "stop", "cal_fail", *CODE_BITS)
@@ -117,6 +119,30 @@ def threshold(folder):
         "hysteresis_ua": (rising - falling) * 1e6,
         "trip_uncal_ua": nominal * 1e6,
         "error_uncal_ua": abs(nominal * 1e6 - THRESHOLD_UA),
+        "code": code,
+        "dark_trip_code": code - 10,
+    }
+    figures.update(search_figures(time, table["clk"], table["pd"], table["cmp"], vdd))
+    return figures
+
+
+def threshold_high(folder):
+    table = read_table(folder / "threshold_high.dat",
+                       ["time", "vsupply", "iin", "clk", "pd", "cmp", "bank0", "bank1", *CODE_BITS])
+    times = {name: value * 1e-9 for name, value in read_values(folder / "run.log", ["t_rise_ns", "t_top_ns"]).items()}
+    time, vdd = table["time"], float(np.median(table["vsupply"]))
+
+    # a bank line left low would put the trip near a lower setting
+    for line in ("bank0", "bank1"):
+        if not measure.value_at(time, table[line], times["t_rise_ns"]) > vdd / 2:
+            raise MeasureError(f"{line.upper()} is low when the ramp starts, so THR = 11 never took effect")
+
+    rising = trip_current(time, table["iin"], table["cmp"], vdd, times["t_rise_ns"], times["t_top_ns"])
+    code = measure.code_of([measure.value_at(time, table[bit], times["t_rise_ns"]) for bit in CODE_BITS], vdd)
+    figures = {
+        "trip_ua": rising * 1e6,
+        "error_ua": abs(rising * 1e6 - HIGHEST_THRESHOLD_UA),
+        "error_signed_ua": rising * 1e6 - HIGHEST_THRESHOLD_UA,
         "code": code,
         "dark_trip_code": code - 10,
     }
@@ -250,6 +276,7 @@ class ChannelRun:
 
 BENCHES = {"ac": ac, "core": core, "noise": noise, "step": step, "startup": startup, "channel": channel,
            "channel_fail": channel_fail, "channel_skip": channel_skip, "threshold": threshold,
+           "threshold_high": threshold_high,
            "offset": offset, "power": power, "overload": overload}
 
 

@@ -243,6 +243,57 @@ def test_threshold_that_never_falls_fails(tmp_path):
         post.threshold(tmp_path)
 
 
+HIGH_TIMES = {"t_rise_ns": 1925, "t_top_ns": 2425}
+
+
+def threshold_high_columns(trip, code=38, bank=(1, 1), vdd=1.8):
+    time = np.linspace(0, 2.43e-6, 24301)
+    current = np.interp(time, [0, 1.875e-6, 1.925e-6, 2.425e-6, 2.43e-6], [0, 0, 7.5e-6, 11.5e-6, 11.5e-6])
+    ramp = time > 1.9e-6
+    rises = list(np.arange(5) * 50e-9 + 25e-9) + list(np.arange(21) * 50e-9 + 850e-9)
+    columns = {"time": time, "vsupply": np.full_like(time, vdd), "iin": current, "clk": clock_wave(time, rises, vdd),
+               "pd": np.where(time > 225.6e-9, 0.0, vdd), "cmp": np.where(ramp & (current > trip), vdd, 0.0),
+               "bank0": np.full_like(time, vdd * bank[0]), "bank1": np.full_like(time, vdd * bank[1])}
+    for bit in range(6):
+        columns[f"c{bit}"] = np.full_like(time, vdd * ((code >> bit) & 1))
+    return columns
+
+
+@pytest.mark.parametrize("trip", [10.1e-6, 8.7e-6])
+def test_threshold_high_error_against_the_highest_setting(tmp_path, trip):
+    write_table(tmp_path / "threshold_high.dat", threshold_high_columns(trip, code=38))
+    write_log(tmp_path / "run.log", HIGH_TIMES)
+    figures = post.threshold_high(tmp_path)
+    assert figures["trip_ua"] == pytest.approx(trip * 1e6, abs=0.01)
+    assert figures["error_ua"] == pytest.approx(abs(trip * 1e6 - 9.5), abs=0.01)
+    assert figures["error_signed_ua"] == pytest.approx(trip * 1e6 - 9.5, abs=0.01)
+    assert figures["dark_trip_code"] == 28
+    assert figures["first_sample_ns"] == pytest.approx(949.65, abs=0.1)
+
+
+@pytest.mark.parametrize("bank", [(0, 1), (1, 0)])
+def test_threshold_high_with_a_bank_line_low_fails(tmp_path, bank):
+    write_table(tmp_path / "threshold_high.dat", threshold_high_columns(9.5e-6, bank=bank))
+    write_log(tmp_path / "run.log", HIGH_TIMES)
+    with pytest.raises(MeasureError):
+        post.threshold_high(tmp_path)
+
+
+@pytest.mark.parametrize("trip", [12e-6, 7e-6])
+def test_threshold_high_outside_its_ramp_fails(tmp_path, trip):
+    write_table(tmp_path / "threshold_high.dat", threshold_high_columns(trip))
+    write_log(tmp_path / "run.log", HIGH_TIMES)
+    with pytest.raises(MeasureError):
+        post.threshold_high(tmp_path)
+
+
+def test_threshold_high_without_its_times_fails(tmp_path):
+    write_table(tmp_path / "threshold_high.dat", threshold_high_columns(9.5e-6))
+    write_log(tmp_path / "run.log", {"t_rise_ns": 1925})
+    with pytest.raises(MeasureError):
+        post.threshold_high(tmp_path)
+
+
 def offset_log(path, low=(0.1525, 0.1625), high=(-3.819, -3.801), unsolved=0):
     values = {"code_low": 24, "code_high": 32, "unsolved_points": unsolved}
     for side, (below, above), points in (("low", low, 5), ("high", high, 2)):
