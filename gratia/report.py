@@ -40,6 +40,8 @@ REVIEW_FIGURES = (
     ("startup", "pd_in_v", "V", "F8"),
     ("startup", "pd_inr_v", "V", "F8"),
     ("offset", "lsb_ua", "uA", "F1"),
+    ("threshold_high", "error_signed_ua", "uA", "Q4, Q5"),
+    ("threshold_high", "dark_trip_code", "", "P5"),
 )
 
 

@@ -109,8 +109,9 @@ module cal_ctrl (
         fail_next        = cal_fail;
 
         case (state)
-            // THR is taken once a wake, so a change while armed waits for
-            // the next wake
+            // THR is held from the first edge of each wake, so a change
+            // while armed waits for the next wake. It is not synchronised
+            // and must be steady from EN rising to that edge.
             IDLE: begin
                 state_next      = WAKE;
                 setting_next    = thr;
