@@ -3,9 +3,8 @@
 * ============================================================================
 * INR is the replica input, brought out for test currents. The logic-side
 * pins (PD, HYST_EN, D0 to D9, BANK0, BANK1, ARMED and CMP) meet the
-* calibration logic.
-* Each crosses a kit buffer, so the analog blocks see real edges and the
-* logic sees a real load.
+* calibration logic. Each crosses a kit buffer, so the analog blocks see
+* real edges and the logic sees a real load.
 
 .subckt channel VDD VSS IN INR IBIAS PD HYST_EN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
 + BANK0 BANK1 ARMED CMP STOP
