@@ -38,73 +38,59 @@ xch    vdd 0 in inr ibias lo lo lo lo lo hi hi hi seg lo lo lo lo cmp stop chann
 * A dc sweep costs a gmin-stepped solution at every point, so each trip is
 * found from single operating points. CMP is high below the trip and low
 * above, and each trip is the middle of a bracket that CMP has confirmed on
-* both sides. The points are placed by Newton steps on the most sensitive
-* comparator node that is still nearly linear there: the first-stage load
-* difference, stage2, stage2_b or CMPA.
+* both sides. The points are placed by Newton steps on the deepest comparator
+* net that still follows the bench current: the first-stage load difference,
+* then stage2, then stage2_b.
 .control
-save cmp xch.cmpa xch.xcmp.stage2_b xch.xcmp.stage2 xch.xcmp.load_p xch.xcmp.load_n xch.icmp
-
-* The D6 unit sources are read by the device name inside the kit's
-* subcircuit. If that name changes, every point counts as unsolved.
-foreach unit a b c d e f g h
-  save @m.xch.xdac.xu6{$unit}.xcs.msky130_fd_pr__pfet_01v8_lvt[id]
-end
+save cmp xch.xcmp.load_p xch.xcmp.load_n xch.xcmp.stage2 xch.xcmp.stage2_b xch.icmp
 
 * search settings
-let limit      = 16e-6
-let start      = 2e-6
-let width_low  = 10e-9
-let width_high = 20e-9
-let margin     = 4e-9
-let most_low   = 16
-let most_high  = 12
+let limit  = 16e-6
+let start  = 2e-6
+let step   = 4e-6
+let width  = 20e-9
+let most   = 14
 
-* Nodes by index: load_p - load_n, stage2, stage2_b and CMPA. A target is
-* the node's value at the trip and its tolerance the spread over the five
-* corners with mismatch. Those of stage2 and stage2_b follow VDD and the
-* NMOS threshold at ICMP, fitted to samples 1 to 3 of each corner. A target
-* that misses costs points, not accuracy. The span is where a node still
-* follows the bench current, and the slope is typical, in V per A.
-let target    = vector(4) * 0
-let span      = vector(4)
-let slope     = vector(4)
-let tolerance = vector(4)
-let target[3]    = 0.445 * vsupply
+* Nets by index: load_p - load_n, stage2 and stage2_b. A target is the net's
+* value at the trip and its tolerance the spread over the five corners with
+* mismatch. That of stage2 follows VDD and the NMOS threshold at ICMP, fitted
+* to samples 1 to 3 of each corner. The span is where a net still follows
+* the bench current, and the slope is typical, in V per A. At code 32 each
+* target and slope is the one that the code 24 bracket ended on.
+let target    = vector(3) * 0
+let span      = vector(3)
+let slope     = vector(3)
+let tolerance = vector(3)
+let target[2]    = 0.49 * vsupply
 let span[0]      = 1
 let span[1]      = 0.3 * vsupply
-let span[2]      = 0.35 * vsupply
-let span[3]      = 0.35 * vsupply
+let span[2]      = 0.38 * vsupply
 let slope[0]     = 12e3
-let slope[1]     = -0.36e6
+let slope[1]     = -0.37e6
 let slope[2]     = 4.5e6
-let slope[3]     = -50e6
 let tolerance[0] = 25e-3
 let tolerance[1] = 20e-3
-let tolerance[2] = 25e-3
-let tolerance[3] = 0.07 * vsupply
+let tolerance[2] = 0.05 * vsupply
+let spread_first = 0.3
 
 * search state
-let now         = vector(4)
-let last_x      = vector(4)
-let last_value  = vector(4)
-let has_last    = vector(4) * 0
-let x           = start
-let below       = -limit
-let above       = limit
-let has_below   = 0
-let has_above   = 0
-let width       = width_low
-let phase       = 0
-let points      = 0
-let unsolved    = 0
-let queued      = 0
-let has_queued  = 0
-let segment     = 0
-let low_below   = -limit
-let low_above   = limit
-let low_points  = 0
-let high_below  = -limit
-let high_above  = limit
+let now        = vector(3)
+let last_x     = vector(3)
+let last_value = vector(3)
+let has_last   = vector(3) * 0
+let x          = start
+let below      = -limit
+let above      = limit
+let has_below  = 0
+let has_above  = 0
+let phase      = 0
+let points     = 0
+let unsolved   = 0
+let low_below  = -limit
+let low_above  = limit
+let low_points = 0
+let high_below = -limit
+let high_above = limit
 let high_points = 0
 
 * phase 0 searches at code 24 and phase 1 at code 32
@@ -113,24 +99,20 @@ while phase < 2
   * operating point
   alter iinr dc = x
   let cmp_now = -1e3
-  let segment_now = 0
   op
   let cmp_now = v(cmp)
   let now[0] = v(xch.xcmp.load_p) - v(xch.xcmp.load_n)
   let now[1] = v(xch.xcmp.stage2)
   let now[2] = v(xch.xcmp.stage2_b)
-  let now[3] = v(xch.cmpa)
-  let target[1] = 0.3072 * vsupply - 1.0647 * v(xch.icmp) + 1.0581
-  let target[2] = 0.3979 * vsupply - 1.8856 * v(xch.icmp) + 1.5663
-  foreach unit a b c d e f g h
-    let segment_now = segment_now + abs(@m.xch.xdac.xu6{$unit}.xcs.msky130_fd_pr__pfet_01v8_lvt[id])
+  if phase = 0
+    let target[1] = 0.3072 * vsupply - 1.0647 * v(xch.icmp) + 1.0581
   end
   destroy all
   let points = points + 1
 
   * A point that did not solve leaves the old values in place, so the
   * search stops there and the count fails the run.
-  if cmp_now < -1 | segment_now <= 0
+  if cmp_now < -1
     let unsolved = unsolved + 1
     break
   end
@@ -154,53 +136,61 @@ while phase < 2
   end
   let closed = has_below & has_above & (above - below <= width)
 
-  * The D6 units flow into DUMP at code 24 and give 0.17 % to 0.27 % more
-  * into INR (samples 1 to 3 of each corner), so their sum is scaled by
-  * 1.0022. The code-24 bracket shifted by it and widened by the margin is
-  * tried first at code 32, and the search goes on from there if it misses.
-  if (phase = 0) & closed
-    let segment = 1.0022 * segment_now
-    alter vseg dc = vsupply
-    let phase = 1
-    let points = 0
-    let width = width_high
-    let has_last = vector(4) * 0
-    let below = -limit
-    let above = limit
-    let has_below = 0
-    let has_above = 0
-    let x = low_below - segment - margin
-    let queued = low_above - segment + margin
-    let has_queued = 1
-    continue
-  end
-  if (phase = 1) & closed
-    break
-  end
-  if (phase = 0 & points >= most_low) | (phase = 1 & points >= most_high)
-    break
-  end
-  if has_queued
-    let x = queued
-    let has_queued = 0
-    continue
-  end
-
-  * deepest node within its span
+  * deepest net within its span
   let level = 0
   let index = 1
-  while index < 4
+  while index < 3
     if abs(now[index] - target[index]) < span[index]
       let level = index
     end
     let index = index + 1
   end
 
+  * Each net's value and slope at the code 24 trip, from the secant across
+  * the closed bracket, become its exact target at code 32, where the only
+  * change is the current of the D6 units.
+  if (phase = 0) & closed
+    let index = 0
+    while index < 3
+      if has_last[index] & abs(x - last_x[index]) > 1e-12
+        let secant = (now[index] - last_value[index]) / (x - last_x[index])
+        if secant * slope[index] > 0
+          let slope[index] = secant
+        end
+      end
+      let index = index + 1
+    end
+    let middle = (below + above) / 2
+    let index = 0
+    while index < 3
+      let target[index] = now[index] + slope[index] * (middle - x)
+      let tolerance[index] = 1e-9 * abs(slope[index])
+      let index = index + 1
+    end
+    let spread_first = 0.05
+    let has_last = vector(3) * 0
+    alter vseg dc = vsupply
+    let phase = 1
+    let points = 0
+    let below = -limit
+    let above = limit
+    let has_below = 0
+    let has_above = 0
+    let x = middle - step
+    continue
+  end
+  if (phase = 1) & closed
+    break
+  end
+  if points >= most
+    break
+  end
+
   * Newton step on the slope through the last point in the same span. Its
-  * error adds the target's tolerance and 30 % of the step on a typical
-  * slope, or 5 % on a secant.
+  * error adds the target's tolerance and a share of the step: 30 % on a
+  * typical slope, 5 % on a secant or on a slope from code 24.
   let gain = slope[level]
-  let spread = 0.3
+  let spread = spread_first
   if has_last[level] & abs(x - last_x[level]) > 1e-12
     let secant = (now[level] - last_value[level]) / (x - last_x[level])
     if secant * slope[level] > 0
@@ -212,7 +202,7 @@ while phase < 2
   let error = tolerance[level] / abs(gain) + spread * abs(guess - x)
 
   let index = 0
-  while index < 4
+  while index < 3
     if abs(now[index] - target[index]) < span[index]
       let last_x[index] = x
       let last_value[index] = now[index]
@@ -263,12 +253,11 @@ let low_below_ua = low_below * 1e6
 let low_above_ua = low_above * 1e6
 let high_below_ua = high_below * 1e6
 let high_above_ua = high_above * 1e6
-let segment_ua = segment * 1e6
 let unsolved_points = unsolved
 let code_low = 24
 let code_high = 32
 print low_below_ua low_above_ua low_points
-print high_below_ua high_above_ua high_points segment_ua
+print high_below_ua high_above_ua high_points
 print unsolved_points code_low code_high
 .endc
 .end

@@ -20,6 +20,8 @@ STARTUP_LINES = ("nsink", "pinv", "vload", "ntail", "vclamp", "icmp", "idac", "n
 CODE_BITS = tuple(f"c{bit}" for bit in range(6))
 CHANNEL_COLUMNS = ("vsupply", "clk", "en", "pd", "cmp", "armed", "stop", "cal_fail", *CODE_BITS)
 BRACKET_UA = 0.025
+# eight D6 units of 0.5 uA, half of that either way
+SEGMENT_RANGE_UA = (2.0, 6.0)
 
 
 # ----------------------------------------------------------------------------
@@ -133,9 +135,16 @@ def offset(folder):
         raise MeasureError(f"{values['unsolved_points']:.0f} operating points of the search did not solve")
     trips = {side: measure.bracketed_current(values[f"{side}_below_ua"], values[f"{side}_above_ua"], BRACKET_UA)
              for side in ("low", "high")}
+
+    # The D6 segment is the only change between the two codes, so the trips
+    # differ by its current.
+    segment = trips["low"] - trips["high"]
+    if not SEGMENT_RANGE_UA[0] <= segment <= SEGMENT_RANGE_UA[1]:
+        raise MeasureError(f"the trips at codes {values['code_low']:.0f} and {values['code_high']:.0f} differ by "
+                           f"{segment:.4g} uA, outside the D6 segment's {SEGMENT_RANGE_UA[0]} to {SEGMENT_RANGE_UA[1]} uA")
     code, lsb = measure.fractional_code(values["code_low"], trips["low"], values["code_high"], trips["high"])
-    return {"trip_code": code, "lsb_ua": lsb, "trip_low_ua": trips["low"], "trip_high_ua": trips["high"],
-            "points": int(values["low_points"] + values["high_points"])}
+    return {"trip_code": code, "lsb_ua": lsb, "segment_ua": segment, "trip_low_ua": trips["low"],
+            "trip_high_ua": trips["high"], "points": int(values["low_points"] + values["high_points"])}
 
 
 def power(folder):

@@ -256,6 +256,7 @@ def test_offset_trip_code_from_two_brackets(tmp_path):
     assert figures["trip_low_ua"] == pytest.approx(0.1575)
     assert figures["trip_high_ua"] == pytest.approx(-3.81)
     assert figures["lsb_ua"] == pytest.approx(0.4959375)
+    assert figures["segment_ua"] == pytest.approx(3.9675)
     assert figures["trip_code"] == pytest.approx(24.3175803, abs=1e-6)
     assert figures["points"] == 7
 
@@ -264,6 +265,13 @@ def test_offset_trip_code_from_two_brackets(tmp_path):
                                       ((2.0, 16.0), (-3.819, -3.801)), ((0.1525, 0.1625), (-16.0, 16.0))])
 def test_offset_with_a_wide_reversed_or_open_bracket_fails(tmp_path, low, high):
     offset_log(tmp_path / "run.log", low=low, high=high)
+    with pytest.raises(MeasureError):
+        post.offset(tmp_path)
+
+
+@pytest.mark.parametrize("high", [(0.1525, 0.1625), (-0.3475, -0.3375), (-6.8475, -6.8375), (4.1525, 4.1625)])
+def test_offset_with_a_segment_that_did_not_switch_fails(tmp_path, high):
+    offset_log(tmp_path / "run.log", high=high)
     with pytest.raises(MeasureError):
         post.offset(tmp_path)
 
