@@ -74,23 +74,23 @@ let tolerance[2] = 0.05 * vsupply
 let spread_first = 0.3
 
 * search state
-let now        = vector(3)
-let last_x     = vector(3)
-let last_value = vector(3)
-let has_last   = vector(3) * 0
-let x          = start
-let below      = -limit
-let above      = limit
-let has_below  = 0
-let has_above  = 0
-let phase      = 0
-let points     = 0
-let unsolved   = 0
-let low_below  = -limit
-let low_above  = limit
-let low_points = 0
-let high_below = -limit
-let high_above = limit
+let now         = vector(3)
+let last_x      = vector(3)
+let last_value  = vector(3)
+let has_last    = vector(3) * 0
+let x           = start
+let below       = -limit
+let above       = limit
+let has_below   = 0
+let has_above   = 0
+let phase       = 0
+let points      = 0
+let unsolved    = 0
+let low_below   = -limit
+let low_above   = limit
+let low_points  = 0
+let high_below  = -limit
+let high_above  = limit
 let high_points = 0
 
 * phase 0 searches at code 24 and phase 1 at code 32
@@ -146,8 +146,8 @@ while phase < 2
     let index = index + 1
   end
 
-  * Each net's value and slope at the code 24 trip, from the secant across
-  * the closed bracket, become its exact target at code 32, where the only
+  * Each net's value and slope at the code 24 trip, from the secant through
+  * its last two points, become its exact target at code 32, where the only
   * change is the current of the D6 units.
   if (phase = 0) & closed
     let index = 0
