@@ -8,8 +8,9 @@
 * ----------------------------------------------------------------------------
 *  Input pair
 * ----------------------------------------------------------------------------
-* 0.1 mA a side. L = 0.5 um and 8 um2 of gate a side keep the pair's offset
-* under the TIA's, at a gain near 3.9.
+* 0.1 mA a side, L = 0.5 um and 8 um2 of gate a side, at a gain near 3.9.
+* The pair alone gives 2.7 codes of dark trip code sigma at tt, a little
+* more than both TIAs together (2.2 codes).
 xinp   OUTN INP   TAIL VSS  sky130_fd_pr__nfet_01v8      w=16   l=0.5  nf=8
 + ad=2.32  as=2.90  pd=19.6  ps=24.5
 xinn   OUTP INN   TAIL VSS  sky130_fd_pr__nfet_01v8      w=16   l=0.5  nf=8

@@ -84,6 +84,10 @@ cal_ctrl through kit buffers (sky130_fd_sc_hd__buf_2).
      - input
      - logic
      - high loads the nominal code 36 without a search
+   * - THR[1:0]
+     - input
+     - logic
+     - threshold above the dark trip point: 5 uA (00), 6.5 uA (01), 8 uA (10) and 9.5 uA (11); taken at the first clock edge of each wake and held until the next, so it must be steady from EN rising to that edge
    * - STOP
      - output
      - logic
