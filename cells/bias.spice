@@ -62,18 +62,22 @@ xdld2  LDMID VLOAD VDD VDD  sky130_fd_pr__pfet_01v8_lvt  w=1    l=1
 * ----------------------------------------------------------------------------
 *  Clamp level
 * ----------------------------------------------------------------------------
-* CLA copies the quiescent IN (booster NMOS finger at its current density),
-* 44 kohm lifts CLB 0.45 V above it, and a clamp replica of a 35th of its
-* width drops VCLAMP one VSG below CLB.
-xpcl   CLB   PREF  VDD VDD  sky130_fd_pr__pfet_01v8      w=4    l=1
-+ ad=1.16  as=1.16  pd=8.58  ps=8.58
-xrcl   CLB   CLA   VSS      sky130_fd_pr__res_high_po_0p35 l=44
-xdcl   CLA   CLA   VSS VSS  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15
-+ ad=0.58  as=0.58  pd=4.58  ps=4.58
-xrep   VCLAMP VCLAMP CLB VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5
-+ ad=1.16  as=1.16  pd=8.58  ps=8.58
-xncl   VCLAMP NREF VSS VSS  sky130_fd_pr__nfet_01v8      w=1    l=1
-+ ad=0.29  as=0.29  pd=2.58  ps=2.58
+* CLA copies the quiescent IN (booster NMOS fingers at their current
+* density), 7.9 kohm lifts CLB 0.36 V to 0.40 V above it, and a clamp replica
+* of a seventh of its width drops VCLAMP one VSG below CLB. Both branches run
+* at 50 uA and VCLAMP is decoupled, because the clamp's gate capacitance
+* pulled a 10 uA line up with IN during a 2 mA return. That turned the clamp
+* off, IN rose 1.2 V at ff_hot, and STOP was shorter than after 1 mA.
+xpcl   CLB   PREF  VDD VDD  sky130_fd_pr__pfet_01v8      w=20   l=1    nf=5
++ ad=3.48  as=3.48  pd=25.7  ps=25.7
+xrcl   CLB   CLA   VSS      sky130_fd_pr__res_high_po_0p35 l=7.9
+xdcl   CLA   CLA   VSS VSS  sky130_fd_pr__nfet_01v8_lvt  w=10   l=0.15 nf=5
++ ad=1.74  as=1.74  pd=13.7  ps=13.7
+xrep   VCLAMP VCLAMP CLB VDD sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5  nf=5
++ ad=3.48  as=3.48  pd=25.7  ps=25.7
+xncl   VCLAMP NREF VSS VSS  sky130_fd_pr__nfet_01v8      w=5    l=1    nf=5
++ ad=0.87  as=0.87  pd=7.74  ps=7.74
+xccl   VCLAMP VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ----------------------------------------------------------------------------
 *  Postamp, comparator and DAC

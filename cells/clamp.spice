@@ -4,7 +4,7 @@
 
 .subckt clamp VDD VSS IN VCLAMP
 
-* 35 times the bias replica, so 0.35 mA flows once IN is 0.45 V over its
+* 7 times the bias replica, so 0.35 mA flows once IN is about 0.4 V over its
 * quiescent level. L of 0.5 um holds the leakage at rest under 0.4 uA at
 * ff_hot. VCLAMP sits at VSS in power-down, which holds IN near 1 V under a
 * 2 mA return while the detector stays lit.
