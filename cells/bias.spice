@@ -65,9 +65,9 @@ xdld2  LDMID VLOAD VDD VDD  sky130_fd_pr__pfet_01v8_lvt  w=1    l=1
 * CLA copies the quiescent IN (booster NMOS fingers at their current
 * density), 7.9 kohm lifts CLB 0.36 V to 0.40 V above it, and a clamp replica
 * of a seventh of its width drops VCLAMP one VSG below CLB. Both branches run
-* at 50 uA and VCLAMP is decoupled, because the clamp's gate capacitance
-* pulled a 10 uA line up with IN during a 2 mA return. That turned the clamp
-* off, IN rose 1.2 V at ff_hot, and STOP was shorter than after 1 mA.
+* at 50 uA, because the clamp's gate capacitance pulled a 10 uA line up with
+* IN during a 2 mA return. That turned the clamp off, IN rose 1.2 V at
+* ff_hot, and STOP was shorter than after 1 mA.
 xpcl   CLB   PREF  VDD VDD  sky130_fd_pr__pfet_01v8      w=20   l=1    nf=5
 + ad=3.48  as=3.48  pd=25.7  ps=25.7
 xrcl   CLB   CLA   VSS      sky130_fd_pr__res_high_po_0p35 l=7.9
@@ -77,7 +77,6 @@ xrep   VCLAMP VCLAMP CLB VDD sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5  nf=5
 + ad=3.48  as=3.48  pd=25.7  ps=25.7
 xncl   VCLAMP NREF VSS VSS  sky130_fd_pr__nfet_01v8      w=5    l=1    nf=5
 + ad=0.87  as=0.87  pd=7.74  ps=7.74
-xccl   VCLAMP VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ----------------------------------------------------------------------------
 *  Postamp, comparator and DAC
