@@ -164,6 +164,78 @@ def crossing_times(time, value, level, rising=True, start=None, end=None):
     return [moment for moment in times if start <= moment <= end]
 
 
+def pulse_starts(time, current, level):
+    """Start and peak of each pulse of a current that rises above level.
+
+    The start is the rising edge's line through its 10 % and 90 % points,
+    taken back to zero, so a linear edge from zero gives its own start.
+    """
+    _sorted_axis(time, "time")
+    current = np.asarray(current, dtype=float)
+    above = current > level
+    if not np.any(above):
+        raise MeasureError(f"the current never rises above {level:.4g}")
+    if above[0] or above[-1]:
+        raise MeasureError("a pulse is cut by the start or end of the record")
+    rises = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    falls = np.nonzero(above[:-1] & ~above[1:])[0] + 1
+    pulses = []
+    quiet = 0
+    for rise, fall in zip(rises, falls):
+        top = rise + int(np.argmax(current[rise:fall]))
+        peak = float(current[top])
+        edge = slice(quiet, top + 1)
+        t10 = crossing_times(time[edge], current[edge], 0.1 * peak)[-1:]
+        t90 = crossing_times(time[edge], current[edge], 0.9 * peak)[-1:]
+        if not t10 or not t90 or not t10[0] < t90[0]:
+            raise MeasureError(f"the pulse near {time[rise]:.4g} s has no clean rising edge")
+        pulses.append((t10[0] - 0.125 * (t90[0] - t10[0]), peak))
+        quiet = fall
+    return pulses
+
+
+def pulse_response(time, value, level, start, end):
+    """First rise of a waveform through level within [start, end], and its width.
+
+    The width runs to the next fall through level, which must come before end.
+    """
+    rises = crossing_times(time, value, level, start=start, end=end)
+    if not rises:
+        raise MeasureError(f"no rise through {level:.4g} between {start:.4g} and {end:.4g} s")
+    falls = crossing_times(time, value, level, rising=False, start=rises[0], end=end)
+    if not falls:
+        raise MeasureError(f"the output rising at {rises[0]:.4g} s stays high until {end:.4g} s")
+    return rises[0], falls[0] - rises[0]
+
+
+def least_passing(values, passed):
+    """Least value from which every larger value passes."""
+    if len(values) == 0 or len(values) != len(passed):
+        raise MeasureError("no values, or values and verdicts of unequal length")
+    order = np.argsort(values)
+    if not passed[order[-1]]:
+        raise MeasureError(f"the largest value, {values[order[-1]]:.4g}, does not pass")
+    least = values[order[-1]]
+    for index in order[::-1]:
+        if not passed[index]:
+            break
+        least = values[index]
+    return float(least)
+
+
+def rising_extent(values, measures):
+    """Highest value up to which the measure rises with the value, from the least value on."""
+    if len(values) < 2 or len(values) != len(measures):
+        raise MeasureError("fewer than two points, or values and measures of unequal length")
+    order = np.argsort(values)
+    highest = values[order[0]]
+    for previous, index in zip(order[:-1], order[1:]):
+        if not measures[index] > measures[previous]:
+            break
+        highest = values[index]
+    return float(highest)
+
+
 def search_samples(time, clock, power_down, vdd, wake_cycles=6, bits=6):
     """Time PD falls and the falling clock edges at which the search samples CMP.
 

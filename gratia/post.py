@@ -20,6 +20,10 @@ STARTUP_LINES = ("nsink", "pinv", "vload", "ntail", "vclamp", "icmp", "idac", "n
 CODE_BITS = tuple(f"c{bit}" for bit in range(6))
 CHANNEL_COLUMNS = ("vsupply", "clk", "en", "pd", "cmp", "armed", "stop", "cal_fail", *CODE_BITS)
 BRACKET_UA = 0.025
+WALK_COLUMNS = ("vsupply", "ifirst", "isecond", "armed", "cal_fail", "cmp", "stop", "in", "vdiff")
+RETURN_LEVEL = 1e-6
+WALK_RANGE = (10e-6, 2e-3)
+RECOVERY = {"vdiff": 1e-3, "in": 1e-3}
 
 
 # ----------------------------------------------------------------------------
@@ -178,6 +182,114 @@ def overload(folder):
     }
 
 
+def walk(folder):
+    table = read_table(folder / "walk.dat", ["time", *WALK_COLUMNS])
+    names = ["t_threshold_ns", "t_pair_ns", "t_walk_ns", "t_end_ns"]
+    times = {name: value * 1e-9 for name, value in read_values(folder / "run.log", names).items()}
+    time, vdd = table["time"], float(np.median(table["vsupply"]))
+    returns = measure.pulse_starts(time, table["ifirst"], RETURN_LEVEL)
+    seconds = measure.pulse_starts(time, table["isecond"], RETURN_LEVEL)
+    starts = [start for start, _ in returns]
+    windows = dict(zip(starts, starts[1:] + [times["t_end_ns"]]))
+
+    # armed and recovered before every return
+    settled = times["t_threshold_ns"] - 1e-9
+    dark = {name: measure.value_at(time, table[name], settled) for name in RECOVERY}
+    residual = {name: 0.0 for name in RECOVERY}
+    for start in starts:
+        before = start - 1e-9
+        if measure.value_at(time, table["armed"], before) < 0.7 * vdd:
+            raise MeasureError(f"ARMED is not high before the return at {start * 1e9:.1f} ns")
+        if measure.value_at(time, table["cal_fail"], before) > 0.3 * vdd:
+            raise MeasureError("CAL_FAIL is high")
+        for name in ("cmp", "stop"):
+            if measure.value_at(time, table[name], before) > 0.3 * vdd:
+                raise MeasureError(f"{name.upper()} is still high before the return at {start * 1e9:.1f} ns")
+        for name, tolerance in RECOVERY.items():
+            offset = abs(measure.value_at(time, table[name], before) - dark[name])
+            if offset > tolerance:
+                raise MeasureError(f"{name} sits {offset * 1e3:.2f} mV off its dark level before the return at "
+                                   f"{start * 1e9:.1f} ns")
+            residual[name] = max(residual[name], offset)
+
+    def edges(start):
+        return measure.rising_edges(time, table["stop"], 0.3 * vdd, 0.7 * vdd, start, windows[start])
+
+    # Each section starts with its first return, which the edge fit may place
+    # a few picoseconds early.
+    def section(first, last):
+        return [(start, peak) for start, peak in returns if times[first] - 1e-9 <= start < times[last] - 1e-9]
+
+    # pulse threshold
+    sweep = section("t_threshold_ns", "t_pair_ns")
+    counts = [edges(start) for start, _ in sweep]
+    print("pulse threshold: peak uA and STOP edges")
+    for (_, peak), count in zip(sweep, counts):
+        print(f"  {peak * 1e6:8.2f}  {count}")
+    threshold = measure.least_passing([peak for _, peak in sweep], [count == 1 for count in counts])
+
+    # double pulse
+    spacings, pair_counts = [], []
+    for start, _ in section("t_pair_ns", "t_walk_ns"):
+        later = [second for second, _ in seconds if start < second < windows[start]]
+        if len(later) != 1:
+            raise MeasureError(f"{len(later)} second returns follow the return at {start * 1e9:.1f} ns")
+        spacings.append(later[0] - start)
+        pair_counts.append(edges(start))
+    print("double pulse: spacing ns and STOP edges")
+    for spacing, count in zip(spacings, pair_counts):
+        print(f"  {spacing * 1e9:8.2f}  {count}")
+    double = measure.least_passing(spacings, [count == 2 for count in pair_counts])
+
+    # walk and STOP width
+    rows = []
+    for index, (start, peak) in enumerate(sorted(section("t_walk_ns", "t_end_ns"), key=lambda item: item[1])):
+        count = edges(start)
+        delay = width = None
+        if count > 0:
+            rise, width = measure.pulse_response(time, table["stop"], vdd / 2, start, windows[start])
+            delay = rise - start
+        rows.append({"set": "AB"[index % 2], "peak": peak, "delay": delay, "width": width, "edges": count})
+    write_walk_table(folder / "walk_table.txt", rows)
+    firing = [row for row in rows if row["edges"] > 0]
+    if len(firing) < 2:
+        raise MeasureError("fewer than two walk returns fire")
+    ranged = [row for row in firing if WALK_RANGE[0] * 0.999 <= row["peak"] <= WALK_RANGE[1] * 1.001]
+    peaks = [row["peak"] for row in ranged]
+    if not peaks or min(peaks) > WALK_RANGE[0] * 1.001 or max(peaks) < WALK_RANGE[1] * 0.999:
+        raise MeasureError("the walk needs firing returns at both 10 uA and 2 mA")
+    delays = [row["delay"] for row in ranged]
+    rising_to = measure.rising_extent([row["peak"] for row in firing], [row["width"] for row in firing])
+    return {
+        "pulse_threshold_ua": threshold * 1e6,
+        "double_pulse_ns": double * 1e9,
+        "raw_walk_ns": (max(delays) - min(delays)) * 1e9,
+        "delay_10ua_ns": ranged[0]["delay"] * 1e9,
+        "delay_2ma_ns": ranged[-1]["delay"] * 1e9,
+        "width_10ua_ns": ranged[0]["width"] * 1e9,
+        "width_2ma_ns": ranged[-1]["width"] * 1e9,
+        "width_rising": int(rising_to >= firing[-1]["peak"]),
+        "width_rising_to_ua": rising_to * 1e6,
+        "least_walk_peak_ua": firing[0]["peak"] * 1e6,
+        "walk_extra_edges": sum(row["edges"] > 1 for row in rows),
+        "recovery_vdiff_mv": residual["vdiff"] * 1e3,
+        "recovery_in_mv": residual["in"] * 1e3,
+    }
+
+
+def write_walk_table(path, rows):
+    """Delay and STOP width of each walk return, printed and written beside the run."""
+    lines = [f"{'set':<4}{'peak_ua':>10}{'delay_ns':>10}{'width_ns':>10}{'edges':>7}"]
+    for row in rows:
+        delay = f"{row['delay'] * 1e9:10.3f}" if row["delay"] is not None else f"{'-':>10}"
+        width = f"{row['width'] * 1e9:10.3f}" if row["width"] is not None else f"{'-':>10}"
+        lines.append(f"{row['set']:<4}{row['peak'] * 1e6:10.2f}{delay}{width}{row['edges']:7d}")
+    path.write_text("\n".join(lines) + "\n")
+    print("walk: set, peak, delay from the return's start to STOP rising, STOP width")
+    for line in lines:
+        print("  " + line)
+
+
 # ----------------------------------------------------------------------------
 #  Shared steps
 # ----------------------------------------------------------------------------
@@ -250,7 +362,7 @@ class ChannelRun:
 
 BENCHES = {"ac": ac, "core": core, "noise": noise, "step": step, "startup": startup, "channel": channel,
            "channel_fail": channel_fail, "channel_skip": channel_skip, "threshold": threshold,
-           "offset": offset, "power": power, "overload": overload}
+           "offset": offset, "power": power, "overload": overload, "walk": walk}
 
 
 def main(argv):

@@ -257,3 +257,90 @@ def test_code_between_levels_fails():
 def test_unsorted_time_fails():
     with pytest.raises(MeasureError):
         measure.value_at(np.array([0.0, 2.0, 1.0]), np.zeros(3), 0.5)
+
+
+# ----------------------------------------------------------------------------
+#  Returns
+# ----------------------------------------------------------------------------
+
+def trapezoids(time, pulses, edge=1.25e-9, flat=2.55e-9):
+    current = np.zeros_like(time)
+    for start, peak in pulses:
+        points = [start, start + edge, start + edge + flat, start + 2 * edge + flat]
+        current += np.interp(time, points, [0, peak, peak, 0], left=0, right=0)
+    return current
+
+
+def test_pulse_starts_and_peaks():
+    time = np.linspace(0, 400e-9, 40001)
+    pulses = [(50.3e-9, 5e-6), (150e-9, 2e-3), (300.7e-9, 7.5e-6)]
+    found = measure.pulse_starts(time, trapezoids(time, pulses), 1e-6)
+    assert len(found) == 3
+    for (start, peak), (expected_start, expected_peak) in zip(found, pulses):
+        assert start == pytest.approx(expected_start, abs=5e-12)
+        assert peak == pytest.approx(expected_peak, rel=1e-6)
+
+
+def test_pulse_cut_by_the_record_fails():
+    time = np.linspace(0, 100e-9, 10001)
+    with pytest.raises(MeasureError):
+        measure.pulse_starts(time, trapezoids(time, [(97e-9, 10e-6)]), 1e-6)
+
+
+def test_record_without_pulses_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.pulse_starts(time, np.zeros_like(time), 1e-6)
+
+
+def test_pulse_response_delay_and_width():
+    time = np.linspace(0, 100e-9, 10001)
+    output = np.where((time > 24e-9) & (time < 31.5e-9), 1.8, 0.0)
+    rise, width = measure.pulse_response(time, output, 0.9, 20e-9, 60e-9)
+    assert rise == pytest.approx(24e-9, abs=2e-11)
+    assert width == pytest.approx(7.5e-9, abs=2e-11)
+
+
+def test_pulse_response_that_stays_high_fails():
+    time = np.linspace(0, 100e-9, 10001)
+    output = np.where(time > 24e-9, 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        measure.pulse_response(time, output, 0.9, 20e-9, 60e-9)
+
+
+def test_pulse_response_without_a_rise_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.pulse_response(time, np.zeros_like(time), 0.9, 20e-9, 60e-9)
+
+
+@pytest.mark.parametrize("values, passed, least", [
+    ([5.0, 5.5, 6.0, 6.5, 7.0], [False, False, False, True, True], 6.5),
+    ([7.0, 6.5, 6.0, 5.5, 5.0], [True, True, False, False, False], 6.5),
+    ([4, 5, 6, 7, 8], [True, False, True, True, True], 6),
+    ([8, 7, 6, 5, 4], [True, True, True, False, True], 6),
+])
+def test_least_passing_needs_every_larger_value(values, passed, least):
+    assert measure.least_passing(values, passed) == least
+
+
+@pytest.mark.parametrize("values, passed", [([5.0, 6.0, 7.0], [True, True, False]), ([], [])])
+def test_least_passing_without_a_passing_top_fails(values, passed):
+    with pytest.raises(MeasureError):
+        measure.least_passing(values, passed)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rising_extent_stops_at_the_first_fall(order):
+    peaks = np.array([10, 20, 40, 80, 160])
+    widths = np.array([4.3, 6.0, 9.0, 12.5, 10.7])
+    assert measure.rising_extent(peaks[::order], widths[::order]) == 80
+
+
+def test_rising_extent_of_a_monotonic_measure():
+    assert measure.rising_extent([10, 20, 40], [4.3, 6.0, 9.0]) == 40
+
+
+def test_rising_extent_of_a_single_point_fails():
+    with pytest.raises(MeasureError):
+        measure.rising_extent([10], [4.3])

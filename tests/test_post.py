@@ -339,3 +339,127 @@ def test_channel_that_never_arms_has_no_wake_time(tmp_path):
     figures = post.channel(tmp_path)
     assert "wake_us" not in figures
     assert figures["stop_edges_pulse"] == 0
+
+
+# ----------------------------------------------------------------------------
+#  Walk
+# ----------------------------------------------------------------------------
+
+THRESHOLD_PEAKS = [5e-6 + 0.5e-6 * step for step in range(9)]
+PAIR_SPACINGS = [4e-9, 5e-9, 6e-9, 7e-9, 8e-9, 10e-9, 12e-9]
+WALK_PEAKS = [10e-6 * 200 ** ((step - 1) / 14) for step in range(16)]
+
+
+def walk_schedule():
+    first, second, moment = [], [], 1500e-9
+    for peak in THRESHOLD_PEAKS:
+        first.append((moment, peak))
+        moment += 100e-9
+    for spacing in PAIR_SPACINGS:
+        first.append((moment, 10e-6))
+        second.append((moment + spacing, 10e-6))
+        moment += 150e-9
+    for peak in WALK_PEAKS:
+        first.append((moment, peak))
+        moment += 150e-9 if peak < 100e-6 else 300e-9
+    return first, second
+
+
+def walk_columns(fires_from=6.5e-6, resolves_from=7e-9, fold_after=None, armed_at=1.3e-6, vdd=1.8):
+    """Returns into a channel whose STOP delay falls and width rises with the log of the peak."""
+    time = np.linspace(0, 7050e-9, 70501)
+    first, second = walk_schedule()
+    columns = {"time": time, "vsupply": np.full_like(time, vdd)}
+    columns["ifirst"] = trapezoids(time, first)
+    columns["isecond"] = trapezoids(time, second)
+    columns["armed"] = np.where(time > armed_at, vdd, 0.0)
+    columns["cal_fail"] = np.zeros_like(time)
+    columns["in"] = np.full_like(time, 0.6)
+    columns["vdiff"] = np.full_like(time, -0.03)
+    stop = np.zeros_like(time)
+    spacings = dict(zip([start for start, _ in first[len(THRESHOLD_PEAKS):]], PAIR_SPACINGS))
+    for start, peak in first:
+        if peak < fires_from - 1e-9:
+            continue
+        delay, width = walk_response(peak, fold_after)
+        stop[(time >= start + delay) & (time < start + delay + width)] = vdd
+        spacing = spacings.get(start)
+        if spacing is not None and spacing >= resolves_from:
+            stop[(time >= start + spacing + delay) & (time < start + spacing + delay + width)] = vdd
+    columns["stop"] = stop
+    columns["cmp"] = stop.copy()
+    return columns
+
+
+def walk_response(peak, fold_after=None):
+    decade = np.log10(peak / 10e-6)
+    width = 3e-9 + 4e-9 * decade
+    if fold_after is not None and peak > fold_after:
+        width -= 2e-9
+    return 4.5e-9 - 1e-9 * decade, width
+
+
+def trapezoids(time, pulses, edge=1.25e-9, flat=2.55e-9):
+    current = np.zeros_like(time)
+    for start, peak in pulses:
+        points = [start, start + edge, start + edge + flat, start + 2 * edge + flat]
+        current += np.interp(time, points, [0, peak, peak, 0], left=0, right=0)
+    return current
+
+
+def write_walk(path, **options):
+    write_table(path / "walk.dat", walk_columns(**options))
+    write_log(path / "run.log", {"t_threshold_ns": 1500, "t_pair_ns": 2400, "t_walk_ns": 3450, "t_end_ns": 7050})
+
+
+def test_walk_figures(tmp_path):
+    write_walk(tmp_path)
+    figures = post.walk(tmp_path)
+    assert figures["pulse_threshold_ua"] == pytest.approx(6.5)
+    assert figures["double_pulse_ns"] == pytest.approx(7, abs=0.01)
+    assert figures["raw_walk_ns"] == pytest.approx(1e9 * np.log10(200) * 1e-9, abs=0.01)
+    assert figures["delay_10ua_ns"] == pytest.approx(4.5, abs=0.06)
+    assert figures["width_2ma_ns"] == pytest.approx(3 + 4 * np.log10(200), abs=0.11)
+    assert figures["width_rising"] == 1
+    assert figures["width_rising_to_ua"] == pytest.approx(2000, rel=1e-3)
+    assert figures["least_walk_peak_ua"] == pytest.approx(6.85, abs=0.01)
+    table = (tmp_path / "walk_table.txt").read_text().splitlines()
+    assert len(table) == 17
+    assert table[1].split()[0] == "A" and table[2].split()[0] == "B"
+
+
+def test_walk_width_that_folds_back(tmp_path):
+    write_walk(tmp_path, fold_after=1e-3)
+    figures = post.walk(tmp_path)
+    assert figures["width_rising"] == 0
+    assert figures["width_rising_to_ua"] == pytest.approx(938.2, rel=1e-3)
+
+
+def test_walk_below_the_pulse_threshold_is_listed_without_delay(tmp_path):
+    write_walk(tmp_path, fires_from=8e-6)
+    figures = post.walk(tmp_path)
+    assert figures["pulse_threshold_ua"] == pytest.approx(8)
+    assert figures["least_walk_peak_ua"] == pytest.approx(10, rel=1e-3)
+    assert (tmp_path / "walk_table.txt").read_text().splitlines()[1].split()[2] == "-"
+
+
+def test_walk_that_never_fires_fails(tmp_path):
+    write_walk(tmp_path, fires_from=1)
+    with pytest.raises(MeasureError):
+        post.walk(tmp_path)
+
+
+def test_walk_before_arming_fails(tmp_path):
+    write_walk(tmp_path, armed_at=1.6e-6)
+    with pytest.raises(MeasureError):
+        post.walk(tmp_path)
+
+
+def test_walk_with_a_return_before_recovery_fails(tmp_path):
+    columns = walk_columns()
+    time = columns["time"]
+    columns["vdiff"] = columns["vdiff"] + np.where((time > 4900e-9) & (time < 4960e-9), 5e-3, 0.0)
+    write_table(tmp_path / "walk.dat", columns)
+    write_log(tmp_path / "run.log", {"t_threshold_ns": 1500, "t_pair_ns": 2400, "t_walk_ns": 3450, "t_end_ns": 7050})
+    with pytest.raises(MeasureError):
+        post.walk(tmp_path)
