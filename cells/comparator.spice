@@ -19,9 +19,9 @@ xdegen       source_p    source_n  VSS               sky130_fd_pr__res_high_po_0
 xinput_p     load_p      VP        source_p     VSS  sky130_fd_pr__nfet_01v8        w=12    l=0.3   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 24 fF to 27 fF at the pin
 xinput_n     load_n      VN        source_n     VSS  sky130_fd_pr__nfet_01v8        w=12    l=0.3   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 24 fF to 27 fF at the pin
 
-* The loads and the second-stage mirror are short for speed, and no shorter,
-* because the comparator's offset grows as their length falls. Their W/L keeps
-* the input pair saturated at ss_cold.
+* The loads are short for speed, and no shorter, because the comparator's
+* offset grows as their length falls. Their W/L keeps the input pair
+* saturated at ss_cold.
 xload_p      load_p      load_p    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=6.4   l=0.8   ad=1.86  as=1.86  pd=13.38  ps=13.38  $ 50 uA at tt
 xload_n      load_n      load_n    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=6.4   l=0.8   ad=1.86  as=1.86  pd=13.38  ps=13.38  $ 50 uA at tt
 
@@ -77,11 +77,17 @@ xon_inv_p    hyst_on     hyst_off  VDD          VDD  sky130_fd_pr__pfet_01v8    
 
 * The mirror is fed through a header that opens in power-down, which takes
 * the power-down current at ff_hot from 71 nA to 44 nA.
-xheader      mirror_top  PD        VDD          VDD  sky130_fd_pr__pfet_01v8        w=16    l=0.15  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 90 uA at tt
-xmirror_p    stage2      load_p    mirror_top   VDD  sky130_fd_pr__pfet_01v8_lvt    w=6.4   l=0.8   ad=1.86  as=1.86  pd=13.38  ps=13.38  $ 45 uA at tt
-xmirror_n    mirror      load_n    mirror_top   VDD  sky130_fd_pr__pfet_01v8_lvt    w=6.4   l=0.8   ad=1.86  as=1.86  pd=13.38  ps=13.38  $ 45 uA at tt
-xsink_diode  mirror      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8        w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ long for matching
-xsink        stage2      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8        w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ long for matching
+xheader      mirror_top  PD        VDD          VDD  sky130_fd_pr__pfet_01v8        w=16    l=0.15  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 136 uA at tt
+
+* A 3.8 ns return just over the threshold must swing stage2 by about 0.65 V
+* before it ends. The mirror copies the loads at 1.5 times and the sink is
+* 1 um long, for more current and less capacitance at stage2. Against a 1:1
+* mirror and a 2 um sink this lowers the least firing return by 1.0 uA to
+* 1.5 uA over the corners.
+xmirror_p    stage2      load_p    mirror_top   VDD  sky130_fd_pr__pfet_01v8_lvt    w=6     l=0.5   ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 68 uA at tt
+xmirror_n    mirror      load_n    mirror_top   VDD  sky130_fd_pr__pfet_01v8_lvt    w=6     l=0.5   ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 68 uA at tt
+xsink_diode  mirror      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8        w=6     l=1     ad=1.74  as=1.74  pd=12.58  ps=12.58
+xsink        stage2      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8        w=6     l=1     ad=1.74  as=1.74  pd=12.58  ps=12.58
 xstage2_off  stage2      PD        VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ holds the inverter input low
 
 * ----------------------------------------------------------------------------
@@ -89,7 +95,7 @@ xstage2_off  stage2      PD        VSS          VSS  sky130_fd_pr__nfet_01v8    
 * ----------------------------------------------------------------------------
 
 * The inverter threshold sits below mid-supply, near the mirror node, which
-* keeps the systematic offset between -3.1 mV and +1.2 mV over the corners.
+* keeps the armed trip point between -5.5 mV and -3.1 mV over the corners.
 xinv_n       stage2_b    stage2    VSS          VSS  sky130_fd_pr__nfet_01v8        w=1.5   l=0.15  ad=0.44  as=0.44  pd=3.58   ps=3.58
 xinv_p       stage2_b    stage2    VDD          VDD  sky130_fd_pr__pfet_01v8        w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
 xnor_n1      CMP         stage2_b  VSS          VSS  sky130_fd_pr__nfet_01v8        w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
