@@ -463,3 +463,16 @@ def test_walk_with_a_return_before_recovery_fails(tmp_path):
     write_log(tmp_path / "run.log", {"t_threshold_ns": 1500, "t_pair_ns": 2400, "t_walk_ns": 3450, "t_end_ns": 7050})
     with pytest.raises(MeasureError):
         post.walk(tmp_path)
+
+
+def test_walk_without_its_times_fails(tmp_path):
+    write_table(tmp_path / "walk.dat", walk_columns())
+    write_log(tmp_path / "run.log", {"t_threshold_ns": 1500, "t_pair_ns": 2400, "t_end_ns": 7050})
+    with pytest.raises(MeasureError):
+        post.walk(tmp_path)
+
+
+def test_walk_without_its_table_fails(tmp_path):
+    write_log(tmp_path / "run.log", {"t_threshold_ns": 1500, "t_pair_ns": 2400, "t_walk_ns": 3450, "t_end_ns": 7050})
+    with pytest.raises(MeasureError):
+        post.walk(tmp_path)
