@@ -166,13 +166,13 @@ xu9h   VDD IDAC INR DUMP D9  D9B  dac_unit
 * ----------------------------------------------------------------------------
 *  Half-unit cell
 * ----------------------------------------------------------------------------
-* 0.18 uA at tt, not half of the 0.50 uA LSB. It centres the armed error,
+* 0.20 uA at tt, not half of the 0.50 uA LSB. It centres the armed error,
 * which also carries the DAC's gain error over the 10 added codes (+0.045 uA)
-* and the comparator's armed trip point, 0.21 mV (0.03 uA) above its search
+* and the comparator's armed trip point, 0.07 mV (0.01 uA) above its search
 * trip point.
-xch1   UHM    IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=5.5
+xch1   UHM    IDAC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.95
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xch2   UH     IDAC   UHM    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=5.5
+xch2   UH     IDAC   UHM    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4.95
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xsih   INR    HALFB  UH     VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
