@@ -16,7 +16,10 @@ and S1 and S2 from the second. The two cases of the second reading were
 simulated on the plan's circuit, at one corner each, before the fix was
 judged; both held. Findings F1 to F9 come from a review of the first cut by
 simulation, and G1 to G5 from a reading of the work plan for the drawn core.
-Where the covering run does not exist yet, the table says so.
+F10 to F13 come from a review of the signed-off channel by simulation, P1 to
+P5 from a reading of the plan for the pixel and the modes, and Q1 to Q5 from
+a reading of the work plan for them. Where the covering run does not exist
+yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -250,3 +253,126 @@ Where the covering run does not exist yet, the table says so.
      - ``channel_fail`` bench at tt, rows ``calibration_fail_flag``,
        ``calibration_fail_code``, ``calibration_fail_armed`` and
        ``calibration_fail_stop``.
+   * - F10
+     - At ff_hot STOP was 12.5 ns wide after a 1 mA return and 10.7 ns
+       after a 2 mA one, so a walk correction read from the width would
+       pick the wrong delay for the strongest returns.
+     - Serious for the walk correction
+     - The clamp-level branches run at 50 uA, so that the clamp's gate no
+       longer lifts VCLAMP and turns itself off. The width now rises from
+       the least firing return to 206 uA at every corner, dips at 301 uA
+       where M1 cuts off, and falls by 0.1 ns to 0.3 ns from 938 uA to
+       2 mA (design note 6.4). That range is stated, and not met to 2 mA.
+     - Walk bench at five corners, printing ``width_rising`` and
+       ``width_rising_to_ua`` and each return's delay and width;
+       ``stop_width`` in ``signoff/pending``.
+   * - F11
+     - A 6 uA return of 3.8 ns fired at no corner although the ramp
+       threshold was within 0.41 uA of 5 uA, because the comparator's
+       second stage needed about 3 ns to cross its output threshold.
+     - Serious
+     - The second-stage mirror copies the first-stage loads at 1.5 times
+       into a shorter sink (design note 3.9), and the half-unit cell was
+       recentred for the smaller lag of the armed trip point (note 7.1).
+     - Project row ``pulse_threshold`` (at most 6 uA at every corner) on
+       the walk bench.
+   * - F12
+     - Sample 6 of the threshold bench had a dark trip code 15 codes above
+       the mean at every corner, while the 200-sample offset run stayed
+       within 3.1 sigma.
+     - Moderate
+     - None needed. Each block was held at nominal in turn: the postamp
+       pair gives 6.95 codes of it, the two TIAs 6.2 and the comparator
+       2.9, all in one direction, so the sample is a rare draw (4.6 sigma
+       over 84 samples) and not a heavy tail. The offset bench's search,
+       run in the threshold bench's netlist, reads the same codes.
+     - Design note 6.5; ``offset_sigma`` and ``offset_mean`` rows.
+   * - F13
+     - The leading edge walked by 2.2 ns to 2.5 ns from 10 uA to 2 mA,
+       about 35 cm of range.
+     - Moderate
+     - The faster second stage cut the raw walk to 1.57 ns to 1.88 ns. The
+       correction of the walk from STOP's width is not built yet.
+     - Walk bench prints ``raw_walk_ns`` at five corners;
+       ``walk_correction`` in ``signoff/pending``.
+   * - P1
+     - A new meaning for CAL_SKIP would turn the threshold bench's
+       uncalibrated figure into a calibrated one, and a search would not
+       finish within the overload and power benches' clock bursts.
+     - Serious
+     - CAL_SKIP keeps the nominal code 36. The stored-code wake is to get
+       its own input, REUSE, and bench.
+     - ``threshold_error_uncalibrated``, ``overload`` and ``power`` rows,
+       unchanged. The REUSE wake is not built yet (``reuse_wake`` in
+       ``signoff/pending``).
+   * - P2
+     - A 10,000 um2 pixel cannot be reached by placement, and a redrawn
+       core would not be the one signed off.
+     - Serious
+     - The core is to be drawn once, as the subcell that the pixel places,
+       with the pixel's area a project row against 20,000 um2.
+     - Not built yet (``pixel`` in ``signoff/pending``).
+   * - P3
+     - Decoupling the bias lines spends the start-up margin (about 240 ns
+       a pF on the slowest lines).
+     - Serious
+     - No bias line gets new decoupling. The threshold bank's nine gates
+       on IDAC and the booster's switched bias resistor were judged on the
+       startup row.
+     - ``startup`` row at five corners.
+   * - P4
+     - A threshold under 5 uA would put the falling trip point at the dark
+       level, because the hysteresis is fixed.
+     - Serious
+     - The settings are 5, 6.5, 8 and 9.5 uA. The hysteresis row stays at
+       5 uA, where it binds.
+     - ``hysteresis`` row at five corners.
+   * - P5
+     - Thresholds made of more DAC codes eat the calibration range and
+       move the half cell's centring.
+     - Serious
+     - Nine bank units on two lines, switched with HYST_EN like the half
+       cell, so the search, the CAL_FAIL rule and the 5 uA setting are
+       unchanged (design note 2.8).
+     - Logic bench sweep at every setting; ``threshold_error_high`` row
+       with the dark trip code printed beside each sample.
+   * - Q1
+     - The offset bench read the D6 unit sources by the kit's device name,
+       which extraction renumbers.
+     - Serious
+     - The segment current is the difference of the two trips, each point
+       is judged by V(CMP) alone, and no bench reads a device by name.
+     - ``offset`` rows at five corners; unit test ``test_benches`` fails
+       on any device read in a channel bench.
+   * - Q2
+     - Drawing the channel voids the planted faults that patch its wire
+       loads and the comparator's schematic alone.
+     - Serious
+     - Each circuit fault is to become the same slip in a block's schematic
+       and its layout script, and the model fault a slip in the pixel's
+       wiring.
+     - Not built yet, with the pixel (``pixel`` in ``signoff/pending``).
+   * - Q3
+     - Mode changes after the blocks are drawn would draw them twice.
+     - Moderate
+     - The overload, width, pulse-threshold and threshold-bank changes were
+       made and judged on the schematic blocks and the present core
+       drawing first.
+     - Design notes 2.8, 6.3 and 6.4.
+   * - Q4
+     - Plain bank units carry +0.0045 uA each, which would move the armed
+       error past 0.25 uA at the higher settings.
+     - Serious
+     - The bank units' sources are 4.235 um long, trimmed at tt in the
+       DAC's block run.
+     - ``threshold_bank`` row (at most 0.005 uA at tt) and the logic
+       bench's sweep at every setting.
+   * - Q5
+     - Three more thresholds in the locked threshold bench and the new
+       benches would push CI past 30 minutes.
+     - Serious
+     - The highest setting has its own bench at tt and ss_cold with 8
+       samples, walk and double pulse share one deck with the clock stopped
+       once ARMED is high, and each new bench was timed before its rows
+       entered CI.
+     - Bench times and CI wall time in the README.
