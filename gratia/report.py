@@ -42,6 +42,10 @@ REVIEW_FIGURES = (
     ("offset", "lsb_ua", "uA", "F1"),
     ("threshold_high", "error_signed_ua", "uA", "Q4, Q5"),
     ("threshold_high", "dark_trip_code", "", "P5"),
+    ("offset", "segment_ua", "uA", "Q1"),
+    ("walk", "width_rising_to_ua", "uA", "F10"),
+    ("walk", "width_2ma_ns", "ns", "F10"),
+    ("walk", "raw_walk_ns", "ns", "F13"),
 )
 
 

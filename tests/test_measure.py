@@ -7,7 +7,7 @@ import pytest
 
 from gratia import measure
 from gratia.waves import MeasureError
-from signals import clock_wave
+from signals import clock_wave, trapezoids
 
 
 # ----------------------------------------------------------------------------
@@ -262,14 +262,6 @@ def test_unsorted_time_fails():
 # ----------------------------------------------------------------------------
 #  Returns
 # ----------------------------------------------------------------------------
-
-def trapezoids(time, pulses, edge=1.25e-9, flat=2.55e-9):
-    current = np.zeros_like(time)
-    for start, peak in pulses:
-        points = [start, start + edge, start + edge + flat, start + 2 * edge + flat]
-        current += np.interp(time, points, [0, peak, peak, 0], left=0, right=0)
-    return current
-
 
 def test_pulse_starts_and_peaks():
     time = np.linspace(0, 400e-9, 40001)

@@ -7,7 +7,7 @@ import pytest
 
 from gratia import post
 from gratia.waves import MeasureError, read_table, read_values
-from signals import clock_wave
+from signals import clock_wave, trapezoids
 
 
 def write_table(path, columns):
@@ -456,14 +456,6 @@ def walk_response(peak, fold_after=None):
     if fold_after is not None and peak > fold_after:
         width -= 2e-9
     return 4.5e-9 - 1e-9 * decade, width
-
-
-def trapezoids(time, pulses, edge=1.25e-9, flat=2.55e-9):
-    current = np.zeros_like(time)
-    for start, peak in pulses:
-        points = [start, start + edge, start + edge + flat, start + 2 * edge + flat]
-        current += np.interp(time, points, [0, peak, peak, 0], left=0, right=0)
-    return current
 
 
 def write_walk(path, **options):

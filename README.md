@@ -6,7 +6,8 @@ An inverter-feedback regulated-cascode (RGC) TIA with a MOS load and its
 matched dark replica feed a resistor-loaded post-amplifier and a
 continuous-time comparator with hysteresis. The threshold is a current, set
 at the replica's input by a 6-bit DAC of 0.5 uA, and the calibration logic
-finds the dark trip code at every wake and adds 5 uA to it.
+finds the dark trip code at every wake and adds 5 uA, or one of three
+higher thresholds up to 9.5 uA, to it.
 
 ## 1 Block diagram
 
@@ -18,8 +19,9 @@ finds the dark trip code at every wake and adds 5 uA to it.
                   +---------+ OUTR  |         |             ^ HYST_EN |     |
  dummy det. -INR+>|  tia    |------>|         |             |         v     |
  [dac]+[ped]----+ | replica |       +---------+       +--------------------------+
-   ^ DAC[9:0]     +---------+                         | cal_ctrl (SystemVerilog) |<-- EN, CLK, CAL_SKIP
-   +--------------------------------------------------|                          |--> ARMED, CODE, CAL_FAIL
+   ^ DAC[9:0],    +---------+                         | cal_ctrl (SystemVerilog) |<-- EN, CLK, CAL_SKIP, THR[1:0]
+   | BANK[1:0]                                        |                          |--> ARMED, CODE, CAL_FAIL
+   +--------------------------------------------------|                          |
                                                       +--------------------------+
  IBIAS --> [bias] --> NSINK, PINV, VLOAD, VCLAMP, NTAIL, ICMP, IDAC; PD from cal_ctrl
 ```
@@ -34,15 +36,17 @@ fixed-seed mismatch samples at each corner, and the offset rows 30. The
 model row compares the real-number model, fitted to block runs at each
 corner, with the whole chain's own transistor run (section 2.6). The logic
 rows run cal_ctrl around the model fitted at tt and alone in Icarus, and
-the flow rows come from the stock OpenROAD flow. In run 5 both
-configurations end in `SIGNOFF PASS`. The stretch row overload_recovery is
-not met at ss_cold and ss_hot, and it is listed in `signoff/pending`
-with the architecture's out-of-date figures.
+the flow rows come from the stock OpenROAD flow. In run 7 both
+configurations end in `SIGNOFF PASS`, and every row is met, the stretch
+row overload_recovery included. `signoff/pending` lists what is not built
+yet (the pixel, the stored-code wake and the walk correction) and the range
+over which STOP's width follows the peak (section 2.7).
 
 ### 2.1 Drawn core
 
 The core is drawn by `layout/afe_core.py` from the kit's Magic device
-generators, and covers 28,639 um2 (afe_core.area_um2 of run 5 below). The
+generators, and covers 30,237 um2 (afe_core.area_um2 of run 7 below), of
+which the booster's switched bias resistors added 1,600 um2. The
 loads of the two TIAs are interleaved finger by finger, their input sinks
 and booster devices in units of two fingers (ABBA), each row with a dummy at
 both ends. The two M1 sit in mirror image in their own p-wells inside one
@@ -218,7 +222,11 @@ drawn core: ff at 1.62 V and 85 C (ff_hot_low), ss at 1.98 V and -40 C
 (ss_cold_high), ss at 1.62 V and 85 C with low res and cap (ss_rc_low), and
 ff at 1.98 V and -40 C with high res and cap (ff_rc_high). Every row held at
 every crossing except the stretch row overload_recovery, 52.0 ns at
-ss_cold_high against 50 ns. The main figures are listed below.
+ss_cold_high against 50 ns. With the booster's switched bias resistor
+(design note 6.3) the overload bench reads 8.7 ns there (`signoff sim
+sweeps/crossings.toml overload --corner ss_cold_high` on commit 34438ae).
+The other crossings were not rerun after this session's circuit changes.
+The main figures of commit e3d176a are listed below.
 
 | Figure | ff_hot_low | ss_cold_high | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
@@ -298,14 +306,16 @@ transfer from 20 MHz to 3 GHz. The figures below are those of run 5.
 | model transimpedance (dBohm) | 76.48 | 78.32 | 78.18 | 75.35 | 75.04 |
 | RGC fit error (%) | 3.7 | 3.4 | 4.1 | 3.2 | 4.2 |
 
-The logic bench fits the model at tt from its own block runs and runs 30
-cases of `benches/logic/logic_tb.sv` in Verilator. Twenty sweep the dark
-trip code over one LSB in steps of 0.05 LSB, where the armed error ran from
--0.238 uA to +0.242 uA in run 5. Six take the dark trip codes 0, 1, 53, 54, 58 and
-63, and the rest cover CAL_SKIP, EN dropped during the search and EN
-dropped while armed. Monitors check that ARMED never rises within one
-cycle of a DAC or HYST_EN change and always falls before PD rises. No check
-failed in run 5. The reset test holds EN low for three clock edges with
+The logic bench fits the model at tt from its own block runs and runs 93
+cases of `benches/logic/logic_tb.sv` in Verilator. Eighty sweep the dark
+trip code over one LSB in steps of 0.05 LSB, twenty at each threshold
+setting, where the armed error ran from -0.238 uA to +0.242 uA at every
+setting in run 7. Six take the dark trip codes 0, 1, 53, 54, 58 and 63, and
+the rest cover CAL_SKIP, EN dropped during the search, EN dropped while
+armed, and THR changed while armed, which takes effect only at the next
+wake. Monitors check that ARMED never rises within one cycle of a DAC,
+bank or HYST_EN change and always falls before PD rises. No check failed
+in run 7. The reset test holds EN low for three clock edges with
 every flop unknown, and no output bit was unknown from then on.
 
 `make calibration` (commit 971c947) fitted the model at ss_hot, turned on
