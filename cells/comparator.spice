@@ -9,10 +9,10 @@
 * ----------------------------------------------------------------------------
 
 * bias mirror
-xbias        ICMP        ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 20 uA reference
+xbias        ICMP        ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 18 uA reference at tt
 xbias_off    ICMP        PD        VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
-xtail_p      source_p    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=16    l=2     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 40 uA at tt
-xtail_n      source_n    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=16    l=2     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 40 uA at tt
+xtail_p      source_p    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=16    l=2     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 36 uA at tt
+xtail_n      source_n    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=16    l=2     ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 36 uA at tt
 
 * degenerated pair
 xdegen       source_p    source_n  VSS               sky130_fd_pr__res_high_po_0p69 l=1.9                                                 $ sets the hysteresis with xhyst
@@ -22,8 +22,8 @@ xinput_n     load_n      VN        source_n     VSS  sky130_fd_pr__nfet_01v8    
 * The loads are short for speed, and no shorter, because the comparator's
 * offset grows as their length falls. Their W/L keeps the input pair
 * saturated at ss_cold.
-xload_p      load_p      load_p    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=6.4   l=0.8   ad=1.86  as=1.86  pd=13.38  ps=13.38  $ 50 uA at tt
-xload_n      load_n      load_n    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=6.4   l=0.8   ad=1.86  as=1.86  pd=13.38  ps=13.38  $ 50 uA at tt
+xload_p      load_p      load_p    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=6.4   l=0.8   ad=1.86  as=1.86  pd=13.38  ps=13.38  $ 40 uA at tt
+xload_n      load_n      load_n    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt    w=6.4   l=0.8   ad=1.86  as=1.86  pd=13.38  ps=13.38  $ 40 uA at tt
 
 * ----------------------------------------------------------------------------
 *  Band limit
@@ -52,8 +52,8 @@ xcap_n       VDD         cap_n     VDD          VDD  sky130_fd_pr__pfet_01v8_lvt
 * equal fixed current from source_p, so the rising trip point carries no
 * offset from it. At the falling trip point both input devices carry equal
 * currents, so the shift is the current times xdegen and does not follow gm.
-xhyst        hyst_drain  ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=4.3   l=2     ad=1.25  as=1.25  pd=9.18   ps=9.18   $ 10 uA at tt
-xbalance     source_p    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=4.3   l=2     ad=1.25  as=1.25  pd=9.18   ps=9.18   $ 10 uA at tt
+xhyst        hyst_drain  ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=4.6   l=2     ad=1.33  as=1.33  pd=9.78   ps=9.78   $ 9.7 uA at tt
+xbalance     source_p    ICMP      VSS          VSS  sky130_fd_pr__nfet_01v8        w=4.6   l=2     ad=1.33  as=1.33  pd=9.78   ps=9.78   $ 9.7 uA at tt
 xsteer_p     source_p    hyst_on   hyst_drain   VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum, for the least gate charge
 xsteer_n     source_n    hyst_off  hyst_drain   VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ minimum, for the least gate charge
 
@@ -77,15 +77,15 @@ xon_inv_p    hyst_on     hyst_off  VDD          VDD  sky130_fd_pr__pfet_01v8    
 
 * The mirror is fed through a header that opens in power-down, which takes
 * the power-down current at ff_hot from 71 nA to 44 nA.
-xheader      mirror_top  PD        VDD          VDD  sky130_fd_pr__pfet_01v8        w=16    l=0.15  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 136 uA at tt
+xheader      mirror_top  PD        VDD          VDD  sky130_fd_pr__pfet_01v8        w=16    l=0.15  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 151 uA at tt
 
 * A 3.8 ns return just over the threshold must swing stage2 by about 0.65 V
 * before it ends. The mirror copies the loads at 1.5 times and the sink is
 * 1 um long, for more current and less capacitance at stage2. Against a 1:1
 * mirror and a 2 um sink this lowers the least firing return by 1.0 uA to
 * 1.5 uA over the corners.
-xmirror_p    stage2      load_p    mirror_top   VDD  sky130_fd_pr__pfet_01v8_lvt    w=6     l=0.5   ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 68 uA at tt
-xmirror_n    mirror      load_n    mirror_top   VDD  sky130_fd_pr__pfet_01v8_lvt    w=6     l=0.5   ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 68 uA at tt
+xmirror_p    stage2      load_p    mirror_top   VDD  sky130_fd_pr__pfet_01v8_lvt    w=6     l=0.5   ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 71 uA at tt
+xmirror_n    mirror      load_n    mirror_top   VDD  sky130_fd_pr__pfet_01v8_lvt    w=6     l=0.5   ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 71 uA at tt
 xsink_diode  mirror      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8        w=6     l=1     ad=1.74  as=1.74  pd=12.58  ps=12.58
 xsink        stage2      mirror    VSS          VSS  sky130_fd_pr__nfet_01v8        w=6     l=1     ad=1.74  as=1.74  pd=12.58  ps=12.58
 xstage2_off  stage2      PD        VSS          VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ holds the inverter input low
