@@ -16,8 +16,8 @@ current, a matched dark replica of the TIA sets the reference, and a
 resistor-loaded post-amplifier drives a continuous-time comparator with
 hysteresis. The threshold is a current: a 6-bit DAC of 0.5 uA LSB and a
 pedestal sink act at the replica's input, and the calibration logic finds
-the dark trip code at every wake and adds 5 uA to it. Between frames the
-channel is powered down.
+the dark trip code at every wake and adds 5 uA to it, or 6.5 uA, 8 uA or
+9.5 uA as THR selects. Between frames the channel is powered down.
 
 2 Block diagram
 ---------------
@@ -37,8 +37,9 @@ schematics.
                      +---------+ OUTR  |         |             ^ HYST_EN |     |
    dummy det. -INR-->|  tia    |------>|         |             |         v     |
    [dac]+[ped]---+   | replica |       +---------+       +--------------------------+
-     ^ DAC[9:0]      +---------+                         | cal_ctrl (SystemVerilog) |<-- EN, CLK, CAL_SKIP
-     +---------------------------------------------------|                          |--> ARMED, CODE, CAL_FAIL
+     ^ DAC[9:0],     +---------+                         | cal_ctrl (SystemVerilog) |<-- EN, CLK, CAL_SKIP, THR[1:0]
+     | BANK[1:0]                                         |                          |--> ARMED, CODE, CAL_FAIL
+     +---------------------------------------------------|                          |
                                                          +--------------------------+
    IBIAS --> [bias] --> NSINK, PINV, VLOAD, VCLAMP, NTAIL, ICMP, IDAC; PD from cal_ctrl
 
@@ -444,7 +445,8 @@ model contains the following parts.
      - I_OFFSET added to the detector current
      - VP - VN of the dark core over its transimpedance
    * - DAC
-     - I_LSB a unit, I_HALF with HYST_EN, less I_PEDESTAL
+     - I_LSB a unit, I_HALF with HYST_EN, the bank's I_BANK_LOW and I_BANK_HIGH
+       as THR selects, less I_PEDESTAL
      - DAC alone with INR held at the replica's input level
    * - Noise
      - white NOISE_CURRENT at the detector and NOISE_VOLTAGE at the
