@@ -43,7 +43,7 @@ check: cosim layout test signoff
 
 CROSSINGS := ff_hot_low ss_cold_high ss_rc_low ff_rc_high
 BENCHES   := ac noise step startup tia_op offset channel channel_fail channel_skip \
-             threshold power overload
+             threshold threshold_high power overload walk
 JOBS      ?= $(shell nproc)
 
 # each bench once at each crossing, no mismatch; every row it feeds is judged
