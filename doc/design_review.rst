@@ -261,7 +261,7 @@ yet, the table says so.
      - The clamp-level branches run at 50 uA, so that the clamp's gate no
        longer lifts VCLAMP and turns itself off. The width now rises from
        the least firing return to 206 uA at every corner, dips at 301 uA
-       where M1 cuts off, and falls by 0.1 ns to 0.3 ns from 938 uA to
+       where M1 cuts off, and falls by 0.1 ns to 0.4 ns from 938 uA to
        2 mA (design note 6.4). That range is stated, and not met to 2 mA.
      - Walk bench at five corners, printing ``width_rising`` and
        ``width_rising_to_ua`` and each return's delay and width;
@@ -291,7 +291,7 @@ yet, the table says so.
      - The leading edge walked by 2.2 ns to 2.5 ns from 10 uA to 2 mA,
        about 35 cm of range.
      - Moderate
-     - The faster second stage cut the raw walk to 1.57 ns to 1.88 ns. The
+     - The faster second stage cut the raw walk to 1.57 ns to 1.86 ns. The
        correction of the walk from STOP's width is not built yet.
      - Walk bench prints ``raw_walk_ns`` at five corners;
        ``walk_correction`` in ``signoff/pending``.

@@ -36,16 +36,17 @@ fixed-seed mismatch samples at each corner, and the offset rows 30. The
 model row compares the real-number model, fitted to block runs at each
 corner, with the whole chain's own transistor run (section 2.6). The logic
 rows run cal_ctrl around the model fitted at tt and alone in Icarus, and
-the flow rows come from the stock OpenROAD flow. In run 7 both
+the flow rows come from the stock OpenROAD flow. In run 8 both
 configurations end in `SIGNOFF PASS`, and every row is met, the stretch
-row overload_recovery included. `signoff/pending` lists what is not built
-yet (the pixel, the stored-code wake and the walk correction) and the range
-over which STOP's width follows the peak (section 2.7).
+row overload_recovery included. The run took 2,249 s, over the 30 minutes
+that CI aims at. `signoff/pending` lists that, what is not built yet (the
+pixel, the stored-code wake and the walk correction), and the range over
+which STOP's width follows the peak (section 2.7).
 
 ### 2.1 Drawn core
 
 The core is drawn by `layout/afe_core.py` from the kit's Magic device
-generators, and covers 30,237 um2 (afe_core.area_um2 of run 7 below), of
+generators, and covers 30,237 um2 (afe_core.area_um2 of run 8 below), of
 which the booster's switched bias resistors added 1,600 um2. The
 loads of the two TIAs are interleaved finger by finger, their input sinks
 and booster devices in units of two fingers (ABBA), each row with a dummy at
@@ -56,44 +57,48 @@ half devices.
 ![Layout of afe_core](doc/afe_core.png)
 
 <!-- results begin: written by gratia/report.py -->
-The rows below are the figures of run 5 (`bash .ci/run` on a clean clone of commit 54367c1 with an empty HOME, 2026-12-21, 1225 s wall on 8 cores in all). Each cell is the worst value at that corner.
+The rows below are the figures of run 8 (`bash .ci/run` on a clean clone of commit 7144093 with an empty HOME, 2026-12-21, 2249 s wall on 8 cores in all). Each cell is the worst value at that corner.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | transimpedance | ac.zt_dbohm | ≥ 66 | dBohm | 76.38 | 78.3 | 78.09 | 75.28 | 74.89 |
-| bandwidth | ac.bw_mhz | ≥ 220 | MHz | 394.3 | 358.4 | 338.9 | 448.8 | 417.4 |
-| noise | noise.in_rms_ua | ≤ 0.3 | uA | 0.1813 | 0.1571 | 0.1865 | 0.171 | 0.1989 |
-| threshold_error | threshold.error_ua | ≤ 1 | uA | 0.1817 (worst of 8) | 0.3566 (worst of 8) | 0.2794 (worst of 8) | 0.4059 (worst of 8) | 0.3303 (worst of 8) |
-| threshold_error_uncalibrated | threshold.error_uncal_ua | printed (stretch) | uA | 8.628 (worst of 8) | 9.409 (worst of 8) | 7.861 (worst of 8) | 9.14 (worst of 8) | 7.37 (worst of 8) |
+| bandwidth | ac.bw_mhz | ≥ 220 | MHz | 376.8 | 342.6 | 322.2 | 430.8 | 398.7 |
+| noise | noise.in_rms_ua | ≤ 0.3 | uA | 0.1809 | 0.1567 | 0.1864 | 0.1706 | 0.1984 |
+| threshold_error | threshold.error_ua | ≤ 1 | uA | 0.3097 (worst of 8) | 0.268 (worst of 8) | 0.2113 (worst of 8) | 0.4562 (worst of 8) | 0.4743 (worst of 8) |
+| threshold_error_uncalibrated | threshold.error_uncal_ua | printed (stretch) | uA | 3.336 (worst of 8) | 4.628 (worst of 8) | 3.633 (worst of 8) | 2.836 (worst of 8) | 1.936 (worst of 8) |
 | function_typical | channel.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | – | – | – | – |
 | function | channel.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | 1 | 1 | 1 | 1 |
 | dark | channel.stop_edges_dark | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 |
-| stability | step.overshoot_pct | ≤ 20 | % | 0.206 | 0.1725 | 0.8463 | 0.2331 | 0.2306 |
-| stability_replica | step.overshoot_replica_pct | ≤ 20 | % | 0.289 | 0.2393 | 0.2615 | 0.3099 | 0.3238 |
-| overload_recovery | overload.rearm_ns | ≤ 50 (stretch) | ns | 45.85 | 53.71 | 56.16 | 32.23 | 2.738 |
+| stability | step.overshoot_pct | ≤ 20 | % | 0.2059 | 0.1722 | 0.1829 | 0.2329 | 0.2304 |
+| stability_replica | step.overshoot_replica_pct | ≤ 20 | % | 0.2857 | 0.2352 | 0.7532 | 0.3061 | 0.3206 |
+| overload_recovery | overload.rearm_ns | ≤ 50 (stretch) | ns | 4.987 | 5.657 | 4.448 | 4.756 | 3.777 |
 | transimpedance_stretch | ac.zt_dbohm | ≥ 70 (stretch) | dBohm | 76.38 | 78.3 | 78.09 | 75.28 | 74.89 |
 | wake_time | channel.wake_us | ≤ 1.5 | us | 1.175 | 1.175 | 1.175 | 1.175 | 1.175 |
-| startup | startup.settle_ns | ≤ 300 | ns | 230.4 | 207.1 | 265.7 | 163.7 | 178.9 |
-| active_power | power.active_mw | ≤ 5.4 | mW | 2.622 | – | – | – | – |
-| sleep_current | power.sleep_ua | ≤ 2 | uA | – | – | – | – | 1.178 |
-| model_bandwidth | model.bw_error_pct | ≤ 10 | % | 1.3 | 4.823 | 1.523 | 1.637 | 0.6178 |
+| startup | startup.settle_ns | ≤ 300 | ns | 228.7 | 212.9 | 255.4 | 167.7 | 184.3 |
+| active_power | power.active_mw | ≤ 5.4 | mW | 2.88 | – | – | – | – |
+| sleep_current | power.sleep_ua | ≤ 2 | uA | – | – | – | – | 1.113 |
+| model_bandwidth | model.bw_error_pct | ≤ 10 | % | 1.84 | 5.27 | 2.351 | 1.912 | 0.06132 |
 | logic_bench | logic.failures | ≤ 0 |  | 0 | – | – | – | – |
 | logic_reset | reset.unknown_outputs | ≤ 0 |  | 0 | – | – | – | – |
-| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 13 | – | – | – | – |
-| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.1202 | – | – | – | – |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 13.03 | – | – | – | – |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.0905 | – | – | – | – |
 | flow_violations | flow.route_violations | ≤ 0 |  | 0 | – | – | – | – |
-| sleep_clamp | overload.sleep_in_margin_mv | ≥ 0 | mV | 814.6 | 516.7 | 562.4 | 1046 | 1110 |
+| sleep_clamp | overload.sleep_in_margin_mv | ≥ 0 | mV | 823.5 | 523.5 | 573.2 | 1052 | 1119 |
 | booster_current | tia_op.inverter_ua | ≥ 100 | uA | 194.1 | 149.2 | 176.9 | 201.4 | 217.7 |
-| offset_sigma | offset.trip_code | ≤ 6 |  | 3.333 | 3.881 | 3.018 | 3.675 | 2.98 |
-| offset_mean | offset.trip_code | ≥ 24 and ≤ 30 |  | 27.09 | 28.42 | 27.99 | 26.02 | 25.48 |
-| hysteresis | threshold.hysteresis_ua | ≥ 1.6 | uA | 2.107 (worst of 8) | 1.724 (worst of 8) | 2.022 (worst of 8) | 1.938 (worst of 8) | 2.296 (worst of 8) |
-| decision_bandwidth | ac.decision_bw_mhz | ≥ 220 | MHz | 288.4 | 282.8 | 247.8 | 333.8 | 285.7 |
+| offset_sigma | offset.trip_code | ≤ 6 |  | 3.936 | 4.394 | 3.535 | 4.323 | 3.618 |
+| offset_mean | offset.trip_code | ≥ 24 and ≤ 30 |  | 28.13 | 29.75 | 29.11 | 27.01 | 26.26 |
+| hysteresis | threshold.hysteresis_ua | ≥ 1.6 | uA | 2.1 (worst of 8) | 1.716 (worst of 8) | 2.044 (worst of 8) | 1.937 (worst of 8) | 2.306 (worst of 8) |
+| decision_bandwidth | ac.decision_bw_mhz | ≥ 220 | MHz | 300.1 | 288.7 | 256.3 | 348.1 | 302 |
 | calibration_fail_flag | channel_fail.cal_fail | ≥ 1 |  | 1 | – | – | – | – |
 | calibration_fail_code | channel_fail.code | ≥ 63 and ≤ 63 |  | 63 | – | – | – | – |
 | calibration_fail_armed | channel_fail.armed | ≤ 0 |  | 0 | – | – | – | – |
 | calibration_fail_stop | channel_fail.stop_edges | ≤ 0 |  | 0 | – | – | – | – |
 | skip_dark | channel_skip.stop_edges_dark | ≤ 0 |  | 0 | 0 | – | – | – |
 | skip_function | channel_skip.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | 1 | – | – | – |
+| threshold_error_high | threshold_high.error_ua | ≤ 1 | uA | 0.3439 (worst of 8) | 0.3655 (worst of 8) | – | – | – |
+| threshold_bank | model.bank_error_ua | ≤ 0.005 | uA | 0.001554 | – | – | – | – |
+| pulse_threshold | walk.pulse_threshold_ua | ≤ 6 | uA | 5.5 | 5.5 | 6 | 5.5 | 5.5 |
+| double_pulse_resolution | walk.double_pulse_ns | ≤ 10 | ns | 6 | 6 | 6 | 6 | 6 |
 | logic_sequence | logic.sequence_failures | ≤ 0 |  | 0 | – | – | – | – |
 
 The same run printed the following figures for the design review, as a range over the mismatch samples where there are any.
@@ -103,67 +108,81 @@ The same run printed the following figures for the design review, as a range ove
 | ac.rload_ohm | R1 | ohm | 1680 | 1773 | 2063 | 1442 | 1684 |
 | tia_op.inverter_ua | R3, S2 | uA | 194.1 | 149.2 | 176.9 | 201.4 | 217.7 |
 | tia_op.m1_gate_v | R3 | V | 1.206 | 1.362 | 1.241 | 1.171 | 1.052 |
-| tia_op.load_vsd_over_vov | R2 |  | 0.3604 | 0.4002 | 0.3783 | 0.3607 | 0.3329 |
+| tia_op.load_vsd_over_vov | R2 |  | 0.3604 | 0.4002 | 0.3783 | 0.3607 | 0.3328 |
 | tia_op.m1_margin_v | R3 | V | 0.8055 | 0.6079 | 0.5563 | 1.053 | 1.02 |
 | tia_op.sink_margin_v | R3 | V | 0.2149 | 0.3308 | 0.174 | 0.273 | 0.1295 |
-| tia_op.ni_margin_v | R3 | V | 1.125 | 1.302 | 1.142 | 1.109 | 0.9554 |
+| tia_op.ni_margin_v | R3 | V | 1.125 | 1.302 | 1.142 | 1.109 | 0.9553 |
 | tia_op.pi_margin_v | R3 | V | 0.3621 | 0.08587 | 0.1259 | 0.6094 | 0.6443 |
-| tia_op.pair_margin_v | R3 | V | 0.715 | 0.7184 | 0.6436 | 0.8096 | 0.7342 |
-| tia_op.tail_margin_v | R3 | V | 0.463 | 0.3269 | 0.2548 | 0.6718 | 0.6172 |
-| threshold.dark_trip_code | R5 |  | 23 to 43 | 25 to 45 | 25 to 42 | 22 to 44 | 21 to 41 |
-| threshold.error_signed_ua | R4 | uA | -0.1817 to 0.1088 | -0.3566 to 0.1254 | -0.165 to 0.2794 | -0.1229 to 0.4059 | -0.2493 to 0.3303 |
+| tia_op.pair_margin_v | R3 | V | 0.715 | 0.7184 | 0.6436 | 0.8096 | 0.734 |
+| tia_op.tail_margin_v | R3 | V | 0.463 | 0.3269 | 0.2548 | 0.6718 | 0.6173 |
+| threshold.dark_trip_code | R5 |  | 24 to 33 | 24 to 36 | 25 to 34 | 22 to 32 | 23 to 30 |
+| threshold.error_signed_ua | R4 | uA | -0.3097 to 0.264 | -0.2512 to 0.268 | -0.1657 to 0.2113 | -0.2617 to 0.4562 | -0.2137 to 0.4743 |
 | power.sleep_vibias_v | R9 | V | 0.003909 | not run | not run | not run | 0.003819 |
-| threshold.code | F2, F3 |  | 33 to 53 | 35 to 55 | 35 to 52 | 32 to 54 | 31 to 51 |
-| channel.code | F2, F3 |  | 37 | 38 | 38 | 36 | 36 |
+| threshold.code | F2, F3 |  | 34 to 43 | 34 to 46 | 35 to 44 | 32 to 42 | 33 to 40 |
+| channel.code | F2, F3 |  | 38 | 39 | 39 | 37 | 36 |
 | threshold.first_sample_ns | F3, G4 | ns | 949.7 to 949.8 | 949.7 to 949.8 | 949.6 to 949.7 | 949.7 to 949.8 | 949.7 to 949.8 |
 | channel.first_sample_ns | F3, G4 | ns | 374.7 | 374.8 | 374.7 | 374.8 | 374.7 |
-| threshold.trip_fall_ua | F4 | uA | 2.396 to 3 | 2.557 to 3.304 | 2.6 to 3.153 | 2.522 to 3.272 | 2.11 to 2.858 |
-| noise.decision_in_rms_ua | F4, F5 | uA | 0.2914 | 0.2455 | 0.2781 | 0.2878 | 0.3203 |
-| threshold.cmp_margin_v | F7 | V | 0.54 | 0.486 | 0.486 | 0.594 | 0.594 to 0.594 |
+| threshold.trip_fall_ua | F4 | uA | 2.16 to 2.803 | 2.42 to 3.242 | 2.562 to 2.99 | 2.046 to 3.202 | 2.318 to 2.83 |
+| noise.decision_in_rms_ua | F4, F5 | uA | 0.3066 | 0.2551 | 0.292 | 0.3028 | 0.3402 |
+| threshold.cmp_margin_v | F7 | V | 0.54 | 0.486 | 0.486 | 0.594 | 0.594 |
 | channel.cmp_margin_v | F7 | V | 0.54 | 0.486 | 0.486 | 0.594 | 0.594 |
 | startup.pd_in_v | F8 | V | 2.455e-07 | 2.918e-08 | 1.548e-06 | 2.889e-08 | 2.17e-05 |
-| startup.pd_inr_v | F8 | V | 4.627e-07 | 1.962e-07 | 1.914e-06 | 1.74e-07 | 2.745e-05 |
-| offset.lsb_ua | F1 | uA | 0.4878 to 0.5168 | 0.4753 to 0.5103 | 0.4839 to 0.51 | 0.4894 to 0.5237 | 0.4977 to 0.523 |
+| startup.pd_inr_v | F8 | V | 4.759e-07 | 2.083e-07 | 1.933e-06 | 1.834e-07 | 2.746e-05 |
+| offset.lsb_ua | F1 | uA | 0.4878 to 0.523 | 0.4762 to 0.5178 | 0.4842 to 0.5146 | 0.4922 to 0.5327 | 0.4988 to 0.5294 |
+| threshold_high.error_signed_ua | Q4, Q5 | uA | -0.3257 to 0.3439 | -0.3655 to 0.2681 | not run | not run | not run |
+| threshold_high.dark_trip_code | P5 |  | 24 to 33 | 24 to 36 | not run | not run | not run |
+| offset.segment_ua | Q1 | uA | 3.903 to 4.184 | 3.81 to 4.142 | 3.873 to 4.117 | 3.937 to 4.261 | 3.99 to 4.235 |
+| walk.width_rising_to_ua | F10 | uA | 206.5 | 206.5 | 206.5 | 206.5 | 206.5 |
+| walk.width_2ma_ns | F10 | ns | 7.891 | 8.429 | 8.231 | 7.661 | 7.513 |
+| walk.raw_walk_ns | F13 | ns | 1.706 | 1.695 | 1.864 | 1.567 | 1.699 |
 
 Each bench took the following time in that run, as wall seconds of its runs with eight running at once. Each ngspice run is one thread, and the flow runs on four.
 
 | Bench | Runs | Seconds in all | Longest run (s) |
 |---|---|---|---|
-| ac | 5 | 47 | 10 |
-| channel | 5 | 522 | 109 |
-| channel_fail | 1 | 58 | 58 |
-| channel_skip | 2 | 132 | 67 |
-| flow | 1 | 188 | 188 |
-| logic | 1 | 60 | 60 |
-| model | 5 | 110 | 25 |
-| noise | 5 | 43 | 10 |
-| offset | 150 | 1388 | 18 |
-| overload | 5 | 336 | 71 |
-| power | 2 | 112 | 63 |
+| ac | 5 | 51 | 11 |
+| channel | 5 | 816 | 179 |
+| channel_fail | 1 | 94 | 94 |
+| channel_skip | 2 | 211 | 108 |
+| flow | 1 | 190 | 190 |
+| logic | 1 | 182 | 182 |
+| model | 5 | 135 | 28 |
+| noise | 5 | 57 | 12 |
+| offset | 150 | 2144 | 30 |
+| overload | 5 | 464 | 106 |
+| power | 2 | 129 | 68 |
 | reset | 1 | 1 | 1 |
-| startup | 5 | 133 | 29 |
-| step | 5 | 123 | 29 |
-| threshold | 40 | 4839 | 136 |
+| startup | 5 | 168 | 41 |
+| step | 5 | 210 | 45 |
+| threshold | 40 | 6498 | 191 |
+| threshold_high | 16 | 1359 | 96 |
 | tia_op | 5 | 3 | 1 |
-| all | | 8094 | |
+| walk | 5 | 1684 | 369 |
+| all | | 14395 | |
 <!-- results end -->
 
 Run 4 (commit bfe569c) took 1404 s, and a repeat of it on commit d3bb4e5
 took 1791 s with the same figures, so the wall time of a CI run on this
 machine varies by about a quarter. Run 5 added the model, logic, reset and
 flow benches and two faults, and took 1225 s, because the offset bench
-now needs half its former CPU time (design note 6.1).
+now needs half its former CPU time (design note 6.1). Run 7 (commit
+616e7dd) added the walk and threshold_high benches and failed the
+hysteresis row at one sample (design note 3.10). Run 8, of commit 7144093,
+passed in 2,249 s. Its transient runs each took about a third longer than
+in run 5, and the threshold bench alone took 6,498 of its 14,395
+run-seconds, so CI now misses its 30-minute aim (`ci_time` in
+`signoff/pending`).
 
 The core's own configuration, `signoff/afe_core.toml`, holds the drawn core
 to its bandwidth alone, and requires zero DRC errors in the kit's KLayout
 deck and in Magic, and an LVS match with netgen.
 
 <!-- core begin: written by gratia/report.py -->
-The rows below are the figures of the same run 5. Each cell is the worst value at that corner.
+The rows below are the figures of the same run 8. Each cell is the worst value at that corner.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| core_bandwidth | core.bw_mhz | ≥ 220 | MHz | 423.6 | 387.4 | 364.1 | 481.2 | 448.3 |
+| core_bandwidth | core.bw_mhz | ≥ 220 | MHz | 403.6 | 368.8 | 345 | 460.6 | 427.4 |
 <!-- core end -->
 
 ### 2.2 Schematic
@@ -296,26 +315,26 @@ alone at each corner, fits the parameters of `model/gratia_channel.sv` to
 them, simulates the model's impulse response in Icarus, and compares its
 bandwidth with the whole chain's ac run at the same corner. The fit error
 is the rms relative error of the fitted RGC input impedance and TIA
-transfer from 20 MHz to 3 GHz. The figures below are those of run 5.
+transfer from 20 MHz to 3 GHz. The figures below are those of run 8.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| model bandwidth (MHz) | 399.5 | 375.7 | 344.1 | 456.2 | 414.9 |
-| transistor bandwidth (MHz) | 394.3 | 358.4 | 338.9 | 448.8 | 417.4 |
-| bandwidth error (%) | 1.30 | 4.82 | 1.52 | 1.64 | 0.62 |
-| model transimpedance (dBohm) | 76.48 | 78.32 | 78.18 | 75.35 | 75.04 |
-| RGC fit error (%) | 3.7 | 3.4 | 4.1 | 3.2 | 4.2 |
+| model bandwidth (MHz) | 383.8 | 360.6 | 329.8 | 439.1 | 399.0 |
+| transistor bandwidth (MHz) | 376.8 | 342.6 | 322.2 | 430.8 | 398.7 |
+| bandwidth error (%) | 1.84 | 5.27 | 2.35 | 1.91 | 0.06 |
+| model transimpedance (dBohm) | 76.46 | 78.29 | 78.16 | 75.34 | 75.02 |
+| RGC fit error (%) | 3.2 | 3.3 | 3.7 | 2.7 | 3.5 |
 
 The logic bench fits the model at tt from its own block runs and runs 93
 cases of `benches/logic/logic_tb.sv` in Verilator. Eighty sweep the dark
 trip code over one LSB in steps of 0.05 LSB, twenty at each threshold
 setting, where the armed error ran from -0.238 uA to +0.242 uA at every
-setting in run 7. Six take the dark trip codes 0, 1, 53, 54, 58 and 63, and
+setting in run 8. Six take the dark trip codes 0, 1, 53, 54, 58 and 63, and
 the rest cover CAL_SKIP, EN dropped during the search, EN dropped while
 armed, and THR changed while armed, which takes effect only at the next
 wake. Monitors check that ARMED never rises within one cycle of a DAC,
 bank or HYST_EN change and always falls before PD rises. No check failed
-in run 7. The reset test holds EN low for three clock edges with
+in run 8. The reset test holds EN low for three clock edges with
 every flop unknown, and no output bit was unknown from then on.
 
 `make calibration` (commit 971c947) fitted the model at ss_hot, turned on
@@ -337,11 +356,56 @@ input, 5 fF on every output, and 5 % early and late derates. EN is
 asynchronous, so its paths have no hold check, and its path to ARMED is
 bounded at 25 ns. The tie cell is padded by one site at each legalisation,
 to avoid an npc.2 spacing error. OpenSTA then times the routed netlist with
-its parasitics, one corner at a time. In run 5 the worst setup slack was
-13.0 ns (the EN to ARMED bound at the slow corner), the worst hold slack
-0.120 ns (fast corner) and the routed design had no detailed-route or
-antenna violation. The flow's own `make lvs` was not run, because it fails
+its parasitics, one corner at a time. In run 8 the routed design held 282
+cells, the worst setup slack was 13.03 ns (the EN to ARMED bound at the
+slow corner), the worst hold slack 0.090 ns (fast corner), and the routed
+design had no detailed-route or antenna violation. The flow's own `make lvs` was not run, because it fails
 as installed.
+
+### 2.7 Overload, pulse response and threshold select
+
+The booster's bias resistor is 80 kohm while armed and bypassed while
+HYST_EN is low (design note 6.3), so a 2 mA overload no longer fires the
+comparator a second time. The channel is armed again 3.8 ns to 5.7 ns after
+the overload ends in run 8, against 53.7 ns and 56.2 ns at ss_cold and
+ss_hot in run 5, and the startup row improved at the same time.
+
+The walk bench (`benches/walk.sp`) wakes the channel with a search, stops
+the clock once ARMED is high, and sends 39 returns of 3.8 ns FWHM: nine
+from 5 uA to 9 uA in 0.5 uA steps for the pulse threshold, seven pairs of
+10 uA returns 4 ns to 12 ns apart for the double-pulse resolution, and
+sixteen returns from 6.85 uA to 2 mA in two interleaved sets for the walk
+and STOP's width. Each run writes every return's delay and width to
+`walk_table.txt` in its folder. One run at tt took 218 s of CPU time when
+the bench was timed (commit 9a1d571). Its figures in run 8 are given in the
+following table.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| pulse threshold (uA) | 5.5 | 5.5 | 6.0 | 5.5 | 5.5 |
+| double-pulse resolution (ns) | 6 | 6 | 6 | 6 | 6 |
+| STOP delay, 10 uA (ns) | 2.56 | 2.72 | 2.93 | 2.27 | 2.51 |
+| STOP delay, 2 mA (ns) | 0.85 | 1.02 | 1.06 | 0.71 | 0.81 |
+| raw walk, 10 uA to 2 mA (ns) | 1.71 | 1.70 | 1.86 | 1.57 | 1.70 |
+| STOP width, 10 uA (ns) | 4.27 | 4.45 | 4.26 | 4.18 | 4.34 |
+| STOP width, 206 uA (ns) | 6.92 | 7.06 | 7.17 | 6.57 | 7.02 |
+| STOP width, 301 uA (ns) | 5.76 | 6.08 | 6.16 | 5.82 | 5.96 |
+| STOP width, 2 mA (ns) | 7.89 | 8.43 | 8.23 | 7.66 | 7.51 |
+
+The pulse threshold was 6.5 uA to 7.0 uA before the comparator's second
+stage was made faster (design note 3.9). STOP's width rises with the peak
+from the least firing return to 206 uA at every corner, and not beyond
+(design note 6.4, and `stop_width` in `signoff/pending`).
+
+THR[1:0] adds 0, 1.5, 3 or 4.5 uA to the 5 uA threshold from a bank of nine
+DAC units that turns on with HYST_EN (design note 2.8). The DAC block run
+of the model bench holds the bank's error at tt to 0.0016 uA in run 8. The
+highest setting has its own bench, `threshold_high`, which took 96.8 s of
+CPU time a run when it was timed (commit 09c3a94). In run 8 its error
+against 9.5 uA ran from -0.326 uA to +0.344 uA at tt and from -0.366 uA to
++0.268 uA at ss_cold over 8 samples each. The offset bench now reads no
+device by name, and its 150 runs took 1,455 s of CPU time against 1,401 s
+for the former search on the same samples (design note 6.1).
 
 ## 3 Use
 
