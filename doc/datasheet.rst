@@ -154,7 +154,7 @@ slow corners and their low values at the fast ones.
 ----------------------------
 
 The figures below are the least, typical (tt) and greatest values over the
-five corners of run 5, the CI sign-off run of commit 54367c1. The core is
+five corners of run 8, the CI sign-off run of commit 7144093. The core is
 simulated from its drawn layout, extracted for capacitance only, and the
 comparator, DAC, bias block and logic interface from their schematics, so
 "extracted" in the source column means that netlist. Figures taken over
@@ -179,75 +179,93 @@ analysis and its devices are silent in a transient.
      - dBohm
      - extracted
    * - Bandwidth, -3 dB, 1 pF detector
-     - 338.9
-     - 394.3
-     - 448.8
+     - 322.2
+     - 376.8
+     - 430.8
      - MHz
      - extracted
    * - Bandwidth to the comparator's first-stage loads
-     - 247.8
-     - 288.4
-     - 333.8
+     - 256.3
+     - 300.1
+     - 348.1
      - MHz
      - extracted
    * - Input-referred noise, 1 MHz to 220 MHz
      - 0.157
      - 0.181
-     - 0.199
+     - 0.198
      - uA rms
      - extracted, .noise estimate
    * - Input-referred noise at the decision node, 1 MHz to 3 GHz
-     - 0.245
-     - 0.291
-     - 0.320
+     - 0.255
+     - 0.307
+     - 0.340
      - uA rms
      - extracted, .noise estimate
    * - Threshold error after calibration, against 5 uA
      -
-     - 0.182
-     - 0.406
+     - 0.310
+     - 0.474
      - uA
      - extracted, 8 samples a corner
+   * - Threshold error after calibration, against 9.5 uA (THR = 11)
+     -
+     - 0.344
+     - 0.366
+     - uA
+     - extracted, 8 samples at tt and ss_cold
    * - Threshold error with the nominal code, no search
      -
-     - 8.63
-     - 9.41
+     - 3.34
+     - 4.63
      - uA
      - extracted, 8 samples a corner
    * - Hysteresis, input-referred
      - 1.72
-     - 2.11
-     - 2.64
+     - 2.10
+     - 2.87
      - uA
      - extracted, 8 samples a corner
+   * - Pulse threshold, least firing 3.8 ns return in 0.5 uA steps
+     - 5.5
+     - 5.5
+     - 6.0
+     - uA
+     - extracted, walk bench
+   * - Double-pulse resolution, two 10 uA returns
+     - 6
+     - 6
+     - 6
+     - ns
+     - extracted, walk bench
    * - Dark trip code, mean of 30 samples
-     - 25.48
-     - 27.09
-     - 28.42
+     - 26.26
+     - 28.13
+     - 29.75
      - code
      - extracted, DC operating points
    * - Dark trip code, sigma of 30 samples
-     - 2.98
-     - 3.33
-     - 3.88
+     - 3.54
+     - 3.94
+     - 4.39
      - code
      - extracted, DC operating points
    * - Step overshoot, main TIA
      - 0.17
      - 0.21
-     - 0.85
+     - 0.23
      - %
      - extracted
    * - Step overshoot, replica TIA
      - 0.24
      - 0.29
-     - 0.32
+     - 0.75
      - %
      - extracted
    * - Bias start-up to 1 % of every line
-     - 164
-     - 230
-     - 266
+     - 168
+     - 229
+     - 255
      - ns
      - extracted
    * - Wake time, EN to ARMED, 20 MHz clock
@@ -257,54 +275,61 @@ analysis and its devices are silent in a transient.
      - us
      - extracted, logic in d_cosim
    * - STOP latency, 10 uA return
-     - 3.12
-     - 3.50
-     - 3.94
+     - 2.26
+     - 2.57
+     - 2.92
      - ns
      - extracted
    * - STOP latency, 2 mA return
-     - 0.99
-     - 1.15
-     - 1.38
+     - 0.71
+     - 0.84
+     - 1.04
      - ns
      - extracted
+   * - Walk of STOP's leading edge, 10 uA to 2 mA
+     - 1.57
+     - 1.71
+     - 1.86
+     - ns
+     - extracted, walk bench
    * - Rearm after a 2 mA, 20 ns overload (stretch row, 50 ns)
-     - 2.7
-     - 45.9
-     - 56.2
+     - 3.8
+     - 5.0
+     - 5.7
      - ns
      - extracted
    * - Active power, armed and dark
      -
-     - 2.62
-     - 3.03
+     - 2.88
+     - 3.33
      - mW
      - extracted, tt and ff_hot only
    * - Power-down supply current
      -
      - 0.013
-     - 1.18
+     - 1.11
      - uA
      - extracted, tt and ff_hot only
    * - Model bandwidth less transistor bandwidth
-     - 0.62
-     - 1.30
-     - 4.82
+     - 0.06
+     - 1.84
+     - 5.27
      - %
      - model against extracted
    * - Core area
      -
-     - 28,639
+     - 30,237
      -
      - um2
      - layout
 
 The STOP latency runs from the start of the return, whose current reaches
 its peak 1.25 ns later at 10 uA and 1 ns later at 2 mA, to STOP at half the
-supply. The stretch row on the rearm time is not met at ss_cold (53.7 ns)
-and ss_hot (56.2 ns), because the booster's coupling capacitor passes a
-recovery current of about 4 uA into IN after the overload. The design notes
-give the cause and the trade against start-up that kept it (note 6.3).
+supply. The walk bench takes its returns with the clock stopped once ARMED
+is high. STOP's width rises with the peak from the least firing return to
+206 uA at every corner, which is the range over which it measures the
+peak (design note 6.4). The threshold settings of THR are listed in
+section 6.
 
 6 Wake and calibration
 ----------------------
@@ -326,7 +351,8 @@ EN rises are listed in the following table, in cycles of the 20 MHz clock.
      - PD falls on the third clock edge after EN
    * - Wake wait
      - 6
-     - bias lines and TIA outputs settle (at most 266 ns to 1 %)
+     - bias lines and TIA outputs settle (at most 255 ns to 1 %), with the
+       booster's bias resistors bypassed
    * - Search
      - 12
      - six bits from code 32 down, the trial code set on a rising edge and
@@ -338,7 +364,9 @@ EN rises are listed in the following table, in cycles of the 20 MHz clock.
        53 raises CAL_FAIL and loads 63
    * - HYST_EN
      - 1
-     - hysteresis and the half-unit cell turn on, the band limit is released
+     - hysteresis, the half-unit cell and the threshold bank that THR
+       selects turn on, the band limit is released, and the booster's bias
+       resistors rise to 80 kohm
    * - ARMED
      - 1
      - STOP follows CMP; ARMED stays low after CAL_FAIL
@@ -348,6 +376,37 @@ EN to ARMED takes 1.175 us. With CAL_SKIP high the search is left out and
 code 36 is loaded, and EN to ARMED takes 0.575 us (tt and ss_cold). EN
 falling clears ARMED at once, through a gate on the raw EN, and PD rises
 two to three clock edges later.
+
+THR[1:0] is taken on the first clock edge of each wake and held until the
+next, so a change while armed waits for the next wake. The bank adds the
+currents below at INR, which the DAC block run gives at tt in run 8. The
+threshold error against 5 uA and against 9.5 uA is given in section 5. The
+two middle settings were not measured on the whole channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 30 30
+
+   * - THR
+     - Threshold (uA)
+     - Bank units
+     - Added at INR, tt (uA)
+   * - 00
+     - 5.0
+     - none
+     - 0
+   * - 01
+     - 6.5
+     - BANK0, 3 units
+     - 1.4995
+   * - 10
+     - 8.0
+     - BANK1, 6 units
+     - 2.9990
+   * - 11
+     - 9.5
+     - both, 9 units
+     - 4.4985
 
 7 Calibration statistics
 ------------------------
@@ -457,21 +516,22 @@ model contains the following parts.
      - every node discharged and CMP low while PD is high
      -
 
-The fitted parameters at tt in run 5 include C_IN of 0.53 pF, GM_M1 of
-2.2 mS with a booster gain of 62 and a time constant of 1.43 ns, R_LOAD of
-1680 ohm, A_POST of 3.97 behind 6.9 kohm and 24 fF, a comparator input of
-11 fF behind 2.0 kohm, an LSB of 0.5045 uA and a half-unit cell of
-0.176 uA. The model's bandwidth agrees with the transistors' within 1.3 %
-at tt and 4.8 % at ss_cold (README, section 2.6).
+The fitted parameters at tt in run 8 include C_IN of 0.53 pF, GM_M1 of
+2.1 mS with a booster gain of 59 and a time constant of 1.25 ns, R_LOAD of
+1676 ohm, A_POST of 3.97 behind 6.9 kohm and 25 fF, a comparator input of
+11 fF behind 2.1 kohm, an LSB of 0.5045 uA, a half-unit cell of 0.197 uA
+and bank lines of 1.4995 uA and 2.9990 uA. The model's bandwidth agrees
+with the transistors' within 1.8 % at tt and 5.3 % at ss_cold (README,
+section 2.6).
 
 9 Calibration logic
 -------------------
 
 cal_ctrl (``rtl/cal_ctrl.sv``) is synthesisable SystemVerilog. It is
-checked by three benches: the logic bench around the model (30 cases, no
-failed check in run 5), a reset test in Icarus (no output bit unknown after
+checked by three benches: the logic bench around the model (93 cases, no
+failed check in run 8), a reset test in Icarus (no output bit unknown after
 reset) and the stock OpenROAD flow on sky130_fd_sc_hd. The flow's results
-in run 5 are listed in the following table. Each corner is timed alone
+in run 8 are listed in the following table. Each corner is timed alone
 with 5 % early and late derates.
 
 .. list-table::
@@ -483,13 +543,13 @@ with 5 % early and late derates.
      - Fast (ff_n40C_1v95)
      - Reported
    * - Setup slack (ns)
-     - 13.00
+     - 13.03
      - 14.16
-     - 13.00
+     - 13.03
    * - Hold slack (ns)
-     - 0.451
-     - 0.120
-     - 0.120
+     - 0.297
+     - 0.090
+     - 0.090
    * - Detailed-route and antenna violations
      -
      -
@@ -497,7 +557,7 @@ with 5 % early and late derates.
    * - Standard cells
      -
      -
-     - 251
+     - 282
 
 The setup figure is set by the 25 ns bound on EN to ARMED, and register
 paths have more slack.
