@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 * Source: low VT, 1.8 um2 at 0.48 V overdrive, about 6 % current sigma a
 * unit, so 0.1 uA over the 10 added codes. The small gate area lets IDAC
-* settle in 100 ns to 126 ns after PD falls. VSG is 1.05 V at ss_cold,
+* settle in 109 ns to 137 ns after PD falls. VSG is 1.05 V at ss_cold,
 * under VDD - 0.3 V for the bias block's sink. Switches: minimum low-VT
 * devices, to keep their charge injection small. LINE high steers the unit
 * into INR.
