@@ -113,22 +113,16 @@ def threshold(folder):
     names = ["t_rise_ns", "t_top_ns", "t_fall_end_ns", "t_ramp2_ns", "t_ramp2_end_ns"]
     times = {name: value * 1e-9 for name, value in read_values(folder / "run.log", names).items()}
     time, vdd = table["time"], float(np.median(table["vsupply"]))
-    rising = trip_current(time, table["iin"], table["cmp"], vdd, times["t_rise_ns"], times["t_top_ns"])
+    figures = calibrated_figures(time, table, vdd, times, THRESHOLD_UA)
+    rising = figures["trip_ua"] * 1e-6
     falling = trip_current(time, table["iin"], table["cmp"], vdd, times["t_top_ns"], times["t_fall_end_ns"], rising=False)
     nominal = trip_current(time, table["iin"], table["cmp"], vdd, times["t_ramp2_ns"], times["t_ramp2_end_ns"])
-    code = measure.code_of([measure.value_at(time, table[bit], times["t_rise_ns"]) for bit in CODE_BITS], vdd)
-    figures = {
-        "trip_ua": rising * 1e6,
-        "error_ua": abs(rising * 1e6 - THRESHOLD_UA),
-        "error_signed_ua": rising * 1e6 - THRESHOLD_UA,
+    figures.update({
         "trip_fall_ua": falling * 1e6,
         "hysteresis_ua": (rising - falling) * 1e6,
         "trip_uncal_ua": nominal * 1e6,
         "error_uncal_ua": abs(nominal * 1e6 - THRESHOLD_UA),
-        "code": code,
-        "dark_trip_code": code - 10,
-    }
-    figures.update(search_figures(time, table["clk"], table["pd"], table["cmp"], vdd))
+    })
     return figures
 
 
@@ -143,17 +137,7 @@ def threshold_high(folder):
         if not measure.value_at(time, table[line], times["t_rise_ns"]) > vdd / 2:
             raise MeasureError(f"{line.upper()} is low when the ramp starts, so THR = 11 never took effect")
 
-    rising = trip_current(time, table["iin"], table["cmp"], vdd, times["t_rise_ns"], times["t_top_ns"])
-    code = measure.code_of([measure.value_at(time, table[bit], times["t_rise_ns"]) for bit in CODE_BITS], vdd)
-    figures = {
-        "trip_ua": rising * 1e6,
-        "error_ua": abs(rising * 1e6 - HIGHEST_THRESHOLD_UA),
-        "error_signed_ua": rising * 1e6 - HIGHEST_THRESHOLD_UA,
-        "code": code,
-        "dark_trip_code": code - 10,
-    }
-    figures.update(search_figures(time, table["clk"], table["pd"], table["cmp"], vdd))
-    return figures
+    return calibrated_figures(time, table, vdd, times, HIGHEST_THRESHOLD_UA)
 
 
 def offset(folder):
@@ -338,6 +322,21 @@ def trip_current(time, current, output, vdd, start, end, rising=True):
     if not crossings:
         raise MeasureError(f"the comparator never {edge} during the ramp from {start * 1e9:.0f} ns")
     return measure.value_at(time, current, crossings[0])
+
+
+def calibrated_figures(time, table, vdd, times, target_ua):
+    """Rising trip of the calibrated ramp against its target, the code in use and the search figures."""
+    rising = trip_current(time, table["iin"], table["cmp"], vdd, times["t_rise_ns"], times["t_top_ns"])
+    code = measure.code_of([measure.value_at(time, table[bit], times["t_rise_ns"]) for bit in CODE_BITS], vdd)
+    figures = {
+        "trip_ua": rising * 1e6,
+        "error_ua": abs(rising * 1e6 - target_ua),
+        "error_signed_ua": rising * 1e6 - target_ua,
+        "code": code,
+        "dark_trip_code": code - 10,
+    }
+    figures.update(search_figures(time, table["clk"], table["pd"], table["cmp"], vdd))
+    return figures
 
 
 def search_figures(time, clock, power_down, output, vdd):
