@@ -2,7 +2,7 @@
 *  cal_ctrl.inc    calibration logic in d_cosim behind node bridges
 * ============================================================================
 
-.subckt cal_logic VDD VSS CLK EN CAL_SKIP CMP THR1 THR0 PD HYST_EN
+.subckt cal_logic VDD VSS CLK EN CAL_SKIP CMP THR1 THR0 RST_N REUSE PD HYST_EN
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 BANK0 BANK1 ARMED C0 C1 C2 C3 C4 C5 CAL_FAIL
 + vdd=1.8
 
@@ -13,8 +13,8 @@
 * Between the two thresholds the bridge reports an unknown state, which the
 * Verilator model ignores, so each input switches with hysteresis.
 ainputs [%vd(CLK VSS) %vd(EN VSS) %vd(CAL_SKIP VSS) %vd(CMP VSS)
-+        %vd(THR1 VSS) %vd(THR0 VSS)]
-+       [clk_d en_d skip_d cmp_d thr1_d thr0_d] logic_in
++        %vd(THR1 VSS) %vd(THR0 VSS) %vd(RST_N VSS) %vd(REUSE VSS)]
++       [clk_d en_d skip_d cmp_d thr1_d thr0_d rst_n_d reuse_d] logic_in
 
 .model logic_in adc_bridge
 + in_low     = {0.3*vdd}
@@ -26,7 +26,7 @@ ainputs [%vd(CLK VSS) %vd(EN VSS) %vd(CAL_SKIP VSS) %vd(CMP VSS)
 *  Logic
 * ============================================================================
 
-alogic [clk_d en_d skip_d cmp_d thr1_d thr0_d]
+alogic [clk_d en_d skip_d cmp_d thr1_d thr0_d rst_n_d reuse_d]
 +      [pd_n_d hyst_d
 +       d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d
 +       bank0_d bank1_d

@@ -15,7 +15,7 @@ vbs    vbs   0     {vdd}
 ibias  vbs   ibias 10u
 
 * ----------------------------------------------------------------------------
-*  Clock in two bursts, enable, CAL_SKIP for a short wake
+*  Clock in two bursts, reset, enable, CAL_SKIP for a short wake
 * ----------------------------------------------------------------------------
 vclk1  clka  0     pulse(0 {vdd} 25n 0.5n 0.5n 24.5n 50n 16)
 vclk2  clks  clka  pulse(0 {vdd} 1475n 0.5n 0.5n 24.5n 50n 6)
@@ -24,6 +24,9 @@ xbclk  clkp  0 0 vdd vdd clk   sky130_fd_sc_hd__buf_2
 ven    ens   0     pwl(0 0 100n 0 100.5n {vdd} 1450n {vdd} 1450.5n 0)
 ren    ens   enp   50
 xben   enp   0 0 vdd vdd en    sky130_fd_sc_hd__buf_2
+vrst   rsts  0     pwl(0 0 50n 0 50.5n {vdd})
+rrst   rsts  rstp  50
+xbrst  rstp  0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 vskip  skips 0     {vdd}
 rskip  skips skipp 50
 xbskip skipp 0 0 vdd vdd skip  sky130_fd_sc_hd__buf_2
@@ -40,7 +43,7 @@ rdet   det   in    100
 * ----------------------------------------------------------------------------
 xch    vdd 0 in inr ibias pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1 armed cmp stop
 +      channel
-xlog   vdd 0 clk en skip cmp 0 0 pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1
+xlog   vdd 0 clk en skip cmp 0 0 rst_n 0 pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1
 +      armed c0 c1 c2 c3 c4 c5 cal_fail  cal_logic vdd={vdd}
 cstop  stop  0     5f
 

@@ -15,7 +15,7 @@ vbs    vbs   0     {vdd}
 ibias  vbs   ibias 10u
 
 * ----------------------------------------------------------------------------
-*  Clock in three bursts, enable and skip
+*  Clock in three bursts, reset, enable and skip
 * ----------------------------------------------------------------------------
 * The first burst stops on the edge that releases PD, and the second starts
 * 625 ns later, so the search starts from settled bias. The clock stops again
@@ -29,6 +29,9 @@ xbclk  clkp  0 0 vdd vdd clk   sky130_fd_sc_hd__buf_2
 ven    ens   0     pwl(0 0 100n 0 100.5n {vdd} 3185n {vdd} 3185.5n 0 3275n 0 3275.5n {vdd})
 ren    ens   enp   50
 xben   enp   0 0 vdd vdd en    sky130_fd_sc_hd__buf_2
+vrst   rsts  0     pwl(0 0 50n 0 50.5n {vdd})
+rrst   rsts  rstp  50
+xbrst  rstp  0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 vskip  skips 0     pwl(0 0 3175n 0 3175.5n {vdd})
 rskip  skips skipp 50
 xbskip skipp 0 0 vdd vdd skip  sky130_fd_sc_hd__buf_2
@@ -48,7 +51,7 @@ rdet   det   in    100
 * ----------------------------------------------------------------------------
 xch    vdd 0 in inr ibias pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1 armed cmp stop
 +      channel
-xlog   vdd 0 clk en skip cmp 0 0 pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1
+xlog   vdd 0 clk en skip cmp 0 0 rst_n 0 pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1
 +      armed c0 c1 c2 c3 c4 c5 cal_fail  cal_logic vdd={vdd}
 cstop  stop  0     5f
 

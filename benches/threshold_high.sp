@@ -15,7 +15,7 @@ vbs    vbs   0     {vdd}
 ibias  vbs   ibias 10u
 
 * ----------------------------------------------------------------------------
-*  Clock in two bursts, enable and threshold setting
+*  Clock in two bursts, reset, enable and threshold setting
 * ----------------------------------------------------------------------------
 * The first burst stops on the edge that releases PD, and the second starts
 * 625 ns later, so the search starts from settled bias. The clock stops for
@@ -27,6 +27,9 @@ xbclk  clkp  0 0 vdd vdd clk   sky130_fd_sc_hd__buf_2
 ven    ens   0     pwl(0 0 100n 0 100.5n {vdd})
 ren    ens   enp   50
 xben   enp   0 0 vdd vdd en    sky130_fd_sc_hd__buf_2
+vrst   rsts  0     pwl(0 0 50n 0 50.5n {vdd})
+rrst   rsts  rstp  50
+xbrst  rstp  0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 vthr   thrs  0     {vdd}
 rthr   thrs  thrp  50
 xbthr  thrp  0 0 vdd vdd thr   sky130_fd_sc_hd__buf_2
@@ -45,7 +48,7 @@ rdet   det   in    100
 * ----------------------------------------------------------------------------
 xch    vdd 0 in inr ibias pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1 armed cmp stop
 +      channel
-xlog   vdd 0 clk en 0 cmp thr thr pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1
+xlog   vdd 0 clk en 0 cmp thr thr rst_n 0 pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1
 +      armed c0 c1 c2 c3 c4 c5 cal_fail  cal_logic vdd={vdd}
 cstop  stop  0     5f
 

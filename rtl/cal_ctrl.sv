@@ -4,8 +4,10 @@
 
 module cal_ctrl (
     input  logic       clk,
+    input  logic       rst_n,
     input  logic       en,
     input  logic       cal_skip,
+    input  logic       reuse,
     input  logic       cmp,
     input  logic [1:0] thr,
     output logic       pd,
@@ -34,6 +36,13 @@ module cal_ctrl (
         DONE
     } state_t;
 
+    // where LOAD takes its trip code from
+    typedef enum logic [1:0] {
+        FROM_SEARCH,
+        FROM_NOMINAL,
+        FROM_STORE
+    } source_t;
+
     // thermometer segments of 8 units above a 3-bit binary part
     function automatic logic [9:0] segments(input logic [5:0] value);
         logic [6:0] thermometer;
@@ -45,14 +54,20 @@ module cal_ctrl (
     //  Enable synchroniser
     // ========================================================================
 
-    // The synchroniser has no reset because en itself clears it. en_sync
-    // low is the asynchronous reset of every other flop.
+    // en_sync low is the asynchronous reset of every flop of the wake.
+    // rst_n clears the synchroniser too, so that a power-on reset needs no
+    // clock.
     logic en_meta;
     logic en_sync;
 
-    always_ff @(posedge clk) begin
-        en_meta <= en;
-        en_sync <= en_meta;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_meta <= 1'b0;
+            en_sync <= 1'b0;
+        end else begin
+            en_meta <= en;
+            en_sync <= en_meta;
+        end
     end
 
     // ========================================================================
@@ -79,7 +94,7 @@ module cal_ctrl (
     logic [5:0] result,      result_next;
     logic [5:0] trial_bit,   trial_bit_next;
     logic       second_half, second_half_next;
-    logic       skipped,     skipped_next;
+    source_t    source,      source_next;
     logic [1:0] setting,     setting_next;
     logic [5:0] code_next;
     logic       awake,       awake_next;
@@ -89,6 +104,10 @@ module cal_ctrl (
     logic [5:0] decided;
     logic [6:0] sum;
     logic [5:0] offset_code;
+    logic [5:0] stored;
+    logic       stored_valid;
+    logic       store_write;
+    logic       store_drop;
 
     assign decided     = sample ? (result | trial_bit) : result;
     assign sum         = {1'b0, result} + OFFSET;
@@ -100,13 +119,15 @@ module cal_ctrl (
         result_next      = result;
         trial_bit_next   = trial_bit;
         second_half_next = second_half;
-        skipped_next     = skipped;
+        source_next      = source;
         setting_next     = setting;
         code_next        = code;
         awake_next       = awake;
         hyst_next        = hyst_en;
         armed_next       = armed_held;
         fail_next        = cal_fail;
+        store_write      = 1'b0;
+        store_drop       = 1'b0;
 
         case (state)
             // THR is held from the first edge of each wake, so a change
@@ -120,14 +141,23 @@ module cal_ctrl (
                 wake_count_next = '0;
             end
 
+            // CAL_SKIP wins over REUSE, and REUSE with nothing stored
+            // searches
             WAKE: begin
                 if (wake_count == WAKE_LAST) begin
-                    if (cal_skip)
-                        state_next = LOAD;
-                    else
-                        state_next = SEARCH;
-                    skipped_next     = cal_skip;
-                    result_next      = '0;
+                    if (cal_skip) begin
+                        state_next  = LOAD;
+                        source_next = FROM_NOMINAL;
+                        result_next = '0;
+                    end else if (reuse && stored_valid) begin
+                        state_next  = LOAD;
+                        source_next = FROM_STORE;
+                        result_next = stored;
+                    end else begin
+                        state_next  = SEARCH;
+                        source_next = FROM_SEARCH;
+                        result_next = '0;
+                    end
                     trial_bit_next   = 6'b100000;
                     second_half_next = 1'b0;
                 end else begin
@@ -147,16 +177,20 @@ module cal_ctrl (
                 end
             end
 
-            // trip codes of 0 and above 53 cannot take the offset
+            // Trip codes of 0 and above 53 cannot take the offset. Only a
+            // good search writes the store, and a failed one empties it,
+            // so the next REUSE wake searches again.
             LOAD: begin
                 state_next = HYST;
-                if (skipped) begin
+                if (source == FROM_NOMINAL) begin
                     code_next = NOMINAL_CODE;
                 end else if (result == '0 || sum > FULL_SCALE) begin
-                    code_next = FAIL_CODE;
-                    fail_next = 1'b1;
+                    code_next  = FAIL_CODE;
+                    fail_next  = 1'b1;
+                    store_drop = 1'b1;
                 end else begin
-                    code_next = offset_code;
+                    code_next   = offset_code;
+                    store_write = (source == FROM_SEARCH);
                 end
             end
 
@@ -181,7 +215,7 @@ module cal_ctrl (
             result      <= '0;
             trial_bit   <= '0;
             second_half <= 1'b0;
-            skipped     <= 1'b0;
+            source      <= FROM_SEARCH;
             setting     <= '0;
             code        <= '0;
             dac         <= '0;
@@ -196,7 +230,7 @@ module cal_ctrl (
             result      <= result_next;
             trial_bit   <= trial_bit_next;
             second_half <= second_half_next;
-            skipped     <= skipped_next;
+            source      <= source_next;
             setting     <= setting_next;
             code        <= code_next;
             dac         <= segments(code_next);
@@ -205,6 +239,23 @@ module cal_ctrl (
             hyst_en     <= hyst_next;
             armed_held  <= armed_next;
             cal_fail    <= fail_next;
+        end
+    end
+
+    // ========================================================================
+    //  Stored trip code
+    // ========================================================================
+
+    // Kept through EN low and power-down, and cleared only by rst_n.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            stored       <= '0;
+            stored_valid <= 1'b0;
+        end else if (store_write) begin
+            stored       <= result;
+            stored_valid <= 1'b1;
+        end else if (store_drop) begin
+            stored_valid <= 1'b0;
         end
     end
 

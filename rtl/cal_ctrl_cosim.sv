@@ -5,7 +5,7 @@
 // d_cosim maps its first listed node to the most significant bit, so the
 // vectors read in the same order as the node lists of cal_logic.
 module cal_ctrl_cosim (
-    input  logic [5:0]  inputs,
+    input  logic [7:0]  inputs,
     output logic [21:0] outputs
 );
 
@@ -14,6 +14,8 @@ module cal_ctrl_cosim (
     logic       cal_skip;
     logic       cmp;
     logic [1:0] thr;
+    logic       rst_n;
+    logic       reuse;
     logic       pd;
     logic       hyst_en;
     logic [9:0] dac;
@@ -22,12 +24,14 @@ module cal_ctrl_cosim (
     logic [5:0] code;
     logic       cal_fail;
 
-    assign {clk, en, cal_skip, cmp, thr[1], thr[0]} = inputs;
+    assign {clk, en, cal_skip, cmp, thr[1], thr[0], rst_n, reuse} = inputs;
 
     cal_ctrl control (
         .clk      (clk),
+        .rst_n    (rst_n),
         .en       (en),
         .cal_skip (cal_skip),
+        .reuse    (reuse),
         .cmp      (cmp),
         .thr      (thr),
         .pd       (pd),
