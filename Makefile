@@ -8,7 +8,7 @@ RTL        := rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
 CORE_GDS   := $(BUILD)/gds/afe_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout picture test flow signoff check crossings mismatch calibration channel plots clean
+.PHONY: all cosim layout picture test flow signoff check crossings mismatch drift calibration channel plots clean
 
 all: cosim layout
 
@@ -74,6 +74,16 @@ mismatch: cosim layout
 	done
 	python3 -m gratia.spread $(BUILD)/mismatch/threshold.ss_cold/spec threshold ss_cold dark_trip_code codes \
 	    | tee -a $(BUILD)/mismatch/summary.txt
+
+# dark trip code of the 30 offset samples at tt, swept in temperature and supply
+drift: cosim layout
+	rm -rf $(BUILD)/drift && mkdir -p $(BUILD)/drift
+	signoff sim signoff/gratia.toml offset --corner tt --samples 30 --at temp=-40,27,85 -j $(JOBS) \
+	    --out $(BUILD)/drift/temp > $(BUILD)/drift/temp.log 2>&1 || exit 1
+	signoff sim signoff/gratia.toml offset --corner tt --samples 30 --at vdd=1.62,1.8,1.98 -j $(JOBS) \
+	    --out $(BUILD)/drift/vdd > $(BUILD)/drift/vdd.log 2>&1 || exit 1
+	python3 -m gratia.drift $(BUILD)/drift/temp/spec tt temp 27 | tee $(BUILD)/drift/summary.txt
+	python3 -m gratia.drift $(BUILD)/drift/vdd/spec tt vdd 1.8 | tee -a $(BUILD)/drift/summary.txt
 
 # 200 noisy calibrations of the model fitted at ss_hot
 calibration: layout

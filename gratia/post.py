@@ -108,6 +108,39 @@ def channel_skip(folder):
     return ChannelRun(folder).return_figures("channel_skip")
 
 
+def reuse(folder):
+    run = ChannelRun(folder, "reuse", ["t_sleep_ns", "t_pulse_ns", "t_end_ns"])
+    sleep = run.times["t_sleep_ns"] * 1e-9
+    enables = measure.crossing_times(run.time, run.table["en"], run.vdd / 2)
+    if len(enables) != 2 or not enables[0] < sleep < enables[1] < run.pulse:
+        raise MeasureError(f"{len(enables)} EN rising edges where a search wake and a reuse wake were expected")
+    searched, wake = enables
+
+    # search wake, armed before the sleep
+    before = sleep - 10e-9
+    if run.flag_at("armed", before) != 1 or run.flag_at("cal_fail", before) != 0:
+        raise MeasureError("the search wake did not arm before the sleep")
+    search_code = run.code_at(before)
+
+    # reuse wake
+    search_armed = run.rise_after("armed", searched)
+    armed_at = run.rise_after("armed", wake)
+    if armed_at is None or armed_at > run.pulse:
+        raise MeasureError("ARMED never rose after the reuse wake")
+    released = measure.crossing_time(run.time, run.table["pd"], run.vdd / 2, rising=False, after=wake)
+    code = run.code_at(run.pulse)
+    return {
+        "search_code": search_code,
+        "code": code,
+        "code_change": code - search_code,
+        "search_wake_us": (search_armed - searched) * 1e6,
+        "wake_us": (armed_at - wake) * 1e6,
+        "transient_margin_ns": quiet_margin(run.time, run.table["cmp"], run.vdd, released, armed_at) * 1e9,
+        "stop_edges_dark": run.stop_edges(searched, run.pulse),
+        "stop_edges_pulse": run.stop_edges(run.pulse, run.end),
+    }
+
+
 def threshold(folder):
     table = read_table(folder / "threshold.dat", ["time", "vsupply", "iin", "clk", "pd", "cmp", *CODE_BITS])
     names = ["t_rise_ns", "t_top_ns", "t_fall_end_ns", "t_ramp2_ns", "t_ramp2_end_ns"]
@@ -339,6 +372,20 @@ def calibrated_figures(time, table, vdd, times, target_ua):
     return figures
 
 
+def quiet_margin(time, output, vdd, start, end):
+    """Time from the comparator's last crossing of mid-supply after start to end.
+
+    A comparator that is still high at end gives the time it has been high,
+    negative. One that never crossed is quiet from start.
+    """
+    crossings = sorted(measure.crossing_times(time, output, vdd / 2, rising=True, start=start, end=end)
+                       + measure.crossing_times(time, output, vdd / 2, rising=False, start=start, end=end))
+    last = crossings[-1] if crossings else start
+    if measure.value_at(time, output, end) > vdd / 2:
+        return -(end - last)
+    return end - last
+
+
 def search_figures(time, clock, power_down, output, vdd):
     """Time from PD falling to the first search sample, and the least CMP margin at the samples."""
     released, samples = measure.search_samples(time, clock, power_down, vdd)
@@ -349,12 +396,12 @@ def search_figures(time, clock, power_down, output, vdd):
 class ChannelRun:
     """Waveforms of one wake of the whole channel and the times of its deck."""
 
-    def __init__(self, folder):
-        self.table = read_table(folder / "channel.dat", ["time", *CHANNEL_COLUMNS])
-        times = read_values(folder / "run.log", ["t_pulse_ns", "t_end_ns"])
+    def __init__(self, folder, name="channel", times=("t_pulse_ns", "t_end_ns")):
+        self.table = read_table(folder / f"{name}.dat", ["time", *CHANNEL_COLUMNS])
+        self.times = read_values(folder / "run.log", list(times))
         self.time = self.table["time"]
         self.vdd = float(np.median(self.table["vsupply"]))
-        self.pulse, self.end = times["t_pulse_ns"] * 1e-9, times["t_end_ns"] * 1e-9
+        self.pulse, self.end = self.times["t_pulse_ns"] * 1e-9, self.times["t_end_ns"] * 1e-9
         self.enable = measure.crossing_time(self.time, self.table["en"], self.vdd / 2)
 
     def stop_edges(self, start, end):
@@ -383,6 +430,13 @@ class ChannelRun:
             print(f"post {bench}: ARMED never rose, so wake_us is not measured", file=sys.stderr)
         return figures
 
+    def rise_after(self, name, moment):
+        """First rise of a logic line through mid-supply after moment, or None."""
+        later = self.time > moment
+        if not np.any(self.table[name][later] > self.vdd / 2):
+            return None
+        return measure.crossing_time(self.time, self.table[name], self.vdd / 2, after=moment)
+
     def stop_latency(self):
         """Start of the return to the first STOP rising edge after it."""
         return measure.crossing_time(self.time, self.table["stop"], self.vdd / 2, after=self.pulse) - self.pulse
@@ -396,7 +450,7 @@ class ChannelRun:
 
 BENCHES = {"ac": ac, "core": core, "noise": noise, "step": step, "startup": startup, "channel": channel,
            "channel_fail": channel_fail, "channel_skip": channel_skip, "threshold": threshold,
-           "threshold_high": threshold_high,
+           "threshold_high": threshold_high, "reuse": reuse,
            "offset": offset, "power": power, "overload": overload, "walk": walk}
 
 

@@ -196,6 +196,80 @@ def test_channel_with_no_return_edge(tmp_path):
     assert "stop_latency_ns" not in figures
 
 
+REUSE_TIMES = {"t_sleep_ns": 1400, "t_pulse_ns": 4000, "t_end_ns": 4200}
+
+
+def reuse_columns(stop_times=(4.002e-6,), search_code=38, reuse_code=38, armed_at=2.975e-6, cmp_pulse=(2.574e-6, 2.58e-6),
+                  wakes=2, vdd=1.8):
+    """A search wake, a sleep from 1.4 us and a reuse wake from 2.4 us."""
+    end = 4.201e-6
+    time = np.linspace(0, end, int(round(end / 0.1e-9)) + 1)
+    awake = (time > 100e-9) & (time < 1.4e-6)
+    second = (time > 2.4e-6) if wakes == 2 else np.zeros_like(time, dtype=bool)
+    columns = {"time": time, "vsupply": np.full_like(time, vdd)}
+    columns["clk"] = clock_wave(time, np.arange(25e-9, end - 30e-9, 50e-9), vdd)
+    columns["en"] = np.where(awake | second, vdd, 0.0)
+    columns["pd"] = np.where(((time > 225.6e-9) & (time < 1.475e-6)) | (second & (time > 2.5256e-6)), 0.0, vdd)
+    columns["armed"] = np.where(((time > 1.275e-6) & (time < 1.4e-6)) | (second & (time > armed_at)), vdd, 0.0)
+    columns["cmp"] = np.where((time > cmp_pulse[0]) & (time < cmp_pulse[1]), vdd, 0.0)
+    columns["stop"] = np.zeros_like(time)
+    for start in stop_times:
+        columns["stop"][(time >= start) & (time < start + 3e-9)] = vdd
+    columns["cal_fail"] = np.zeros_like(time)
+    code = np.where((time > 1.225e-6) & (time < 1.4e-6), search_code, np.where(second & (time > 2.925e-6), reuse_code, 0))
+    for bit in range(6):
+        columns[f"c{bit}"] = vdd * ((code.astype(int) >> bit) & 1)
+    return columns
+
+
+def test_reuse_figures(tmp_path):
+    write_table(tmp_path / "reuse.dat", reuse_columns())
+    write_log(tmp_path / "run.log", REUSE_TIMES)
+    figures = post.reuse(tmp_path)
+    assert figures["wake_us"] == pytest.approx(0.575, abs=0.001)
+    assert figures["search_wake_us"] == pytest.approx(1.175, abs=0.001)
+    assert (figures["search_code"], figures["code"], figures["code_change"]) == (38, 38, 0)
+    assert figures["transient_margin_ns"] == pytest.approx(395.0, abs=0.2)
+    assert (figures["stop_edges_dark"], figures["stop_edges_pulse"]) == (0, 1)
+
+
+@pytest.mark.parametrize("reuse_code,change", [(39, 1), (37, -1)])
+def test_reuse_code_change_keeps_its_sign(tmp_path, reuse_code, change):
+    write_table(tmp_path / "reuse.dat", reuse_columns(reuse_code=reuse_code))
+    write_log(tmp_path / "run.log", REUSE_TIMES)
+    assert post.reuse(tmp_path)["code_change"] == change
+
+
+def test_reuse_with_the_comparator_high_at_arming(tmp_path):
+    write_table(tmp_path / "reuse.dat", reuse_columns(cmp_pulse=(2.96e-6, 2.99e-6)))
+    write_log(tmp_path / "run.log", REUSE_TIMES)
+    assert post.reuse(tmp_path)["transient_margin_ns"] == pytest.approx(-15.0, abs=0.2)
+
+
+@pytest.mark.parametrize("stops,dark,pulse", [((0.8e-6, 4.002e-6), 1, 1), ((2.976e-6, 4.002e-6), 1, 1),
+                                              ((4.002e-6, 4.1e-6), 0, 2)])
+def test_reuse_counts_arming_edges_as_dark(tmp_path, stops, dark, pulse):
+    write_table(tmp_path / "reuse.dat", reuse_columns(stop_times=stops))
+    write_log(tmp_path / "run.log", REUSE_TIMES)
+    figures = post.reuse(tmp_path)
+    assert (figures["stop_edges_dark"], figures["stop_edges_pulse"]) == (dark, pulse)
+
+
+@pytest.mark.parametrize("options", [{"wakes": 1}, {"armed_at": 4.1e-6}])
+def test_reuse_without_a_second_arming_fails(tmp_path, options):
+    write_table(tmp_path / "reuse.dat", reuse_columns(**options))
+    write_log(tmp_path / "run.log", REUSE_TIMES)
+    with pytest.raises(MeasureError):
+        post.reuse(tmp_path)
+
+
+def test_reuse_without_its_times_fails(tmp_path):
+    write_table(tmp_path / "reuse.dat", reuse_columns())
+    write_log(tmp_path / "run.log", {"t_pulse_ns": 4000, "t_end_ns": 4200})
+    with pytest.raises(MeasureError):
+        post.reuse(tmp_path)
+
+
 THRESHOLD_TIMES = {"t_rise_ns": 1925, "t_top_ns": 2425, "t_fall_end_ns": 3300, "t_ramp2_ns": 4025, "t_ramp2_end_ns": 4625}
 
 
