@@ -263,9 +263,9 @@ module cal_ctrl (
     //  Arm and sleep
     // ========================================================================
 
-    // Raw en gates armed so that it falls before the synchroniser lets pd
-    // rise.
-    assign armed = armed_held & en;
+    // Raw en and rst_n gate armed, so that it falls before the synchroniser
+    // or the reset lets pd rise.
+    assign armed = armed_held & en & rst_n;
 
     // Every flop resets to zero, so a model built with zeroed flops (the
     // d_cosim library) comes up in the reset state with pd high.

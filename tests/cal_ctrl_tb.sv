@@ -19,8 +19,10 @@ module cal_ctrl_tb;
 
     logic clk      = 1'b0;
     logic clock_on = 1'b1;
+    logic rst_n;
     logic en       = 1'b0;
     logic cal_skip = 1'b0;
+    logic reuse    = 1'b0;
     logic [1:0] thr = 2'b00;
     logic [1:0] thr_at_wake = 2'b00;
     real  dark_trip = 26.5;
@@ -56,8 +58,10 @@ module cal_ctrl_tb;
 
     cal_ctrl dut (
         .clk      (clk),
+        .rst_n    (rst_n),
         .en       (en),
         .cal_skip (cal_skip),
+        .reuse    (reuse),
         .cmp      (cmp),
         .thr      (thr),
         .pd       (pd),
@@ -77,6 +81,10 @@ module cal_ctrl_tb;
     int failed = 0;
     int offset = 10;
     bit wrong_bank = 1'b0;
+    bit no_store = 1'b0;
+
+    // trip code that the logic should hold, -1 for none
+    int store = -1;
 
     task automatic check(input bit condition, input string what);
         if (condition) begin
@@ -106,6 +114,7 @@ module cal_ctrl_tb;
     realtime hyst_rise;
     realtime bank_rise;
     realtime pd_fall;
+    int      dac_changes     = 0;
     int      unknown_outputs = 0;
     int      decode_errors   = 0;
     int      bank_errors     = 0;
@@ -137,7 +146,10 @@ module cal_ctrl_tb;
             arming_errors++;
     end
 
-    always @(dac)             last_load = $realtime;
+    always @(dac) begin
+        last_load = $realtime;
+        dac_changes++;
+    end
     always @(posedge hyst_en) hyst_rise = $realtime;
     always @(bank)            if (bank !== 2'b00) bank_rise = $realtime;
     always @(negedge pd)      pd_fall   = $realtime;
@@ -172,6 +184,7 @@ module cal_ctrl_tb;
         hyst_rise   = -1;
         bank_rise   = -1;
         pd_fall     = -1;
+        dac_changes = 0;
         thr_at_wake = wrong_bank ? ~thr : thr;
         @(posedge clk);
         #(phase) en = 1'b1;
@@ -195,14 +208,30 @@ module cal_ctrl_tb;
         #1 check_reset_state("after en low for two cycles");
     endtask
 
+    // pulse rst_n low with en low; the store must empty
+    task automatic reset_pulse(input real phase);
+        @(posedge clk);
+        #(phase) rst_n = 1'b0;
+        #1 check_reset_state("with rst_n low");
+        store = -1;
+        repeat (2) @(posedge clk);
+        #(phase) rst_n = 1'b1;
+    endtask
+
+    // With reuse high and a code stored, the wake loads the stored code
+    // and skips the search like CAL_SKIP; otherwise it searches trip.
     task automatic calibrate(input int trip, input bit skip, input real phase);
         bit fail;
+        bit stored;
+        bit searched;
         int expected;
         int arm_edge;
 
-        fail     = !skip && (trip == 0 || trip + 10 > 63);
-        expected = skip ? 36 : (fail ? 63 : trip + offset);
-        arm_edge = skip ? ARM_EDGE_SKIP : ARM_EDGE;
+        stored   = reuse && !skip && store >= 0;
+        searched = !skip && !stored;
+        fail     = searched && (trip == 0 || trip + 10 > 63);
+        expected = skip ? 36 : fail ? 63 : (stored ? store : trip) + offset;
+        arm_edge = searched ? ARM_EDGE : ARM_EDGE_SKIP;
 
         dark_trip = trip + 0.5;
         cal_skip  = skip;
@@ -234,6 +263,17 @@ module cal_ctrl_tb;
             check(cycles_after_first(last_load) == arm_edge - 2,
                   $sformatf("trip %0d: code not loaded on edge %0d", trip, arm_edge - 2));
         end
+
+        // a wake without a search moves the DAC twice at most: to the
+        // first trial and to the loaded code
+        if (searched)
+            check(dac_changes > 2,
+                  $sformatf("trip %0d reuse %0b: %0d DAC changes, a search expected", trip, reuse, dac_changes));
+        else
+            check(dac_changes <= 2,
+                  $sformatf("trip %0d reuse %0b: %0d DAC changes, no search expected", trip, reuse, dac_changes));
+        if (searched && !no_store)
+            store = fail ? -1 : trip;
     endtask
 
     // ========================================================================
@@ -251,14 +291,21 @@ module cal_ctrl_tb;
             offset = 11;
         if ($test$plusargs("wrong_bank"))
             wrong_bank = 1'b1;
+        if ($test$plusargs("no_store"))
+            no_store = 1'b1;
 
-        // reset from unknown
+        // rst_n resets without a clock edge
+        #1 rst_n = 1'b0;
+        #1 check(!unknown({pd, hyst_en, dac, bank, armed, code, cal_fail}),
+                 "unknown output with rst_n low before the first clock edge");
+        check_reset_state("with rst_n low before the first clock edge");
         repeat (2) @(posedge clk);
         #1;
         check(!unknown({pd, hyst_en, dac, armed, code, cal_fail}),
               "unknown output after en low for two cycles");
         check_reset_state("at start");
         watching = 1'b1;
+        #13 rst_n = 1'b1;
 
         // dark trip codes across the range and both failure limits
         foreach (trips[i]) begin
@@ -313,6 +360,61 @@ module cal_ctrl_tb;
         calibrate(58, 1'b0, 22.0);
         sleep(6.0);
         thr = 2'b00;
+
+        // Stored-code wakes. Each wake after the first runs at another dark
+        // trip code, so a search in place of the stored code is seen.
+        reuse = 1'b1;
+        reset_pulse(17.0);
+        calibrate(25, 1'b0, 13.0);
+        sleep(9.0);
+        calibrate(12, 1'b0, 31.0);
+        sleep(24.0);
+
+        // THR changed between stored-code wakes
+        thr = 2'b01;
+        calibrate(44, 1'b0, 2.0);
+        sleep(19.0);
+        thr = 2'b11;
+        calibrate(7, 1'b0, 46.0);
+        sleep(33.0);
+        thr = 2'b00;
+
+        // a failed search empties the store
+        reuse = 1'b0;
+        calibrate(58, 1'b0, 10.0);
+        sleep(15.0);
+        reuse = 1'b1;
+        calibrate(33, 1'b0, 21.0);
+        sleep(36.0);
+
+        // en dropped in a search keeps the last good code
+        reuse = 1'b0;
+        dark_trip = 17.5;
+        wake(8.0);
+        repeat (12) @(posedge clk);
+        sleep(12.0);
+        reuse = 1'b1;
+        calibrate(17, 1'b0, 27.0);
+        sleep(5.0);
+
+        // CAL_SKIP wins over reuse and leaves the store alone
+        calibrate(17, 1'b1, 38.0);
+        sleep(11.0);
+        calibrate(48, 1'b0, 4.0);
+
+        // rst_n while armed drops armed at once, and with en still high the
+        // release wakes the logic into a search
+        @(posedge clk);
+        #(7.0) rst_n = 1'b0;
+        #0.001 check(armed === 1'b0, "armed still high after rst_n fell");
+        #1 check_reset_state("with rst_n low while en is high");
+        store = -1;
+        repeat (3) @(posedge clk);
+        en = 1'b0;
+        #(11.0) rst_n = 1'b1;
+        calibrate(48, 1'b0, 29.0);
+        sleep(42.0);
+        reuse = 1'b0;
 
         check(unknown_outputs == 0,
               $sformatf("%0d clock cycles with an unknown output", unknown_outputs));

@@ -42,7 +42,7 @@ def test_bench_passes(bench):
     returncode, passed, failed, output = run_bench(bench)
     assert returncode == 0, output
     assert failed == 0, output
-    assert passed > 50, output
+    assert passed > 300, output
 
 
 # A sum of t + 11 must be reported, which shows the bench can fail.
@@ -57,3 +57,12 @@ def test_wrong_bank_is_caught(bench):
     returncode, passed, failed, output = run_bench(bench, "+wrong_bank")
     assert returncode != 0, output
     assert failed > 0, output
+
+
+# Expecting a search on every stored-code wake must be reported, which shows
+# that those wakes load the stored code.
+def test_stored_code_wakes_are_checked(bench):
+    returncode, passed, failed, output = run_bench(bench, "+no_store")
+    assert returncode != 0, output
+    assert failed > 0, output
+    assert "no search expected" not in output, output
