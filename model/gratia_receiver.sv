@@ -5,8 +5,10 @@
 
 module gratia_receiver (
     input  logic       clk,
+    input  logic       rst_n,
     input  logic       en,
     input  logic       cal_skip,
+    input  logic       reuse,
     input  logic [1:0] thr,
     input  real        i_det,
     input  real        i_inr,
@@ -26,8 +28,10 @@ module gratia_receiver (
 
     cal_ctrl control (
         .clk      (clk),
+        .rst_n    (rst_n),
         .en       (en),
         .cal_skip (cal_skip),
+        .reuse    (reuse),
         .cmp      (cmp),
         .thr      (thr),
         .pd       (pd),

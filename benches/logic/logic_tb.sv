@@ -17,10 +17,14 @@ module logic_tb;
     localparam real BANK_STEP      = 1.5e-6;
     localparam real QUANTISATION   = 0.25e-6;
     localparam int  NOMINAL_CODE   = 36;
+    localparam int  SEARCH_EDGES   = 24;
+    localparam int  STORED_EDGES   = 12;
 
     logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
     logic       en = 1'b0;
     logic       cal_skip = 1'b0;
+    logic       reuse = 1'b0;
     logic [1:0] thr = 2'b00;
     logic       cmp;
     logic       pd;
@@ -41,6 +45,9 @@ module logic_tb;
     real error_high = -1.0;
     int  stop_edges = 0;
     time last_change = 0;
+    time en_rise = 0;
+    int  arm_edges = 0;
+    int  dac_changes = 0;
 
     gratia_receiver receiver (.*);
 
@@ -78,6 +85,17 @@ module logic_tb;
     always @(posedge pd)
         if (armed)
             fail("PD rose while ARMED was high");
+
+    // EN rises 10 ns after a clock edge, and ARMED on an edge
+    always @(posedge en) begin
+        en_rise     = $time;
+        arm_edges   = 0;
+        dac_changes = 0;
+    end
+
+    always @(posedge armed) arm_edges = int'(($time - en_rise) / PERIOD) + 1;
+
+    always @(dac) dac_changes++;
 
     // ========================================================================
     //  Stimulus
@@ -195,6 +213,69 @@ module logic_tb;
         sleep();
     endtask
 
+    // One stored-code wake at dark trip code TRIP with REUSE high. The wake
+    // must arm with expected, after a search or straight from the store,
+    // stay dark, and give one STOP edge for a return, or with measure, trip
+    // within the quantisation of the setting's target.
+    task automatic reuse_wake(input real trip, input int expected, input bit searches, input bit measure,
+                              input string name);
+        int  edges;
+        real trip_current;
+        bit  found;
+
+        cases++;
+        i_inr    = inr_for_trip(trip);
+        cal_skip = 1'b0;
+        reuse    = 1'b1;
+        edges    = stop_edges;
+        wake();
+
+        if (cal_fail !== 1'b0 || armed !== 1'b1)
+            fail($sformatf("%s: ARMED %b and CAL_FAIL %b", name, armed, cal_fail));
+        if (code !== expected)
+            fail($sformatf("%s: CODE %0d, expected %0d", name, code, expected));
+        if (bank !== thr)
+            fail($sformatf("%s: bank %b, expected %b", name, bank, thr));
+        if (arm_edges != (searches ? SEARCH_EDGES : STORED_EDGES))
+            fail($sformatf("%s: ARMED on edge %0d after EN, expected %0d", name, arm_edges,
+                           searches ? SEARCH_EDGES : STORED_EDGES));
+
+        // a search sets at least six trials, the stored code one load
+        // after the first trial
+        if (searches ? dac_changes < 7 : dac_changes > 2)
+            fail($sformatf("%s: %0d DAC changes, %s", name, dac_changes,
+                           searches ? "a search expected" : "no search expected"));
+        repeat (10) @(posedge clk);
+        if (stop_edges != edges)
+            fail($sformatf("%s: %0d STOP edges with a dark input", name, stop_edges - edges));
+
+        if (measure) begin
+            armed_trip(target(thr), trip_current, found);
+            if (!found || trip_current - target(thr) > QUANTISATION || trip_current - target(thr) < -QUANTISATION)
+                fail($sformatf("%s: trip %.3f uA, expected %.2f uA", name, trip_current * 1e6, target(thr) * 1e6));
+            $display("%s: THR %b  code %0d  trip %.4f uA", name, thr, code, trip_current * 1e6);
+        end else begin
+            edges = stop_edges;
+            return_pulse(target(thr) + 5.0e-6);
+            repeat (2) @(posedge clk);
+            if (stop_edges - edges != 1)
+                fail($sformatf("%s: %0d STOP edges for a %.1f uA return", name, stop_edges - edges,
+                               target(thr) * 1e6 + 5.0));
+        end
+        reuse = 1'b0;
+        sleep();
+    endtask
+
+    task automatic reset_pulse();
+        @(posedge clk);
+        #20000 rst_n = 1'b0;
+        #1000;
+        if (!pd || armed || code !== 6'd0)
+            fail("outputs not in reset with RST_N low");
+        repeat (2) @(posedge clk);
+        #15000 rst_n = 1'b1;
+    endtask
+
     // ========================================================================
     //  Cases
     // ========================================================================
@@ -205,6 +286,8 @@ module logic_tb;
         bit  found;
 
         repeat (3) @(posedge clk);
+        #10000 rst_n = 1'b1;
+        repeat (2) @(posedge clk);
 
         // quantisation over one LSB at each setting
         for (int setting = 0; setting < 4; setting++) begin
@@ -258,6 +341,40 @@ module logic_tb;
             fail("EN while armed: not armed");
         #7000;
         sleep();
+
+        // Stored-code wakes. After RST_N a REUSE wake searches and stores
+        // its trip code, which later REUSE wakes load in 12 edges.
+        reset_pulse();
+        reuse_wake(25.5, 35, 1'b1, 1'b0, "REUSE after RST_N");
+        reuse_wake(25.5, 35, 1'b0, 1'b0, "REUSE after a good search");
+
+        // THR changed between REUSE wakes
+        thr = 2'b01;
+        reuse_wake(25.5, 35, 1'b0, 1'b1, "REUSE at THR 01");
+        thr = 2'b11;
+        reuse_wake(25.5, 35, 1'b0, 1'b1, "REUSE at THR 11");
+        thr = 2'b00;
+
+        // a CAL_FAIL empties the store
+        calibrate(58.5, 1'b0, 1'b0, "trip code 58 before REUSE");
+        reuse_wake(28.5, 38, 1'b1, 1'b0, "REUSE after CAL_FAIL");
+
+        // EN dropped mid-search keeps the last good code
+        cases++;
+        i_inr = inr_for_trip(33.5);
+        cal_skip = 1'b0;
+        @(posedge clk);
+        #10000 en = 1'b1;
+        repeat (14) @(posedge clk);
+        sleep();
+        reuse_wake(28.5, 38, 1'b0, 1'b0, "REUSE after a dropped search");
+
+        // CAL_SKIP wins over REUSE
+        reuse = 1'b1;
+        calibrate(28.5, 1'b1, 1'b0, "CAL_SKIP with REUSE");
+        if (arm_edges != STORED_EDGES)
+            fail($sformatf("CAL_SKIP with REUSE: ARMED on edge %0d after EN, expected %0d", arm_edges, STORED_EDGES));
+        reuse = 1'b0;
 
         $display("cases = %0d", cases);
         $display("error_low_ua = %.4f", error_low * 1e6);

@@ -3,15 +3,18 @@
 // ============================================================================
 `timescale 1ns/1ps
 
-// Every flop starts unknown. EN held low for three clock edges is the
-// reset: the synchroniser flushes to zero and its output clears the rest.
-// From there on, through a search, arming and a sleep, every output bit is
+// Every flop starts unknown, and RST_N held low is the reset. It clears the
+// synchroniser and the stored code before the first clock edge, and the
+// synchroniser's output clears the rest. From there on, through a search,
+// arming, a sleep, a REUSE wake and a CAL_SKIP wake, every output bit is
 // checked at both clock edges, and each bit that is ever unknown counts once.
 module reset_tb;
 
     logic       clk = 1'b0;
+    logic       rst_n;
     logic       en = 1'b0;
     logic       cal_skip = 1'b0;
+    logic       reuse = 1'b0;
     logic       cmp = 1'b0;
     logic [1:0] thr = 2'b10;
     logic       pd;
@@ -40,13 +43,22 @@ module reset_tb;
         unknown = unknown | unknown_bits({pd, hyst_en, dac, bank, armed, code, cal_fail});
 
     initial begin
-        repeat (3) @(posedge clk);
+        #1 rst_n = 1'b0;
         #1 checking = 1'b1;
+        unknown = unknown_bits({pd, hyst_en, dac, bank, armed, code, cal_fail});
+        repeat (3) @(posedge clk);
+        #10 rst_n = 1'b1;
         repeat (2) @(posedge clk);
         en = 1'b1;
         repeat (40) @(posedge clk);
         en = 1'b0;
         repeat (4) @(posedge clk);
+        reuse = 1'b1;
+        en = 1'b1;
+        repeat (20) @(posedge clk);
+        en = 1'b0;
+        repeat (4) @(posedge clk);
+        reuse = 1'b0;
         cal_skip = 1'b1;
         thr = 2'b01;
         en = 1'b1;

@@ -11,8 +11,10 @@ module spread_tb;
     localparam int CALIBRATIONS = 200;
 
     logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
     logic       en = 1'b0;
     logic       cal_skip = 1'b0;
+    logic       reuse = 1'b0;
     logic [1:0] thr = 2'b00;
     real        i_det = 0.0;
     real        i_inr = 0.0;
@@ -35,6 +37,7 @@ module spread_tb;
 
     initial begin
         repeat (3) @(posedge clk);
+        #10000 rst_n = 1'b1;
         for (int index = 0; index < CALIBRATIONS; index++) begin
             #10000 en = 1'b1;
             repeat (28) @(posedge clk);
