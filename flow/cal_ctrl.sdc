@@ -9,7 +9,8 @@ set input_late   10.0
 set output_late  10.0
 set arm_bound    25.0
 
-set sampled_inputs [get_ports {cal_skip cmp thr*}]
+set sampled_inputs [get_ports {cal_skip reuse cmp thr*}]
+set async_inputs   [get_ports {en rst_n}]
 
 # ----------------------------------------------------------------------------
 #  Clock
@@ -44,8 +45,8 @@ set outside [at_mean_arrival clk]
 
 set_input_delay  {*}$outside -max $input_late  $sampled_inputs
 set_input_delay  {*}$outside -min 0.0          $sampled_inputs
-set_input_delay  {*}$outside -max 0.0          [get_ports en]
-set_input_delay  {*}$outside -min 0.0          [get_ports en]
+set_input_delay  {*}$outside -max 0.0          $async_inputs
+set_input_delay  {*}$outside -min 0.0          $async_inputs
 set_output_delay {*}$outside -max $output_late [all_outputs]
 set_output_delay {*}$outside -min 0.0          [all_outputs]
 
@@ -53,8 +54,12 @@ set_output_delay {*}$outside -min 0.0          [all_outputs]
 #  Exceptions
 # ----------------------------------------------------------------------------
 
-# en is asynchronous, so its paths have no hold check. Its input delay is
-# zero, and the bound on en to armed covers the AND gate and the output
-# budget of armed. armed must fall well before the synchroniser raises pd.
-set_max_delay $arm_bound -from [get_ports en] -to [get_ports armed]
-set_false_path -hold -from [get_ports en]
+# en and rst_n are asynchronous, so their paths have no hold or removal
+# check, and their input delay is zero. The release of rst_n needs no
+# synchroniser, because every flop it frees either samples en or holds its
+# reset value on the next edge, and its recovery check keeps the reset net
+# within one cycle. The bound to armed covers the AND gate and the output
+# budget of armed, which must fall well before the synchroniser or the
+# reset raises pd.
+set_max_delay $arm_bound -from $async_inputs -to [get_ports armed]
+set_false_path -hold -from $async_inputs

@@ -30,6 +30,7 @@ DERATE = (0.95, 1.05)
 
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)\s*$")
 SETUP_LINE = re.compile(r"^constraints (complete|incomplete)\s*$")
+RESET_LINE = re.compile(r"^reset recovery checks (\S+)\s*$")
 
 
 class FlowError(Exception):
@@ -68,7 +69,11 @@ def read_metric(path, key):
 
 
 def read_corner(path):
-    """Setup and hold slack, in ns, from the log of one corner's sta run."""
+    """Setup and hold slack, in ns, from the log of one corner's sta run.
+
+    rst_n must reach at least one flop's reset through a timed recovery
+    check, so that constraints that cut the reset entirely are refused.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -77,6 +82,7 @@ def read_corner(path):
 
     slacks = {}
     complete = None
+    resets = None
     for line in lines:
         match = SLACK_LINE.match(line)
         if match:
@@ -87,6 +93,11 @@ def read_corner(path):
         match = SETUP_LINE.match(line)
         if match:
             complete = match.group(1) == "complete"
+        match = RESET_LINE.match(line)
+        if match:
+            if not match.group(1).isdigit():
+                raise FlowError(f"{path}: {match.group(1)!r} reset recovery checks")
+            resets = int(match.group(1))
 
     if complete is None:
         raise FlowError(f"{path}: no result of check_setup")
@@ -95,6 +106,9 @@ def read_corner(path):
     for side in ("setup", "hold"):
         if side not in slacks:
             raise FlowError(f"{path}: no {side} slack")
+    if not resets:
+        raise FlowError(f"{path}: no timed recovery check from rst_n")
+    slacks["reset_checks"] = resets
     return slacks
 
 
@@ -142,6 +156,14 @@ def sta_script(corner, results):
         f"set_timing_derate -early {early}",
         f"set_timing_derate -late {late}",
         "puts \"constraints [expr {[check_setup -verbose] ? {complete} : {incomplete}}]\"",
+        "set recovery 0",
+        "foreach path_end [find_timing_paths -from [get_ports rst_n] -path_delay max"
+        " -group_path_count 1000 -endpoint_path_count 1] {",
+        "    if {[get_property [get_property $path_end endpoint] name] eq \"RESET_B\"} { incr recovery }",
+        "}",
+        "puts \"reset recovery checks $recovery\"",
+        "report_checks -from [get_ports {en rst_n}] -path_delay max -group_path_count 20"
+        " -endpoint_path_count 1 -format end -digits 3",
         "report_checks -path_delay max -format full_clock_expanded -digits 3",
         "report_checks -path_delay min -format full_clock_expanded -digits 3",
         "report_worst_slack -max -digits 4",
@@ -196,7 +218,8 @@ def main(arguments):
     print(f"{cells:.0f} cells, flow session slack {session_setup:.3f} ns setup and {session_hold:.3f} ns hold")
     for corner in LIBERTY:
         slacks = read_corner(corner_logs[corner])
-        print(f"{corner} corner slack {slacks['setup']:.3f} ns setup and {slacks['hold']:.3f} ns hold")
+        print(f"{corner} corner slack {slacks['setup']:.3f} ns setup and {slacks['hold']:.3f} ns hold, "
+              f"{slacks['reset_checks']} recovery checks from rst_n")
 
     print(f"setup_slack_ns = {values['setup_slack_ns']:.6g}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.6g}")

@@ -21,12 +21,15 @@ DECKS = ROOT / "benches" / "model"
 MODEL = ROOT / "model" / "gratia_channel.sv"
 RECEIVER = ROOT / "model" / "gratia_receiver.sv"
 BANDWIDTH_BENCH = ROOT / "model" / "bandwidth_tb.sv"
+STOP_WIDTH_BENCH = ROOT / "model" / "stop_width_tb.sv"
+CAL_CTRL = ROOT / "rtl" / "cal_ctrl.sv"
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 FREQUENCY = np.logspace(6, 10, 161)
 SEARCH_FIT_HIGH = 100e6
 DAC_VALUES = ("zero_ua", "half_ua", "full_ua", "bank_low_ua", "bank_high_ua", "bank_both_ua")
 BANK_STEP_UA = 1.5
+STOP_PEAKS_UA = (10, 100, 206)
 
 
 # ----------------------------------------------------------------------------
@@ -191,6 +194,67 @@ def model_response(folder):
     return np.abs(fit.impulse_spectrum(record["time"], record["vd"], FREQUENCY))
 
 
+# ----------------------------------------------------------------------------
+#  STOP width
+# ----------------------------------------------------------------------------
+
+def stop_widths(path, peaks_ua):
+    """STOP's width in ns after each return of a stop_width_tb record, by peak in uA.
+
+    Each return must give exactly one STOP pulse that ends before the next
+    return starts, and every peak in peaks_ua must appear once.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: missing") from None
+
+    returns = []
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        try:
+            if len(words) == 3 and words[0] == "return":
+                returns.append({"peak_ua": float(words[1]) * 1e6, "edges": []})
+                continue
+            if len(words) == 3 and words[0] == "stop" and words[2] in ("0", "1"):
+                if not returns:
+                    raise MeasureError(f"{path}, line {number}: a STOP edge before the first return")
+                returns[-1]["edges"].append((float(words[1]), words[2] == "1"))
+                continue
+        except ValueError:
+            pass
+        raise MeasureError(f"{path}, line {number}: unreadable line {line!r}")
+
+    widths = {}
+    for entry in returns:
+        peak = round(entry["peak_ua"], 6)
+        levels = [level for _, level in entry["edges"]]
+        if levels != [True, False]:
+            raise MeasureError(f"{path}: the {peak:g} uA return gives STOP edges {levels}, not one pulse")
+        if peak in widths:
+            raise MeasureError(f"{path}: two returns of {peak:g} uA")
+        widths[peak] = (entry["edges"][1][0] - entry["edges"][0][0]) * 1e-3
+    missing = [peak for peak in peaks_ua if round(float(peak), 6) not in widths]
+    if missing:
+        raise MeasureError(f"{path}: no return of {', '.join(f'{peak:g}' for peak in missing)} uA")
+    return {float(peak): widths[round(float(peak), 6)] for peak in peaks_ua}
+
+
+def model_stop_widths(folder):
+    """STOP's width in the model armed by its own search, from an Icarus run."""
+    image = folder / "stop_width.vvp"
+    record = folder / "stop_width.dat"
+    sources = [folder / "channel_params.sv", MODEL, RECEIVER, CAL_CTRL, STOP_WIDTH_BENCH]
+    subprocess.run(["iverilog", "-g2012", "-s", "stop_width_tb", "-o", str(image), *map(str, sources)],
+                   check=True, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["vvp", "-n", str(image), f"+out={record}"], capture_output=True, text=True,
+                            timeout=1200)
+    if result.returncode != 0:
+        raise MeasureError(f"the model's STOP width run failed: {result.stdout[-400:]}")
+    return stop_widths(record, STOP_PEAKS_UA)
+
+
 def chain_response(folder):
     run_deck(folder, "chain")
     table = read_table(folder / "chain.dat", ["frequency", "zt"])
@@ -224,6 +288,8 @@ def compare(folder, header, netlist, corner, vdd):
     }
     figures.update(errors)
     figures.update(bank_figures(folder / "dac.log"))
+    for peak, width in model_stop_widths(folder).items():
+        figures[f"stop_width_{peak:g}ua_ns"] = width
     return figures
 
 

@@ -16,10 +16,11 @@ def write_route(folder, drc=0, antenna=0, **extra):
     (folder / "5_2_route.json").write_text(json.dumps(metrics))
 
 
-def write_sta(path, setup, hold, check="complete"):
+def write_sta(path, setup, hold, check="complete", resets="9"):
     path.write_text(
         "OpenSTA 3.1.0\n"
         f"constraints {check}\n"
+        f"reset recovery checks {resets}\n"
         "Startpoint: en (input port clocked by clk)\n"
         f"           {setup:.3f}   slack (MET)\n"
         f"worst slack max {setup}\n"
@@ -114,5 +115,18 @@ def test_incomplete_constraints_fail(tmp_path):
 def test_unchecked_constraints_fail(tmp_path):
     path = tmp_path / "sta_slow.log"
     path.write_text("worst slack max 1.0\nworst slack min 0.1\n")
+    with pytest.raises(FlowError):
+        read_corner(path)
+
+
+def test_reset_checks_are_read(tmp_path):
+    assert read_corner(write_sta(tmp_path / "sta_slow.log", 1.0, 0.1))["reset_checks"] == 9
+
+
+@pytest.mark.parametrize("resets", ["0", "nine", None])
+def test_untimed_reset_fails(tmp_path, resets):
+    path = write_sta(tmp_path / "sta_slow.log", 1.0, 0.1, resets=resets or "9")
+    if resets is None:
+        path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if "reset" not in line))
     with pytest.raises(FlowError):
         read_corner(path)

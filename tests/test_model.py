@@ -103,3 +103,53 @@ def test_bank_line_that_adds_nothing_fails(tmp_path):
     log.write_text(DAC_LOG.replace("bank_low_ua = 1.4995126611e+00", "bank_low_ua = -2.0e-03"))
     with pytest.raises(MeasureError):
         model.dac_currents(log)
+
+
+# ----------------------------------------------------------------------------
+#  STOP width
+# ----------------------------------------------------------------------------
+
+STOP_RECORD = """return 1.000000e-05 1775000.5
+stop 1776607.0 1
+stop 1780857.0 0
+return 1.000000e-04 1980060.5
+stop 1980809.0 1
+stop 1987309.0 0
+"""
+
+
+def test_stop_widths_of_a_known_record(tmp_path):
+    path = tmp_path / "stop_width.dat"
+    path.write_text(STOP_RECORD)
+    assert model.stop_widths(path, (10, 100)) == pytest.approx({10.0: 4.25, 100.0: 6.5})
+
+
+# the widths follow their returns, not the order of the record
+def test_stop_widths_in_either_order(tmp_path):
+    lines = STOP_RECORD.splitlines()
+    path = tmp_path / "stop_width.dat"
+    path.write_text("\n".join(lines[3:] + lines[:3]) + "\n")
+    assert model.stop_widths(path, (10, 100)) == pytest.approx({10.0: 4.25, 100.0: 6.5})
+
+
+@pytest.mark.parametrize("record", [
+    STOP_RECORD.replace("stop 1780857.0 0\n", ""),
+    STOP_RECORD.replace("stop 1776607.0 1\nstop 1780857.0 0\n", ""),
+    STOP_RECORD.replace("stop 1780857.0 0\n", "stop 1780857.0 0\nstop 1781000.0 1\nstop 1782000.0 0\n"),
+    STOP_RECORD.replace("stop 1776607.0 1\nstop 1780857.0 0\n", "stop 1780857.0 0\nstop 1776607.0 1\n"),
+    STOP_RECORD.replace("1980809.0 1", "1980809.0 x"),
+    STOP_RECORD.replace("1.000000e-04", "0.1mA"),
+    STOP_RECORD.replace("1.000000e-04", "1.000000e-05"),
+    "stop 1776607.0 1\n" + STOP_RECORD,
+    STOP_RECORD.split("return 1.000000e-04")[0],
+])
+def test_broken_stop_record_fails(tmp_path, record):
+    path = tmp_path / "stop_width.dat"
+    path.write_text(record)
+    with pytest.raises(MeasureError):
+        model.stop_widths(path, (10, 100))
+
+
+def test_missing_stop_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.stop_widths(tmp_path / "stop_width.dat", (10, 100))
