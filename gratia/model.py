@@ -31,6 +31,10 @@ DAC_VALUES = ("zero_ua", "half_ua", "full_ua", "bank_low_ua", "bank_high_ua", "b
 BANK_STEP_UA = 1.5
 STOP_PEAKS_UA = (10, 100, 206)
 
+# The Icarus run of STOP's width takes about a minute, and the widths are
+# compared with the channel's walk bench at tt, so it runs at tt only.
+STOP_WIDTH_CORNER = "tt"
+
 
 # ----------------------------------------------------------------------------
 #  Block runs
@@ -288,8 +292,9 @@ def compare(folder, header, netlist, corner, vdd):
     }
     figures.update(errors)
     figures.update(bank_figures(folder / "dac.log"))
-    for peak, width in model_stop_widths(folder).items():
-        figures[f"stop_width_{peak:g}ua_ns"] = width
+    if corner == STOP_WIDTH_CORNER:
+        for peak, width in model_stop_widths(folder).items():
+            figures[f"stop_width_{peak:g}ua_ns"] = width
     return figures
 
 
