@@ -81,10 +81,18 @@ cal_ctrl through kit buffers (sky130_fd_sc_hd__buf_2).
      - input
      - logic
      - asynchronous; high wakes and calibrates the channel, low powers it down
+   * - RST_N
+     - input
+     - logic
+     - asynchronous reset of the logic, low at power-on; the only input that clears the stored trip code
    * - CAL_SKIP
      - input
      - logic
      - high loads the nominal code 36 without a search
+   * - REUSE
+     - input
+     - logic
+     - high loads the stored trip code plus 10 without a search; with no code stored, or after a CAL_FAIL, the wake searches; CAL_SKIP takes precedence
    * - THR[1:0]
      - input
      - logic
