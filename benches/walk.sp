@@ -41,16 +41,16 @@ vsenseb retb  det   0
 cdet    det   0     1p
 rdet    det   in    100
 
-* pulse threshold, 5 uA to 9 uA in 0.5 uA steps
+* pulse threshold, 5 uA to 7 uA in 0.25 uA steps
 ithr0   0  reta  pulse(0 5u 1500n {edge} {edge} {flat} 1u 1)
-ithr1   0  reta  pulse(0 5.5u 1600n {edge} {edge} {flat} 1u 1)
-ithr2   0  reta  pulse(0 6u 1700n {edge} {edge} {flat} 1u 1)
-ithr3   0  reta  pulse(0 6.5u 1800n {edge} {edge} {flat} 1u 1)
-ithr4   0  reta  pulse(0 7u 1900n {edge} {edge} {flat} 1u 1)
-ithr5   0  reta  pulse(0 7.5u 2000n {edge} {edge} {flat} 1u 1)
-ithr6   0  reta  pulse(0 8u 2100n {edge} {edge} {flat} 1u 1)
-ithr7   0  reta  pulse(0 8.5u 2200n {edge} {edge} {flat} 1u 1)
-ithr8   0  reta  pulse(0 9u 2300n {edge} {edge} {flat} 1u 1)
+ithr1   0  reta  pulse(0 5.25u 1600n {edge} {edge} {flat} 1u 1)
+ithr2   0  reta  pulse(0 5.5u 1700n {edge} {edge} {flat} 1u 1)
+ithr3   0  reta  pulse(0 5.75u 1800n {edge} {edge} {flat} 1u 1)
+ithr4   0  reta  pulse(0 6u 1900n {edge} {edge} {flat} 1u 1)
+ithr5   0  reta  pulse(0 6.25u 2000n {edge} {edge} {flat} 1u 1)
+ithr6   0  reta  pulse(0 6.5u 2100n {edge} {edge} {flat} 1u 1)
+ithr7   0  reta  pulse(0 6.75u 2200n {edge} {edge} {flat} 1u 1)
+ithr8   0  reta  pulse(0 7u 2300n {edge} {edge} {flat} 1u 1)
 
 * double pulse, two 10 uA returns 4 ns to 12 ns apart
 ipair0a 0  reta  pulse(0 10u 2400n {edge} {edge} {flat} 1u 1)
@@ -68,7 +68,9 @@ ipair5b 0  retb  pulse(0 10u 3160n {edge} {edge} {flat} 1u 1)
 ipair6a 0  reta  pulse(0 10u 3300n {edge} {edge} {flat} 1u 1)
 ipair6b 0  retb  pulse(0 10u 3312n {edge} {edge} {flat} 1u 1)
 
-* walk, 6.85 uA to 2 mA in 16 steps of 200^(1/14), wider gaps above 100 uA
+* walk, 6.85 uA to 2 mA in 16 steps of 200^(1/14), wider gaps above 100 uA;
+* in peak order the returns fall to set B and set A in turn, so set A holds
+* both ends of the correction range, 10 uA and 206.48 uA
 iwalk0  0  reta  pulse(0 6.85u 3450n {edge} {edge} {flat} 1u 1)
 iwalk1  0  reta  pulse(0 10u 3600n {edge} {edge} {flat} 1u 1)
 iwalk2  0  reta  pulse(0 14.6u 3750n {edge} {edge} {flat} 1u 1)
@@ -87,6 +89,51 @@ iwalk14 0  reta  pulse(0 1369.84u 6450n {edge} {edge} {flat} 1u 1)
 iwalk15 0  reta  pulse(0 2000u 6750n {edge} {edge} {flat} 1u 1)
 
 * ----------------------------------------------------------------------------
+*  Time step
+* ----------------------------------------------------------------------------
+* The time points within a walk return set its delay and width. Each grid
+* pulse, on a node that no block sees, puts a breakpoint every walk_step from
+* 0.5 ns before its return to 12.7 ns after it, and the maximum step is
+* 10 walk_step elsewhere (design note 6.6).
+.param walk_step=100p
+.csparam tmax = {10 * walk_step}
+.csparam grid_step = {walk_step}
+.param grid_periods = {ceil(13.2n / (4 * walk_step) - 1e-6)}
+
+vgrid0  grid0  0  pulse(0 1 3449.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid1  grid1  0  pulse(0 1 3599.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid2  grid2  0  pulse(0 1 3749.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid3  grid3  0  pulse(0 1 3899.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid4  grid4  0  pulse(0 1 4049.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid5  grid5  0  pulse(0 1 4199.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid6  grid6  0  pulse(0 1 4349.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid7  grid7  0  pulse(0 1 4499.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid8  grid8  0  pulse(0 1 4649.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid9  grid9  0  pulse(0 1 4949.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid10 grid10 0  pulse(0 1 5249.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid11 grid11 0  pulse(0 1 5549.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid12 grid12 0  pulse(0 1 5849.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid13 grid13 0  pulse(0 1 6149.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid14 grid14 0  pulse(0 1 6449.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+vgrid15 grid15 0  pulse(0 1 6749.5n {walk_step} {walk_step} {walk_step} {4 * walk_step} {grid_periods})
+rgrid0  grid0  0  1k
+rgrid1  grid1  0  1k
+rgrid2  grid2  0  1k
+rgrid3  grid3  0  1k
+rgrid4  grid4  0  1k
+rgrid5  grid5  0  1k
+rgrid6  grid6  0  1k
+rgrid7  grid7  0  1k
+rgrid8  grid8  0  1k
+rgrid9  grid9  0  1k
+rgrid10 grid10 0  1k
+rgrid11 grid11 0  1k
+rgrid12 grid12 0  1k
+rgrid13 grid13 0  1k
+rgrid14 grid14 0  1k
+rgrid15 grid15 0  1k
+
+* ----------------------------------------------------------------------------
 *  Channel and logic
 * ----------------------------------------------------------------------------
 xch    vdd 0 in inr ibias pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1 armed cmp stop
@@ -99,7 +146,7 @@ cstop  stop  0     5f
 set wr_singlescale
 set wr_vecnames
 save vdd armed cal_fail cmp stop in xch.vp xch.vn vsensea#branch vsenseb#branch
-tran 0.5n 7050n 0 1n
+tran 0.5n 7050n 0 $&tmax
 let vsupply = v(vdd)
 let ifirst = i(vsensea)
 let isecond = i(vsenseb)
@@ -109,6 +156,8 @@ let t_threshold_ns = 1500
 let t_pair_ns = 2400
 let t_walk_ns = 3450
 let t_end_ns = 7050
-print t_threshold_ns t_pair_ns t_walk_ns t_end_ns
+let t_fine_ns = 12.7
+let walk_step_ps = grid_step * 1e12
+print t_threshold_ns t_pair_ns t_walk_ns t_end_ns t_fine_ns walk_step_ps
 .endc
 .end

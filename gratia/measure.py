@@ -236,6 +236,62 @@ def rising_extent(values, measures):
     return float(highest)
 
 
+def width_correction(peaks, widths, delays, low, high):
+    """Delay against STOP's width from the returns of peak low to high, in width order.
+
+    A return must stand at each end of the span, and the width must rise with
+    the peak over it, else the width does not tell the returns apart.
+    """
+    if not len(peaks) == len(widths) == len(delays):
+        raise MeasureError("peaks, widths and delays of unequal length")
+    peaks, widths, delays = (np.asarray(values, dtype=float) for values in (peaks, widths, delays))
+    inside = (peaks >= low * 0.999) & (peaks <= high * 1.001)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two returns from {low:.4g} to {high:.4g}")
+    order = np.argsort(peaks[inside])
+    span, width, delay = peaks[inside][order], widths[inside][order], delays[inside][order]
+    if span[0] > low * 1.001 or span[-1] < high * 0.999:
+        raise MeasureError(f"the returns span {span[0]:.4g} to {span[-1]:.4g}, not {low:.4g} to {high:.4g}")
+    falling = np.nonzero(np.diff(width) <= 0)[0]
+    if len(falling):
+        index = falling[0]
+        raise MeasureError(f"the width does not rise from {span[index]:.4g} ({width[index]:.4g}) to "
+                           f"{span[index + 1]:.4g} ({width[index + 1]:.4g})")
+    return width, delay
+
+
+def corrected_delays(table_widths, table_delays, widths, extend=False):
+    """Delay that a width correction gives at each width, linear between its points.
+
+    A width outside the table fails, unless extend carries its end segments on.
+    """
+    table_widths = np.asarray(table_widths, dtype=float)
+    table_delays = np.asarray(table_delays, dtype=float)
+    widths = np.asarray(widths, dtype=float)
+    if len(table_widths) < 2 or len(table_widths) != len(table_delays):
+        raise MeasureError("a width correction needs at least two points of width and delay")
+    if np.any(np.diff(table_widths) <= 0):
+        raise MeasureError("the widths of the correction do not rise")
+    below, above = widths < table_widths[0], widths > table_widths[-1]
+    if not extend and np.any(below | above):
+        outside = widths[below | above][0]
+        raise MeasureError(f"the width {outside:.4g} lies outside the correction's "
+                           f"{table_widths[0]:.4g} to {table_widths[-1]:.4g}")
+    result = np.interp(widths, table_widths, table_delays)
+    first = np.diff(table_delays[:2])[0] / np.diff(table_widths[:2])[0]
+    last = np.diff(table_delays[-2:])[0] / np.diff(table_widths[-2:])[0]
+    result = np.where(below, table_delays[0] + first * (widths - table_widths[0]), result)
+    return np.where(above, table_delays[-1] + last * (widths - table_widths[-1]), result)
+
+
+def residual_walk(table_widths, table_delays, widths, delays, extend=False):
+    """Peak-to-peak of each delay less the corrected delay at its width."""
+    if len(widths) < 2 or len(widths) != len(delays):
+        raise MeasureError("a residual walk needs at least two returns, each with its width and delay")
+    errors = np.asarray(delays, dtype=float) - corrected_delays(table_widths, table_delays, widths, extend)
+    return float(np.max(errors) - np.min(errors))
+
+
 def search_samples(time, clock, power_down, vdd, wake_cycles=6, bits=6):
     """Time PD falls and the falling clock edges at which the search samples CMP.
 

@@ -27,6 +27,8 @@ SEGMENT_RANGE_UA = (2.0, 6.0)
 WALK_COLUMNS = ("vsupply", "ifirst", "isecond", "armed", "cal_fail", "cmp", "stop", "in", "vdiff")
 RETURN_LEVEL = 1e-6
 WALK_RANGE = (10e-6, 2e-3)
+# STOP's width rises with the peak up to M1's cut-off at about 260 uA
+CORRECTION_RANGE = (10e-6, 206.48e-6)
 RECOVERY = {"vdiff": 1e-3, "in": 1e-3}
 
 
@@ -203,7 +205,7 @@ def overload(folder):
 
 def walk(folder):
     table = read_table(folder / "walk.dat", ["time", *WALK_COLUMNS])
-    names = ["t_threshold_ns", "t_pair_ns", "t_walk_ns", "t_end_ns"]
+    names = ["t_threshold_ns", "t_pair_ns", "t_walk_ns", "t_end_ns", "t_fine_ns"]
     times = {name: value * 1e-9 for name, value in read_values(folder / "run.log", names).items()}
     time, vdd = table["time"], float(np.median(table["vsupply"]))
     returns = measure.pulse_starts(time, table["ifirst"], RETURN_LEVEL)
@@ -268,7 +270,10 @@ def walk(folder):
         if count > 0:
             rise, width = measure.pulse_response(time, table["stop"], vdd / 2, start, windows[start])
             delay = rise - start
-        rows.append({"set": "AB"[index % 2], "peak": peak, "delay": delay, "width": width, "edges": count})
+            if delay + width > times["t_fine_ns"]:
+                raise MeasureError(f"STOP falls {(delay + width) * 1e9:.2f} ns after the return at "
+                                   f"{start * 1e9:.1f} ns, past the fine time steps")
+        rows.append({"set": "BA"[index % 2], "peak": peak, "delay": delay, "width": width, "edges": count})
     write_walk_table(folder / "walk_table.txt", rows)
     firing = [row for row in rows if row["edges"] > 0]
     if len(firing) < 2:
@@ -279,10 +284,12 @@ def walk(folder):
         raise MeasureError("the walk needs firing returns at both 10 uA and 2 mA")
     delays = [row["delay"] for row in ranged]
     rising_to = measure.rising_extent([row["peak"] for row in firing], [row["width"] for row in firing])
+    corrected = correction_residual(rows)
     return {
         "pulse_threshold_ua": threshold * 1e6,
         "double_pulse_ns": double * 1e9,
         "raw_walk_ns": (max(delays) - min(delays)) * 1e9,
+        "residual_walk_ns": corrected * 1e9,
         "delay_10ua_ns": ranged[0]["delay"] * 1e9,
         "delay_2ma_ns": ranged[-1]["delay"] * 1e9,
         "width_10ua_ns": ranged[0]["width"] * 1e9,
@@ -294,6 +301,27 @@ def walk(folder):
         "recovery_vdiff_mv": residual["vdiff"] * 1e3,
         "recovery_in_mv": residual["in"] * 1e3,
     }
+
+
+def correction_rows(rows, group):
+    """Walk returns of one set within the correction range, each with exactly one STOP edge."""
+    low, high = CORRECTION_RANGE
+    chosen = [row for row in rows if row["set"] == group and low * 0.999 <= row["peak"] <= high * 1.001]
+    for row in chosen:
+        if row["edges"] != 1:
+            raise MeasureError(f"the {row['peak'] * 1e6:.2f} uA return of set {group} gives {row['edges']} "
+                               f"STOP edges, not one")
+    return chosen
+
+
+def correction_residual(rows):
+    """Residual walk of set B once corrected from STOP's width by set A of the same run."""
+    table = correction_rows(rows, "A")
+    widths, delays = measure.width_correction([row["peak"] for row in table], [row["width"] for row in table],
+                                              [row["delay"] for row in table], *CORRECTION_RANGE)
+    checked = correction_rows(rows, "B")
+    return measure.residual_walk(widths, delays, [row["width"] for row in checked],
+                                 [row["delay"] for row in checked])
 
 
 def write_walk_table(path, rows):

@@ -336,3 +336,60 @@ def test_rising_extent_of_a_monotonic_measure():
 def test_rising_extent_of_a_single_point_fails():
     with pytest.raises(MeasureError):
         measure.rising_extent([10], [4.3])
+
+
+def test_width_correction_in_peak_order():
+    widths, delays = measure.width_correction([40, 10, 20, 5], [6.0, 4.0, 5.0, 3.0], [1.5, 2.5, 2.0, 3.5], 10, 40)
+    assert list(widths) == [4.0, 5.0, 6.0]
+    assert list(delays) == [2.5, 2.0, 1.5]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_width_correction_with_a_width_that_falls_fails(order):
+    peaks, widths = np.array([10, 20, 40, 80]), np.array([4.0, 5.0, 4.8, 6.0])
+    with pytest.raises(MeasureError):
+        measure.width_correction(peaks[::order], widths[::order], np.ones(4)[::order], 10, 80)
+
+
+@pytest.mark.parametrize("peaks", [[10, 20, 30], [20, 30, 40], [10, 20]])
+def test_width_correction_short_of_its_span_fails(peaks):
+    with pytest.raises(MeasureError):
+        measure.width_correction(peaks, [4.0, 5.0, 6.0][:len(peaks)], [3.0, 2.0, 1.0][:len(peaks)], 10, 40)
+
+
+def test_width_correction_with_a_missing_delay_fails():
+    with pytest.raises(MeasureError):
+        measure.width_correction([10, 20, 40], [4.0, 5.0, 6.0], [2.5, 2.0], 10, 40)
+
+
+def test_residual_walk_of_known_errors():
+    # errors of +0.1 and -0.15 ns against the table, 0.25 ns apart
+    residual = measure.residual_walk([4.0, 5.0, 6.0], [2.5, 2.0, 1.5], [4.5, 5.5], [2.35, 1.6])
+    assert residual == pytest.approx(0.25)
+
+
+def test_residual_walk_with_the_table_reversed_differs():
+    # delays that fall with the width, read against a table that rises, leave the whole walk
+    assert measure.residual_walk([4.0, 6.0], [1.5, 2.5], [4.5, 5.5], [2.25, 1.75]) == pytest.approx(1.0)
+    assert measure.residual_walk([4.0, 6.0], [2.5, 1.5], [4.5, 5.5], [2.25, 1.75]) == pytest.approx(0.0)
+
+
+def test_residual_walk_outside_the_table_fails():
+    with pytest.raises(MeasureError):
+        measure.residual_walk([4.0, 5.0, 6.0], [2.5, 2.0, 1.5], [3.9, 5.5], [2.5, 1.75])
+
+
+def test_corrected_delays_extended_by_the_end_segments():
+    delays = measure.corrected_delays([4.0, 5.0, 6.0], [2.5, 2.0, 1.8], [3.0, 7.0], extend=True)
+    assert list(delays) == pytest.approx([3.0, 1.6])
+
+
+@pytest.mark.parametrize("widths, delays", [([4.0], [2.5]), ([4.0, 4.0], [2.5, 2.0]), ([5.0, 4.0], [2.0, 2.5])])
+def test_corrected_delays_from_a_bad_table_fails(widths, delays):
+    with pytest.raises(MeasureError):
+        measure.corrected_delays(widths, delays, [4.5])
+
+
+def test_residual_walk_of_a_single_return_fails():
+    with pytest.raises(MeasureError):
+        measure.residual_walk([4.0, 5.0], [2.5, 2.0], [4.5], [2.25])

@@ -404,9 +404,10 @@ def test_channel_that_never_arms_has_no_wake_time(tmp_path):
 #  Walk
 # ----------------------------------------------------------------------------
 
-THRESHOLD_PEAKS = [5e-6 + 0.5e-6 * step for step in range(9)]
+THRESHOLD_PEAKS = [5e-6 + 0.25e-6 * step for step in range(9)]
 PAIR_SPACINGS = [4e-9, 5e-9, 6e-9, 7e-9, 8e-9, 10e-9, 12e-9]
 WALK_PEAKS = [10e-6 * 200 ** ((step - 1) / 14) for step in range(16)]
+WALK_TIMES = {"t_threshold_ns": 1500, "t_pair_ns": 2400, "t_walk_ns": 3450, "t_end_ns": 7050, "t_fine_ns": 12.7}
 
 
 def walk_schedule():
@@ -424,8 +425,13 @@ def walk_schedule():
     return first, second
 
 
-def walk_columns(fires_from=6.5e-6, resolves_from=7e-9, fold_after=None, armed_at=1.3e-6, vdd=1.8):
-    """Returns into a channel whose STOP delay falls and width rises with the log of the peak."""
+def walk_columns(fires_from=6.5e-6, resolves_from=7e-9, fold_after=None, armed_at=1.3e-6, vdd=1.8,
+                 delay_shift=None, width_shift=None):
+    """Returns into a channel whose STOP delay falls and width rises with the log of the peak.
+
+    The shifts move the delay or width of the walk returns of the given
+    indices into WALK_PEAKS.
+    """
     time = np.linspace(0, 7050e-9, 70501)
     first, second = walk_schedule()
     columns = {"time": time, "vsupply": np.full_like(time, vdd)}
@@ -435,24 +441,36 @@ def walk_columns(fires_from=6.5e-6, resolves_from=7e-9, fold_after=None, armed_a
     columns["cal_fail"] = np.zeros_like(time)
     columns["in"] = np.full_like(time, 0.6)
     columns["vdiff"] = np.full_like(time, -0.03)
+    walk_starts = [start for start, _ in first[-len(WALK_PEAKS):]]
+    shifts = [dict(enumerate([0.0] * len(WALK_PEAKS))), dict(enumerate([0.0] * len(WALK_PEAKS)))]
+    for shift, given in zip(shifts, (delay_shift, width_shift)):
+        shift.update(given or {})
     stop = np.zeros_like(time)
     spacings = dict(zip([start for start, _ in first[len(THRESHOLD_PEAKS):]], PAIR_SPACINGS))
     for start, peak in first:
         if peak < fires_from - 1e-9:
             continue
         delay, width = walk_response(peak, fold_after)
-        stop[(time >= start + delay) & (time < start + delay + width)] = vdd
+        if start in walk_starts:
+            index = walk_starts.index(start)
+            delay, width = delay + shifts[0][index], width + shifts[1][index]
+        stop = np.maximum(stop, stop_pulse(time, start + delay, width, vdd))
         spacing = spacings.get(start)
         if spacing is not None and spacing >= resolves_from:
-            stop[(time >= start + spacing + delay) & (time < start + spacing + delay + width)] = vdd
+            stop = np.maximum(stop, stop_pulse(time, start + spacing + delay, width, vdd))
     columns["stop"] = stop
     columns["cmp"] = stop.copy()
     return columns
 
 
+def stop_pulse(time, rise, width, vdd, edge=0.4e-9):
+    """STOP high for width from rise, with linear edges centred on both crossings of vdd / 2."""
+    return vdd * np.clip(np.minimum((time - rise) / edge, (rise + width - time) / edge) + 0.5, 0, 1)
+
+
 def walk_response(peak, fold_after=None):
     decade = np.log10(peak / 10e-6)
-    width = 3e-9 + 4e-9 * decade
+    width = 3e-9 + 2e-9 * decade
     if fold_after is not None and peak > fold_after:
         width -= 2e-9
     return 4.5e-9 - 1e-9 * decade, width
@@ -460,7 +478,7 @@ def walk_response(peak, fold_after=None):
 
 def write_walk(path, **options):
     write_table(path / "walk.dat", walk_columns(**options))
-    write_log(path / "run.log", {"t_threshold_ns": 1500, "t_pair_ns": 2400, "t_walk_ns": 3450, "t_end_ns": 7050})
+    write_log(path / "run.log", WALK_TIMES)
 
 
 def test_walk_figures(tmp_path):
@@ -470,13 +488,14 @@ def test_walk_figures(tmp_path):
     assert figures["double_pulse_ns"] == pytest.approx(7, abs=0.01)
     assert figures["raw_walk_ns"] == pytest.approx(1e9 * np.log10(200) * 1e-9, abs=0.01)
     assert figures["delay_10ua_ns"] == pytest.approx(4.5, abs=0.06)
-    assert figures["width_2ma_ns"] == pytest.approx(3 + 4 * np.log10(200), abs=0.11)
+    assert figures["width_2ma_ns"] == pytest.approx(3 + 2 * np.log10(200), abs=0.11)
     assert figures["width_rising"] == 1
     assert figures["width_rising_to_ua"] == pytest.approx(2000, rel=1e-3)
     assert figures["least_walk_peak_ua"] == pytest.approx(6.85, abs=0.01)
+    assert figures["residual_walk_ns"] == pytest.approx(0, abs=1e-3)
     table = (tmp_path / "walk_table.txt").read_text().splitlines()
     assert len(table) == 17
-    assert table[1].split()[0] == "A" and table[2].split()[0] == "B"
+    assert table[1].split()[0] == "B" and table[2].split()[0] == "A"
 
 
 def test_walk_width_that_folds_back(tmp_path):
@@ -487,9 +506,9 @@ def test_walk_width_that_folds_back(tmp_path):
 
 
 def test_walk_below_the_pulse_threshold_is_listed_without_delay(tmp_path):
-    write_walk(tmp_path, fires_from=8e-6)
+    write_walk(tmp_path, fires_from=7e-6)
     figures = post.walk(tmp_path)
-    assert figures["pulse_threshold_ua"] == pytest.approx(8)
+    assert figures["pulse_threshold_ua"] == pytest.approx(7)
     assert figures["least_walk_peak_ua"] == pytest.approx(10, rel=1e-3)
     assert (tmp_path / "walk_table.txt").read_text().splitlines()[1].split()[2] == "-"
 
@@ -511,19 +530,65 @@ def test_walk_with_a_return_before_recovery_fails(tmp_path):
     time = columns["time"]
     columns["vdiff"] = columns["vdiff"] + np.where((time > 4900e-9) & (time < 4960e-9), 5e-3, 0.0)
     write_table(tmp_path / "walk.dat", columns)
-    write_log(tmp_path / "run.log", {"t_threshold_ns": 1500, "t_pair_ns": 2400, "t_walk_ns": 3450, "t_end_ns": 7050})
+    write_log(tmp_path / "run.log", WALK_TIMES)
     with pytest.raises(MeasureError):
         post.walk(tmp_path)
 
 
 def test_walk_without_its_times_fails(tmp_path):
     write_table(tmp_path / "walk.dat", walk_columns())
-    write_log(tmp_path / "run.log", {"t_threshold_ns": 1500, "t_pair_ns": 2400, "t_end_ns": 7050})
+    write_log(tmp_path / "run.log", {"t_threshold_ns": 1500, "t_pair_ns": 2400, "t_end_ns": 7050, "t_fine_ns": 12.7})
     with pytest.raises(MeasureError):
         post.walk(tmp_path)
 
 
 def test_walk_without_its_table_fails(tmp_path):
-    write_log(tmp_path / "run.log", {"t_threshold_ns": 1500, "t_pair_ns": 2400, "t_walk_ns": 3450, "t_end_ns": 7050})
+    write_log(tmp_path / "run.log", WALK_TIMES)
     with pytest.raises(MeasureError):
+        post.walk(tmp_path)
+
+
+# Walk indices 4 and 6 (31.12 and 66.34 uA) are corrected returns of set B,
+# and index 5 (45.44 uA) is the point of set A between them.
+
+def test_walk_residual_of_corrected_returns_moved_either_way(tmp_path):
+    write_walk(tmp_path, delay_shift={4: 40e-12, 6: -30e-12})
+    assert post.walk(tmp_path)["residual_walk_ns"] == pytest.approx(0.070, abs=1e-3)
+
+
+def test_walk_residual_of_a_moved_correction_point(tmp_path):
+    write_walk(tmp_path, delay_shift={5: 40e-12})
+    assert post.walk(tmp_path)["residual_walk_ns"] == pytest.approx(0.020, abs=1e-3)
+
+
+def test_walk_residual_leaves_out_returns_past_the_range(tmp_path):
+    write_walk(tmp_path, delay_shift={0: 0.3e-9, 10: -0.3e-9, 11: 0.3e-9})
+    assert post.walk(tmp_path)["residual_walk_ns"] == pytest.approx(0, abs=1e-3)
+
+
+def test_walk_with_a_width_that_falls_within_the_range_fails(tmp_path):
+    write_walk(tmp_path, width_shift={7: -1.5e-9})
+    with pytest.raises(MeasureError, match="width does not rise"):
+        post.walk(tmp_path)
+
+
+def test_walk_with_a_corrected_return_outside_the_correction_fails(tmp_path):
+    write_walk(tmp_path, width_shift={2: -1e-9})
+    with pytest.raises(MeasureError, match="outside"):
+        post.walk(tmp_path)
+
+
+def test_walk_with_a_second_stop_edge_in_the_range_fails(tmp_path):
+    columns = walk_columns()
+    time, start = columns["time"], walk_schedule()[0][-len(WALK_PEAKS) + 5][0]
+    columns["stop"] = np.maximum(columns["stop"], stop_pulse(time, start + 20e-9, 2e-9, 1.8))
+    write_table(tmp_path / "walk.dat", columns)
+    write_log(tmp_path / "run.log", WALK_TIMES)
+    with pytest.raises(MeasureError, match="2 STOP edges"):
+        post.walk(tmp_path)
+
+
+def test_walk_with_stop_falling_past_the_fine_steps_fails(tmp_path):
+    write_walk(tmp_path, width_shift={15: 5e-9})
+    with pytest.raises(MeasureError, match="past the fine time steps"):
         post.walk(tmp_path)
