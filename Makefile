@@ -8,7 +8,8 @@ RTL        := rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
 CORE_GDS   := $(BUILD)/gds/afe_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout picture test flow signoff check crossings mismatch calibration channel plots clean
+.PHONY: all cosim layout picture test flow signoff check crossings mismatch calibration walk-step walk-table \
+        channel plots clean
 
 all: cosim layout
 
@@ -45,6 +46,9 @@ CROSSINGS := ff_hot_low ss_cold_high ss_rc_low ff_rc_high
 BENCHES   := ac noise step startup tia_op offset channel channel_fail channel_skip \
              threshold threshold_high power overload walk
 JOBS      ?= $(shell nproc)
+WALK_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+WALK_STEP    := 100p
+WALK_HALF    := 50p
 
 # each bench once at each crossing, no mismatch; every row it feeds is judged
 crossings: cosim layout
@@ -80,6 +84,25 @@ calibration: layout
 	rm -rf $(BUILD)/calibration
 	signoff sim sweeps/calibration.toml spread --corner ss_hot --out $(BUILD)/calibration \
 	    | tee $(BUILD)/calibration.log
+
+# the walk bench at its time step and at half of it, tt, every return compared
+walk-step: cosim layout
+	rm -rf $(BUILD)/walk_step
+	-signoff sim signoff/gratia.toml walk --corner tt --samples 0 --at walk_step=$(WALK_STEP),$(WALK_HALF) \
+	    -j $(JOBS) --out $(BUILD)/walk_step > $(BUILD)/walk_step.log 2>&1
+	grep -E '^(walk|row)' $(BUILD)/walk_step.log || true
+	python3 -m gratia.walk step $(BUILD)/walk_step/spec/walk/tt_walk_step_$(WALK_STEP) \
+	    $(BUILD)/walk_step/spec/walk/tt_walk_step_$(WALK_HALF) > $(BUILD)/walk_step/summary.txt; \
+	    status=$$?; cat $(BUILD)/walk_step/summary.txt; exit $$status
+
+# the walk bench at every corner, the correction table from tt and its plot
+walk-table: cosim layout
+	rm -rf $(BUILD)/walk_table
+	-signoff sim signoff/gratia.toml walk --corner $(WALK_CORNERS) --samples 0 -j $(JOBS) \
+	    --out $(BUILD)/walk_table > $(BUILD)/walk_table.log 2>&1
+	grep -E '^(walk|row)' $(BUILD)/walk_table.log || true
+	python3 -m gratia.walk table $(BUILD)/walk_table/spec/walk --out doc/walk_correction.txt \
+	    --plot doc/walk.png --run "make walk-table on commit $$(git rev-parse --short HEAD)"
 
 # ----------------------------------------------------------------------------
 #  Datasheet plots

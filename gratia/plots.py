@@ -264,6 +264,34 @@ def draw_histogram(spec_folders, out, run):
     save(figure, out, title, run)
 
 
+def draw_walk(runs, correction_range, out, run):
+    """Delay and STOP width of the walk returns against the peak, one line a corner."""
+    title = "STOP delay and width against the return's peak"
+    low, high = (value * 1e6 for value in correction_range)
+
+    figure, (delay, width) = new_figure(2)
+    for corner, rows in runs.items():
+        firing = sorted((row for row in rows if row["edges"] > 0), key=lambda row: row["peak"])
+        if len(firing) < 2:
+            raise MeasureError(f"corner {corner}: fewer than two walk returns fire")
+        peaks = [row["peak"] * 1e6 for row in firing]
+        line, = delay.semilogx(peaks, [row["delay"] * 1e9 for row in firing], marker=".", markersize=4,
+                               linewidth=1, label=corner)
+        width.semilogx(peaks, [row["width"] * 1e9 for row in firing], marker=".", markersize=4, linewidth=1,
+                       color=line.get_color())
+    for axis in (delay, width):
+        axis.axvspan(low, high, color="tab:green", alpha=0.08)
+        axis.grid(True, which="both", linewidth=0.3)
+    width.annotate(f"correction range {low:g} to {high:g} uA", (low, width.get_ylim()[1]), xytext=(3, -10),
+                   textcoords="offset points", fontsize=7, color="tab:green")
+    delay.set_ylabel("Delay (ns)")
+    width.set_ylabel("STOP width (ns)")
+    width.set_xlabel("Peak (uA)")
+    delay.set_title(title, fontsize=10)
+    delay.legend(fontsize=7, loc="upper right", ncol=5)
+    save(figure, out, title, run)
+
+
 # ----------------------------------------------------------------------------
 #  Command line
 # ----------------------------------------------------------------------------
