@@ -46,9 +46,10 @@ CROSSINGS := ff_hot_low ss_cold_high ss_rc_low ff_rc_high
 BENCHES   := ac noise step startup tia_op offset channel channel_fail channel_skip \
              threshold threshold_high power overload walk
 JOBS      ?= $(shell nproc)
-WALK_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-WALK_STEP    := 100p
-WALK_HALF    := 50p
+WALK_CORNERS      := tt,ss_cold,ss_hot,ff_cold,ff_hot
+WALK_STEP_CORNERS := tt,ss_hot
+WALK_STEP         := 100p
+WALK_HALF         := 50p
 
 # each bench once at each crossing, no mismatch; every row it feeds is judged
 crossings: cosim layout
@@ -95,15 +96,18 @@ calibration: layout
 	signoff sim sweeps/calibration.toml spread --corner ss_hot --out $(BUILD)/calibration \
 	    | tee $(BUILD)/calibration.log
 
-# the walk bench at its time step and at half of it, tt, every return compared
+# the walk bench at its time step and at half of it, every walk return compared
 walk-step: cosim layout
 	rm -rf $(BUILD)/walk_step
-	-signoff sim signoff/gratia.toml walk --corner tt --samples 0 --at walk_step=$(WALK_STEP),$(WALK_HALF) \
-	    -j $(JOBS) --out $(BUILD)/walk_step > $(BUILD)/walk_step.log 2>&1
+	-signoff sim signoff/gratia.toml walk --corner $(WALK_STEP_CORNERS) --samples 0 \
+	    --at walk_step=$(WALK_STEP),$(WALK_HALF) -j $(JOBS) --out $(BUILD)/walk_step > $(BUILD)/walk_step.log 2>&1
 	grep -E '^(walk|row)' $(BUILD)/walk_step.log || true
-	python3 -m gratia.walk step $(BUILD)/walk_step/spec/walk/tt_walk_step_$(WALK_STEP) \
-	    $(BUILD)/walk_step/spec/walk/tt_walk_step_$(WALK_HALF) > $(BUILD)/walk_step/summary.txt; \
-	    status=$$?; cat $(BUILD)/walk_step/summary.txt; exit $$status
+	status=0; for corner in $$(echo $(WALK_STEP_CORNERS) | tr , ' '); do \
+	    echo "$$corner:"; \
+	    python3 -m gratia.walk step $(BUILD)/walk_step/spec/walk/$${corner}_walk_step_$(WALK_STEP) \
+	        $(BUILD)/walk_step/spec/walk/$${corner}_walk_step_$(WALK_HALF) || status=1; \
+	done > $(BUILD)/walk_step/summary.txt 2>&1; \
+	cat $(BUILD)/walk_step/summary.txt; exit $$status
 
 # the walk bench at every corner, the correction table from tt and its plot
 walk-table: cosim layout
