@@ -146,8 +146,10 @@ plots:
 $(CORE_GDS): layout/afe_core.py
 	$(PYTHON_EXE) layout/afe_core.py
 
-doc/afe_core.png: $(CORE_GDS) layout/plot.py
-	klayout -zz -r layout/plot.py -rd gds=$(CORE_GDS) -rd png=$@
+doc/afe_core.png: $(CORE_GDS) layout/plot.py gratia/plots.py
+	klayout -zz -r layout/plot.py -rd gds=$(CORE_GDS) -rd png=$(BUILD)/afe_core_drawn.png
+	python3 -m gratia.plots layout $(BUILD)/afe_core_drawn.png --out $@ \
+	    --run "make picture of layout/afe_core.py on commit $$(git rev-parse --short HEAD)"
 
 # vlnggen names its library after the first source ending in .v, so the
 # wrapper is linked in under that extension. Verilator still parses it as

@@ -2,7 +2,8 @@
 #  plots.py    datasheet plots drawn from run folders
 # ============================================================================
 # Run as `python3 -m gratia.plots KIND FOLDER... --out PNG --run TEXT`, with
-# KIND one of transimpedance, transient or histogram. The text names the run
+# KIND one of transimpedance, transient, histogram or layout (whose FOLDER is
+# the picture that KLayout wrote). The text names the run
 # that wrote the folders and goes into the caption and the PNG metadata.
 
 import argparse
@@ -292,6 +293,27 @@ def draw_walk(runs, correction_range, out, run):
     save(figure, out, title, run)
 
 
+def draw_layout(image_path, out, run):
+    """A picture of a drawn cell from KLayout, with the caption of the run."""
+    image_path = Path(image_path)
+    if not image_path.is_file():
+        raise MeasureError(f"{image_path}: no such picture")
+    try:
+        image = plt.imread(image_path)
+    except (OSError, ValueError, SyntaxError) as error:
+        raise MeasureError(f"{image_path}: unreadable picture ({error})") from None
+    if image.ndim != 3 or min(image.shape[:2]) < 2:
+        raise MeasureError(f"{image_path}: not a colour picture")
+    title = "Layout of afe_core"
+    height, width = image.shape[:2]
+    figure = plt.figure(figsize=(3.0 + 6.0 * width / height, 7.0), dpi=DPI)
+    axis = figure.add_subplot(1, 1, 1)
+    axis.imshow(image, interpolation="lanczos")
+    axis.set_axis_off()
+    axis.set_title(title, fontsize=10)
+    save(figure, out, title, run)
+
+
 # ----------------------------------------------------------------------------
 #  Command line
 # ----------------------------------------------------------------------------
@@ -300,7 +322,7 @@ def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m gratia.plots")
     kinds = parser.add_subparsers(dest="kind", required=True)
     for kind, folder, many in (("transimpedance", "SPEC_FOLDER", False), ("transient", "RUN_FOLDER", False),
-                               ("histogram", "SPEC_FOLDER", True)):
+                               ("histogram", "SPEC_FOLDER", True), ("layout", "PNG", False)):
         command = kinds.add_parser(kind)
         command.add_argument("folders", metavar=folder, nargs="+" if many else 1)
         command.add_argument("--out", required=True, metavar="PNG")
@@ -318,6 +340,8 @@ def main(argv):
             draw_transimpedance(options.folders[0], options.out, options.run)
         elif options.kind == "transient":
             draw_transient(options.folders[0], options.out, options.run)
+        elif options.kind == "layout":
+            draw_layout(options.folders[0], options.out, options.run)
         else:
             draw_histogram(options.folders, options.out, options.run)
     except MeasureError as error:

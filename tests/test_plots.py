@@ -224,3 +224,33 @@ def test_corner_given_twice_fails(tmp_path):
     arguments = ["plots", "histogram", str(tmp_path / "first"), str(tmp_path / "second"),
                  "--out", str(tmp_path / "codes.png"), "--run", RUN]
     assert plots.main(arguments) == 1
+
+
+# ----------------------------------------------------------------------------
+#  Layout picture
+# ----------------------------------------------------------------------------
+
+def test_layout_keeps_the_picture_and_names_its_run(tmp_path):
+    from PIL import Image
+
+    drawn = tmp_path / "drawn.png"
+    picture = np.zeros((60, 20, 3))
+    picture[:30, :, 0] = 1.0
+    plots.plt.imsave(drawn, picture)
+    out = tmp_path / "layout.png"
+    assert plots.main(["plots", "layout", str(drawn), "--out", str(out), "--run", RUN]) == 0
+    with Image.open(out) as image:
+        assert image.info["Source"] == RUN
+        width, height = image.size
+    assert height > width
+
+
+def test_layout_without_its_picture_fails(tmp_path):
+    assert plots.main(["plots", "layout", str(tmp_path / "none.png"), "--out", str(tmp_path / "x.png"),
+                       "--run", RUN]) == 1
+
+
+def test_layout_of_a_garbled_picture_fails(tmp_path):
+    drawn = tmp_path / "drawn.png"
+    drawn.write_bytes(b"not a picture")
+    assert plots.main(["plots", "layout", str(drawn), "--out", str(tmp_path / "x.png"), "--run", RUN]) == 1
