@@ -6,6 +6,7 @@
 .include ../cells/afe_core.spice
 .include cal_ctrl.inc
 .param vdd=1.8
+.option klu
 
 * ----------------------------------------------------------------------------
 *  Supplies and bias
@@ -20,7 +21,7 @@ ibias  vbs   ibias 10u
 * The first burst stops on the edge that releases PD, and the second starts
 * 625 ns later, so the search starts from settled bias. The clock stops for
 * good on the edge that raises ARMED.
-vclk1  clka  0     pulse(0 {vdd} 25n 0.5n 0.5n 24.5n 50n 5)
+vclk1  clka  0     pulse(0 {vdd} 125n 0.5n 0.5n 24.5n 50n 3)
 vclk2  clks  clka  pulse(0 {vdd} 850n 0.5n 0.5n 24.5n 50n 21)
 rclk   clks  clkp  50
 xbclk  clkp  0 0 vdd vdd clk   sky130_fd_sc_hd__buf_2
@@ -34,8 +35,8 @@ xbthr  thrp  0 0 vdd vdd thr   sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 *  Detector ramp
 * ----------------------------------------------------------------------------
-* 7.5 up to 11.5 uA at 8 uA/us, 9.5 uA plus or minus 2 uA
-iin    0     dets  pwl(0 0 1875n 0 1925n 7.5u 2425n 11.5u)
+* 8 up to 11 uA at 8 uA/us, 9.5 uA plus or minus 1.5 uA
+iin    0     dets  pwl(0 0 1875n 0 1925n 8u 2300n 11u)
 vsense dets  det   0
 cdet   det   0     1p
 rdet   det   in    100
@@ -52,13 +53,16 @@ cstop  stop  0     5f
 .control
 set wr_singlescale
 set wr_vecnames
+* ngspice lowers trtol to 1 whenever XSPICE bridges are present, and its
+* own default of 7 is restored as in the threshold bench
+set xtrtol=7
 save vdd clk pd cmp armed bank0 bank1 c0 c1 c2 c3 c4 c5 vsense#branch
-tran 0.5n 2430n 0 2n
+tran 0.5n 2305n 0 2n
 let vsupply = v(vdd)
 let iin = i(vsense)
 wrdata threshold_high.dat vsupply iin clk pd cmp armed bank0 bank1 c0 c1 c2 c3 c4 c5
 let t_rise_ns = 1925
-let t_top_ns = 2425
+let t_top_ns = 2300
 print t_rise_ns t_top_ns
 .endc
 .end

@@ -110,12 +110,13 @@ def channel_skip(folder):
 
 def threshold(folder):
     table = read_table(folder / "threshold.dat", ["time", "vsupply", "iin", "clk", "pd", "cmp", *CODE_BITS])
-    names = ["t_rise_ns", "t_top_ns", "t_fall_end_ns", "t_ramp2_ns", "t_ramp2_end_ns"]
+    names = ["t_rise_ns", "t_top_ns", "t_fall_ns", "t_fall_end_ns", "t_ramp2_ns", "t_ramp2_end_ns"]
     times = {name: value * 1e-9 for name, value in read_values(folder / "run.log", names).items()}
     time, vdd = table["time"], float(np.median(table["vsupply"]))
     figures = calibrated_figures(time, table, vdd, times, THRESHOLD_UA)
     rising = figures["trip_ua"] * 1e-6
-    falling = trip_current(time, table["iin"], table["cmp"], vdd, times["t_top_ns"], times["t_fall_end_ns"], rising=False)
+    # the falling trip must lie on the slow part of the falling ramp
+    falling = trip_current(time, table["iin"], table["cmp"], vdd, times["t_fall_ns"], times["t_fall_end_ns"], rising=False)
     nominal = trip_current(time, table["iin"], table["cmp"], vdd, times["t_ramp2_ns"], times["t_ramp2_end_ns"])
     figures.update({
         "trip_fall_ua": falling * 1e6,

@@ -196,18 +196,20 @@ def test_channel_with_no_return_edge(tmp_path):
     assert "stop_latency_ns" not in figures
 
 
-THRESHOLD_TIMES = {"t_rise_ns": 1925, "t_top_ns": 2425, "t_fall_end_ns": 3300, "t_ramp2_ns": 4025, "t_ramp2_end_ns": 4625}
+THRESHOLD_TIMES = {"t_rise_ns": 1925, "t_top_ns": 2300, "t_fall_ns": 2325, "t_fall_end_ns": 2762.5,
+                   "t_ramp2_ns": 3437.5, "t_ramp2_end_ns": 4037.5}
 
 
 def threshold_columns(rise_trip, fall_trip, nominal_trip, code=36, vdd=1.8):
-    time = np.linspace(0, 4.66e-6, 46601)
-    current = np.interp(time, [0, 1.875e-6, 1.925e-6, 2.425e-6, 3.3e-6, 3.975e-6, 4.025e-6, 4.625e-6, 4.655e-6, 4.66e-6],
-                        [0, 0, 3e-6, 7e-6, 0, 0, -10e-6, 20e-6, 0, 0])
-    up = (time > 1.9e-6) & (time <= 2.425e-6)
-    down = (time > 2.425e-6) & (time < 3.6e-6)
-    nominal = (time > 4e-6) & (time < 4.655e-6)
+    time = np.linspace(0, 4.0725e-6, 40726)
+    current = np.interp(time, [0, 1.875e-6, 1.925e-6, 2.3e-6, 2.325e-6, 2.7625e-6, 2.7675e-6,
+                               3.3875e-6, 3.4375e-6, 4.0375e-6, 4.0675e-6, 4.0725e-6],
+                        [0, 0, 3.5e-6, 6.5e-6, 4.5e-6, 1e-6, 0, 0, -10e-6, 20e-6, 0, 0])
+    up = (time > 1.9e-6) & (time <= 2.3e-6)
+    down = (time > 2.3e-6) & (time < 2.9e-6)
+    nominal = (time > 3.4e-6) & (time < 4.0675e-6)
     output = np.where((up & (current > rise_trip)) | (down & (current > fall_trip)) | (nominal & (current > nominal_trip)), vdd, 0.0)
-    rises = list(np.arange(5) * 50e-9 + 25e-9) + list(np.arange(21) * 50e-9 + 850e-9)
+    rises = list(np.arange(3) * 50e-9 + 125e-9) + list(np.arange(21) * 50e-9 + 850e-9)
     columns = {"time": time, "vsupply": np.full_like(time, vdd), "iin": current, "clk": clock_wave(time, rises, vdd),
                "pd": np.where(time > 225.6e-9, 0.0, vdd), "cmp": output}
     for bit in range(6):
@@ -243,14 +245,21 @@ def test_threshold_that_never_falls_fails(tmp_path):
         post.threshold(tmp_path)
 
 
-HIGH_TIMES = {"t_rise_ns": 1925, "t_top_ns": 2425}
+def test_threshold_falling_on_the_fast_step_fails(tmp_path):
+    write_table(tmp_path / "threshold.dat", threshold_columns(5e-6, 4.8e-6, 2e-6))
+    write_log(tmp_path / "run.log", THRESHOLD_TIMES)
+    with pytest.raises(MeasureError):
+        post.threshold(tmp_path)
+
+
+HIGH_TIMES = {"t_rise_ns": 1925, "t_top_ns": 2300}
 
 
 def threshold_high_columns(trip, code=38, bank=(1, 1), vdd=1.8):
-    time = np.linspace(0, 2.43e-6, 24301)
-    current = np.interp(time, [0, 1.875e-6, 1.925e-6, 2.425e-6, 2.43e-6], [0, 0, 7.5e-6, 11.5e-6, 11.5e-6])
+    time = np.linspace(0, 2.305e-6, 23051)
+    current = np.interp(time, [0, 1.875e-6, 1.925e-6, 2.3e-6, 2.305e-6], [0, 0, 8e-6, 11e-6, 11e-6])
     ramp = time > 1.9e-6
-    rises = list(np.arange(5) * 50e-9 + 25e-9) + list(np.arange(21) * 50e-9 + 850e-9)
+    rises = list(np.arange(3) * 50e-9 + 125e-9) + list(np.arange(21) * 50e-9 + 850e-9)
     columns = {"time": time, "vsupply": np.full_like(time, vdd), "iin": current, "clk": clock_wave(time, rises, vdd),
                "pd": np.where(time > 225.6e-9, 0.0, vdd), "cmp": np.where(ramp & (current > trip), vdd, 0.0),
                "bank0": np.full_like(time, vdd * bank[0]), "bank1": np.full_like(time, vdd * bank[1])}
@@ -279,7 +288,7 @@ def test_threshold_high_with_a_bank_line_low_fails(tmp_path, bank):
         post.threshold_high(tmp_path)
 
 
-@pytest.mark.parametrize("trip", [12e-6, 7e-6])
+@pytest.mark.parametrize("trip", [11.5e-6, 7.5e-6])
 def test_threshold_high_outside_its_ramp_fails(tmp_path, trip):
     write_table(tmp_path / "threshold_high.dat", threshold_high_columns(trip))
     write_log(tmp_path / "run.log", HIGH_TIMES)
