@@ -18,6 +18,8 @@ DECISION_NOISE_BAND = (1e6, 3e9)
 THRESHOLD_UA = 5.0
 BANK_STEP_UA = 1.5
 HIGHEST_THRESHOLD_UA = THRESHOLD_UA + 3 * BANK_STEP_UA
+# THR[1:0] of each wake of the threshold_select deck, in order
+THRESHOLD_SETTINGS = ("00", "01", "10", "11")
 STARTUP_LINES = ("nsink", "pinv", "vload", "ntail", "vclamp", "icmp", "idac", "ngate", "outm", "outr")
 CODE_BITS = tuple(f"c{bit}" for bit in range(6))
 CHANNEL_COLUMNS = ("vsupply", "clk", "en", "pd", "cmp", "armed", "stop", "cal_fail", *CODE_BITS)
@@ -139,6 +141,42 @@ def threshold_high(folder):
             raise MeasureError(f"{line.upper()} is low when the ramp starts, so THR = 11 never took effect")
 
     return calibrated_figures(time, table, vdd, times, HIGHEST_THRESHOLD_UA)
+
+
+def threshold_select(folder):
+    table = read_table(folder / "threshold_select.dat",
+                       ["time", "vsupply", "iin", "clk", "pd", "cmp", "bank0", "bank1", *CODE_BITS])
+    edges = ("wake", "rise", "top")
+    names = [f"t_{edge}_{setting}_ns" for setting in THRESHOLD_SETTINGS for edge in edges]
+    times = {name: value * 1e-9 for name, value in read_values(folder / "run.log", names).items()}
+    vdd = float(np.median(table["vsupply"]))
+
+    figures = {}
+    for setting in THRESHOLD_SETTINGS:
+        start, rise, top = (times[f"t_{edge}_{setting}_ns"] for edge in edges)
+        if not start < rise < top:
+            raise MeasureError(f"the wake of setting {setting} does not run from EN rising to its ramp's top")
+        inside = (table["time"] >= start) & (table["time"] <= top)
+        wake = {name: column[inside] for name, column in table.items()}
+
+        # each bank line must follow its own THR bit, so a swapped line or
+        # a wake out of order fails here
+        for line, bit in (("bank0", setting[1]), ("bank1", setting[0])):
+            if (measure.value_at(wake["time"], wake[line], rise) > vdd / 2) != (bit == "1"):
+                level = "low" if bit == "1" else "high"
+                raise MeasureError(f"{line.upper()} is {level} when the ramp of setting {setting} starts")
+
+        target = THRESHOLD_UA + BANK_STEP_UA * int(setting, 2)
+        found = calibrated_figures(wake["time"], wake, vdd, {"t_rise_ns": rise, "t_top_ns": top}, target)
+        figures.update({
+            f"error_{setting}_ua": found["error_ua"],
+            f"error_signed_{setting}_ua": found["error_signed_ua"],
+            f"trip_{setting}_ua": found["trip_ua"],
+            f"code_{setting}": found["code"],
+            f"dark_trip_code_{setting}": found["dark_trip_code"],
+            f"first_sample_{setting}_ns": found["first_sample_ns"],
+        })
+    return figures
 
 
 def offset(folder):
@@ -397,7 +435,7 @@ class ChannelRun:
 
 BENCHES = {"ac": ac, "core": core, "noise": noise, "step": step, "startup": startup, "channel": channel,
            "channel_fail": channel_fail, "channel_skip": channel_skip, "threshold": threshold,
-           "threshold_high": threshold_high,
+           "threshold_high": threshold_high, "threshold_select": threshold_select,
            "offset": offset, "power": power, "overload": overload, "walk": walk}
 
 

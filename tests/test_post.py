@@ -303,6 +303,84 @@ def test_threshold_high_without_its_times_fails(tmp_path):
         post.threshold_high(tmp_path)
 
 
+WAKE_PERIOD = 2.25e-6
+SELECT_TIMES = {}
+for wake, setting in enumerate(("00", "01", "10", "11")):
+    SELECT_TIMES.update({f"t_wake_{setting}_ns": 100 + 2250 * wake, f"t_rise_{setting}_ns": 1925 + 2250 * wake,
+                         f"t_top_{setting}_ns": 2300 + 2250 * wake})
+
+
+def threshold_select_columns(trips, settings=("00", "01", "10", "11"), code=37, vdd=1.8):
+    """Four wakes a setting each, with the bank lines of each setting high while armed."""
+    time = np.linspace(0, 9.055e-6, 36221)
+    columns = {"time": time, "vsupply": np.full_like(time, vdd), "iin": np.zeros_like(time),
+               "cmp": np.zeros_like(time), "pd": np.full_like(time, vdd),
+               "bank0": np.zeros_like(time), "bank1": np.zeros_like(time)}
+    rises = list(np.arange(3) * 50e-9 + 125e-9)
+    for wake, (trip, setting) in enumerate(zip(trips, settings)):
+        shift = wake * WAKE_PERIOD
+        target = 5e-6 + 1.5e-6 * int(setting, 2)
+        ramp = np.interp(time, shift + np.array([1.875e-6, 1.925e-6, 2.3e-6, 2.31e-6]),
+                         [0, target - 1.5e-6, target + 1.5e-6, 0], left=0, right=0)
+        columns["iin"] += ramp
+        window = (time > shift + 1.9e-6) & (time < shift + 2.31e-6)
+        columns["cmp"][window & (ramp > trip)] = vdd
+        columns["pd"][(time > shift + 225.6e-9) & (time < shift + WAKE_PERIOD + 125.6e-9)] = 0.0
+        armed = (time > shift + 1.851e-6) & (time < shift + 2.31e-6)
+        columns["bank0"][armed] = vdd * int(setting[1])
+        columns["bank1"][armed] = vdd * int(setting[0])
+        if wake:
+            rises += list(shift + np.arange(4) * 50e-9 + 75e-9)
+        rises += list(shift + np.arange(21) * 50e-9 + 850e-9)
+    columns["clk"] = clock_wave(time, rises, vdd)
+    for bit in range(6):
+        columns[f"c{bit}"] = np.full_like(time, vdd * ((code >> bit) & 1))
+    return columns
+
+
+def test_threshold_select_errors_against_each_setting(tmp_path):
+    trips = (5.3e-6, 6.2e-6, 8.4e-6, 9.1e-6)
+    write_table(tmp_path / "threshold_select.dat", threshold_select_columns(trips))
+    write_log(tmp_path / "run.log", SELECT_TIMES)
+    figures = post.threshold_select(tmp_path)
+    for setting, trip, signed in zip(("00", "01", "10", "11"), trips, (0.3, -0.3, 0.4, -0.4)):
+        assert figures[f"trip_{setting}_ua"] == pytest.approx(trip * 1e6, abs=0.01)
+        assert figures[f"error_signed_{setting}_ua"] == pytest.approx(signed, abs=0.01)
+        assert figures[f"error_{setting}_ua"] == pytest.approx(abs(signed), abs=0.01)
+        assert figures[f"code_{setting}"] == 37
+        assert figures[f"dark_trip_code_{setting}"] == 27
+        assert figures[f"first_sample_{setting}_ns"] == pytest.approx(949.65, abs=0.1)
+
+
+@pytest.mark.parametrize("settings", [("00", "10", "01", "11"), ("00", "01", "10", "10"), ("01", "01", "10", "11")])
+def test_threshold_select_with_a_swapped_bank_line_or_setting_fails(tmp_path, settings):
+    trips = [5e-6 + 1.5e-6 * int(setting, 2) for setting in settings]
+    write_table(tmp_path / "threshold_select.dat", threshold_select_columns(trips, settings))
+    write_log(tmp_path / "run.log", SELECT_TIMES)
+    with pytest.raises(MeasureError):
+        post.threshold_select(tmp_path)
+
+
+def test_threshold_select_outside_a_ramp_fails(tmp_path):
+    write_table(tmp_path / "threshold_select.dat", threshold_select_columns((5e-6, 6.5e-6, 8e-6, 11.2e-6)))
+    write_log(tmp_path / "run.log", SELECT_TIMES)
+    with pytest.raises(MeasureError):
+        post.threshold_select(tmp_path)
+
+
+def test_threshold_select_without_a_time_or_bank_line_fails(tmp_path):
+    columns = threshold_select_columns((5e-6, 6.5e-6, 8e-6, 9.5e-6))
+    write_table(tmp_path / "threshold_select.dat", columns)
+    write_log(tmp_path / "run.log", {name: value for name, value in SELECT_TIMES.items() if name != "t_top_11_ns"})
+    with pytest.raises(MeasureError):
+        post.threshold_select(tmp_path)
+    del columns["bank1"]
+    write_table(tmp_path / "threshold_select.dat", columns)
+    write_log(tmp_path / "run.log", SELECT_TIMES)
+    with pytest.raises(MeasureError):
+        post.threshold_select(tmp_path)
+
+
 def offset_log(path, low=(0.1525, 0.1625), high=(-3.819, -3.801), unsolved=0):
     values = {"code_low": 24, "code_high": 32, "unsolved_points": unsolved}
     for side, (below, above), points in (("low", low, 5), ("high", high, 2)):
