@@ -16,7 +16,7 @@ vbs    vbs   0     {vdd}
 ibias  vbs   ibias 10u
 
 * ----------------------------------------------------------------------------
-*  Clock, enable and threshold setting
+*  Clock, reset, enable and threshold setting
 * ----------------------------------------------------------------------------
 * Four wakes 2.25 us apart, one for each setting. In each, the first burst
 * stops on the edge that releases PD and the second starts 625 ns later, so
@@ -40,6 +40,9 @@ ven    ens   0     pwl(0 0 100n 0 100.5n {vdd}
 +                      6810n {vdd} 6810.5n 0 6850n 0 6850.5n {vdd})
 ren    ens   enp   50
 xben   enp   0 0 vdd vdd en    sky130_fd_sc_hd__buf_2
+vrst   rsts  0     pwl(0 0 50n 0 50.5n {vdd})
+rrst   rsts  rstp  50
+xbrst  rstp  0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 vthr1  thr1s 0     pwl(0 0 4580n 0 4580.5n {vdd})
 rthr1  thr1s thr1p 50
 xbthr1 thr1p 0 0 vdd vdd thr1  sky130_fd_sc_hd__buf_2
@@ -64,7 +67,7 @@ rdet   det   in    100
 * ----------------------------------------------------------------------------
 xch    vdd 0 in inr ibias pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1 armed cmp stop
 +      channel
-xlog   vdd 0 clk en 0 cmp thr1 thr0 pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1
+xlog   vdd 0 clk en 0 cmp thr1 thr0 rst_n 0 pd hyst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bank0 bank1
 +      armed c0 c1 c2 c3 c4 c5 cal_fail  cal_logic vdd={vdd}
 cstop  stop  0     5f
 
