@@ -18,8 +18,9 @@ judged; both held. Findings F1 to F9 come from a review of the first cut by
 simulation, and G1 to G5 from a reading of the work plan for the drawn core.
 F10 to F13 come from a review of the signed-off channel by simulation, P1 to
 P5 from a reading of the plan for the pixel and the modes, and Q1 to Q5 from
-a reading of the work plan for them. Where the covering run does not exist
-yet, the table says so.
+a reading of the work plan for them. F14 to F19 come from a review of the
+settled circuits by simulation. Where the covering run does not exist yet,
+the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -291,20 +292,21 @@ yet, the table says so.
      - The leading edge walked by 2.2 ns to 2.5 ns from 10 uA to 2 mA,
        about 35 cm of range.
      - Moderate
-     - The faster second stage cut the raw walk to 1.57 ns to 1.86 ns. The
-       correction of the walk from STOP's width is not built yet.
-     - Walk bench prints ``raw_walk_ns`` at five corners;
-       ``walk_correction`` in ``signoff/pending``.
+     - The faster second stage cut the raw walk to 1.51 ns to 1.80 ns
+       (``make walk-table`` on commit ff2feab). The walk is corrected from
+       STOP's width over 10 uA to 206 uA (F14).
+     - Project row ``walk_residual`` at five corners; the part above
+       206 uA is ``walk_correction`` in ``signoff/pending``.
    * - P1
      - A new meaning for CAL_SKIP would turn the threshold bench's
        uncalibrated figure into a calibrated one, and a search would not
        finish within the overload and power benches' clock bursts.
      - Serious
-     - CAL_SKIP keeps the nominal code 36. The stored-code wake is to get
-       its own input, REUSE, and bench.
+     - CAL_SKIP keeps the nominal code 36 and takes precedence over REUSE,
+       the stored-code wake's own input.
      - ``threshold_error_uncalibrated``, ``overload`` and ``power`` rows,
-       unchanged. The REUSE wake is not built yet (``reuse_wake`` in
-       ``signoff/pending``).
+       unchanged; the ``reuse`` bench and its rows at five corners; the
+       logic bench's stored-code cases.
    * - P2
      - A 10,000 um2 pixel cannot be reached by placement, and a redrawn
        core would not be the one signed off.
@@ -376,3 +378,57 @@ yet, the table says so.
        once ARMED is high, and each new bench was timed before its rows
        entered CI.
      - Bench times and CI wall time in the README.
+   * - F14
+     - STOP's width rises with the peak only to about 206 uA, because a
+       3.8 ns return lies above the threshold for at most about 5 ns once
+       the TIA recovers fast. The 0.31 ns of walk from 206 uA to 2 mA
+       cannot be corrected from the width.
+     - Serious for the walk correction
+     - The walk is corrected from STOP's width over 10 uA to 206.48 uA,
+       with a correction made from one set of walk returns and applied to
+       the interleaved set in the same run. The residual is 12 ps to 26 ps
+       at the five corners (``make walk-table`` on commit ff2feab). Above
+       206 uA the amplitude store is to carry the correction.
+     - Project row ``walk_residual`` (at most 0.2 ns at every corner);
+       ``walk_correction`` and ``stop_width`` in ``signoff/pending``.
+   * - F15
+     - The pulse threshold met its 6 uA row at ss_hot with no margin at
+       the bench's 0.5 uA step.
+     - Moderate
+     - The walk bench finds the least firing return in 0.25 uA steps from
+       5 uA to 7 uA. It reads 5.75 uA at ss_hot and 5.5 uA at the other
+       corners (``make walk-table`` on commit ff2feab). The drawn pixel's
+       wiring on the comparator's nodes is still to be budgeted.
+     - Project row ``pulse_threshold`` at five corners; on the drawn
+       channel with the pixel (``pixel`` in ``signoff/pending``).
+   * - F16
+     - The mean dark trip code at ss_cold sat 0.25 codes under the top of
+       its row.
+     - Moderate
+     - None yet, because no circuit change of this work moves the offset.
+       A pedestal of 27 units is allowed where the drawing of the pixel
+       moves the mean.
+     - ``offset_mean`` row at five corners; on the drawn channel with the
+       pixel (``pixel`` in ``signoff/pending``).
+   * - F17
+     - THR settings 01 and 10 had never run on transistors, so a swapped
+       bank line in the channel would pass every row.
+     - Serious
+     - F17_FIX
+     - F17_COVER
+   * - F18
+     - The pictures were older than the circuits and the drawing.
+     - Minor
+     - Every picture was drawn again from the present drawing and runs,
+       and each names its run in its caption.
+     - ``make picture``, ``make channel``, ``make plots`` and
+       ``make walk-table``, on the commits that the captions name.
+   * - F19
+     - The walk bench's 1 ns maximum step moved the delays of the strongest
+       returns by up to 60 ps, against a residual row of 0.2 ns.
+     - Serious for the walk correction
+     - A breakpoint every 100 ps over each walk return's window, with a
+       1 ns step elsewhere. Halving the step moves no delay or width by
+       more than 7 ps, and none within 10 uA to 206 uA by more than 2 ps
+       (design note 6.6).
+     - ``make walk-step`` at tt and ss_hot, recorded in design note 6.6.
