@@ -414,8 +414,12 @@ the table says so.
      - THR settings 01 and 10 had never run on transistors, so a swapped
        bank line in the channel would pass every row.
      - Serious
-     - F17_FIX
-     - F17_COVER
+     - The threshold_select bench wakes the whole channel four times in one
+       run at tt, once at each setting, each from settled bias, and fails
+       when a bank line does not follow its THR bit. Every setting read
+       0.164 uA above its target (commit 59a1fe4).
+     - Project rows ``threshold_select_00`` to ``threshold_select_11`` (each
+       within 1 uA of its target at tt).
    * - F18
      - The pictures were older than the circuits and the drawing.
      - Minor
