@@ -17,7 +17,11 @@ resistor-loaded post-amplifier drives a continuous-time comparator with
 hysteresis. The threshold is a current: a 6-bit DAC of 0.5 uA LSB and a
 pedestal sink act at the replica's input, and the calibration logic finds
 the dark trip code at every wake and adds 5 uA to it, or 6.5 uA, 8 uA or
-9.5 uA as THR selects. Between frames the channel is powered down.
+9.5 uA as THR selects. The code of the last good search is kept through
+power-down, so a wake with REUSE high arms in 0.575 us without a search.
+STOP stays high while the return lies above the falling trip point, and
+its width corrects the walk of the leading edge for returns up to 206 uA.
+Between frames the channel is powered down.
 
 2 Block diagram
 ---------------
@@ -39,7 +43,7 @@ schematics.
    [dac]+[ped]---+   | replica |       +---------+       +--------------------------+
      ^ DAC[9:0],     +---------+                         | cal_ctrl (SystemVerilog) |<-- EN, CLK, CAL_SKIP, THR[1:0]
      | BANK[1:0]                                         |                          |--> ARMED, CODE, CAL_FAIL
-     +---------------------------------------------------|                          |
+     +---------------------------------------------------|                          |<-- RST_N, REUSE
                                                          +--------------------------+
    IBIAS --> [bias] --> NSINK, PINV, VLOAD, VCLAMP, NTAIL, ICMP, IDAC; PD from cal_ctrl
 
@@ -162,7 +166,7 @@ slow corners and their low values at the fast ones.
 ----------------------------
 
 The figures below are the least, typical (tt) and greatest values over the
-five corners of run 8, the CI sign-off run of commit 7144093. The core is
+five corners of run 9, the CI sign-off run of commit f851283. The core is
 simulated from its drawn layout, extracted for capacitance only, and the
 comparator, DAC, bias block and logic interface from their schematics, so
 "extracted" in the source column means that netlist. Figures taken over
@@ -212,32 +216,32 @@ analysis and its devices are silent in a transient.
      - extracted, .noise estimate
    * - Threshold error after calibration, against 5 uA
      -
-     - 0.310
-     - 0.474
+     - 0.316
+     - 0.460
      - uA
      - extracted, 8 samples a corner
    * - Threshold error after calibration, against 9.5 uA (THR = 11)
      -
-     - 0.344
-     - 0.366
+     - 0.380
+     - 0.716
      - uA
      - extracted, 8 samples at tt and ss_cold
    * - Threshold error with the nominal code, no search
      -
-     - 3.34
-     - 4.63
+     - 4.70
+     - 5.50
      - uA
      - extracted, 8 samples a corner
    * - Hysteresis, input-referred
-     - 1.72
+     - 1.69
      - 2.10
-     - 2.87
+     - 2.95
      - uA
      - extracted, 8 samples a corner
-   * - Pulse threshold, least firing 3.8 ns return in 0.5 uA steps
+   * - Pulse threshold, least firing 3.8 ns return in 0.25 uA steps
      - 5.5
      - 5.5
-     - 6.0
+     - 5.75
      - uA
      - extracted, walk bench
    * - Double-pulse resolution, two 10 uA returns
@@ -282,22 +286,34 @@ analysis and its devices are silent in a transient.
      - 1.175
      - us
      - extracted, logic in d_cosim
+   * - Wake time with REUSE and a stored code
+     - 0.575
+     - 0.575
+     - 0.575
+     - us
+     - extracted, logic in d_cosim
    * - STOP latency, 10 uA return
      - 2.26
      - 2.57
-     - 2.92
+     - 2.91
      - ns
      - extracted
    * - STOP latency, 2 mA return
      - 0.71
      - 0.84
-     - 1.04
+     - 1.03
      - ns
      - extracted
    * - Walk of STOP's leading edge, 10 uA to 2 mA
-     - 1.57
-     - 1.71
-     - 1.86
+     - 1.51
+     - 1.65
+     - 1.80
+     - ns
+     - extracted, walk bench
+   * - Walk left after the width correction, 10 uA to 206 uA
+     - 0.012
+     - 0.018
+     - 0.026
      - ns
      - extracted, walk bench
    * - Rearm after a 2 mA, 20 ns overload (stretch row, 50 ns)
@@ -336,8 +352,8 @@ its peak 1.25 ns later at 10 uA and 1 ns later at 2 mA, to STOP at half the
 supply. The walk bench takes its returns with the clock stopped once ARMED
 is high. STOP's width rises with the peak from the least firing return to
 206 uA at every corner, which is the range over which it measures the
-peak (design note 6.4). The threshold settings of THR are listed in
-section 6.
+peak (design note 6.4). The threshold settings of THR, the walk
+correction and the drift of a stored code are given in section 7.
 
 6 Wake and calibration
 ----------------------
@@ -380,43 +396,316 @@ EN rises are listed in the following table, in cycles of the 20 MHz clock.
      - STOP follows CMP; ARMED stays low after CAL_FAIL
 
 The first search sample falls 375 ns after PD falls at every corner, and
-EN to ARMED takes 1.175 us. With CAL_SKIP high the search is left out and
-code 36 is loaded, and EN to ARMED takes 0.575 us (tt and ss_cold). EN
-falling clears ARMED at once, through a gate on the raw EN, and PD rises
-two to three clock edges later.
+EN to ARMED takes 1.175 us. EN falling clears ARMED at once, through a gate
+on the raw EN, and PD rises two to three clock edges later. RST_N low
+clears ARMED in the same way and resets every flop, the store included.
 
-THR[1:0] is taken on the first clock edge of each wake and held until the
-next, so a change while armed waits for the next wake. The bank adds the
-currents below at INR, which the DAC block run gives at tt in run 8. The
-threshold error against 5 uA and against 9.5 uA is given in section 5. The
-two middle settings were not measured on the whole channel.
+A good search writes its dark trip code into a store that EN low and
+power-down keep. With REUSE high and a code stored, the search is left out
+and the stored code plus 10 is loaded after the wake wait. With CAL_SKIP
+high the nominal code 36 is loaded in the same place. CAL_SKIP takes
+precedence over REUSE. A CAL_FAIL empties the store, so the next wake
+searches even with REUSE high, and EN dropped during a search leaves the
+last good code in the store. Both short wakes share the search's ending,
+so HYST_EN rises one edge after the code and ARMED one edge after that.
+
+7 Ranging
+---------
+
+7.1 Wakes
+~~~~~~~~~
+
+The channel wakes in one of three ways, listed in the following table. The
+times run from EN rising to ARMED with the bench's clock phase (EN 24.5 ns
+before a rising clock edge). EN rising just after an edge adds up to one
+clock period. The search and CAL_SKIP times are those of the channel
+benches, and the reuse time is that of the reuse bench, which searches,
+sleeps for 1 us and wakes with REUSE high (``signoff sim
+signoff/gratia.toml reuse`` at the five corners on commit 68eab60).
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 25 30 30
+   :widths: 18 22 20 12 28
+
+   * - Wake
+     - Inputs at the wake
+     - Code loaded
+     - Clock edges
+     - EN to ARMED
+   * - Search
+     - REUSE and CAL_SKIP low, or REUSE high with no code stored
+     - search result plus 10
+     - 24
+     - 1.175 us at every corner
+   * - Reuse
+     - REUSE high, a code stored, CAL_SKIP low
+     - stored code plus 10
+     - 12
+     - 0.575 us at every corner
+   * - CAL_SKIP
+     - CAL_SKIP high
+     - 36
+     - 12
+     - 0.575 us (tt and ss_cold)
+
+On the reuse wake the channel loaded the same code as its search at every
+corner, and no STOP edge came from either arming. The comparator's wake
+transient, a CMP pulse soon after PD falls, ended 314 ns (ss_cold) to
+450 ns (ff_hot) before ARMED rose.
+
+7.2 Threshold settings
+~~~~~~~~~~~~~~~~~~~~~~
+
+THR[1:0] is taken on the first clock edge of each wake and held until the
+next, so a change while armed waits for the next wake, and a reuse wake
+takes the new setting with the stored code. The bank adds the currents
+below at INR, which the DAC block run gives at tt in run 9. The measured
+trip points come from the threshold_select bench, which calibrates the
+whole channel from settled bias once at each setting in one run at tt
+(commit 59a1fe4). The four trips lie in the same 2 ns step of their ramps,
+which resolves 0.016 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 22 24 28
 
    * - THR
      - Threshold (uA)
      - Bank units
      - Added at INR, tt (uA)
+     - Calibrated trip point, tt (uA)
    * - 00
      - 5.0
      - none
      - 0
+     - 5.164
    * - 01
      - 6.5
      - BANK0, 3 units
      - 1.4995
+     - 6.664
    * - 10
      - 8.0
      - BANK1, 6 units
      - 2.9990
+     - 8.164
    * - 11
      - 9.5
      - both, 9 units
      - 4.4985
+     - 9.664
 
-7 Calibration statistics
+The threshold error over mismatch and corners at 5 uA, and at 9.5 uA at tt
+and ss_cold, is given in section 5.
+
+7.3 Delay and width
+~~~~~~~~~~~~~~~~~~~
+
+STOP rises a delay after the start of a return that falls as the peak
+grows, and stays high while the signal lies above the falling trip point.
+The walk bench sends 16 returns of 3.8 ns FWHM from 6.85 uA to 2 mA, in two
+interleaved sets, into the armed channel, with a breakpoint every 100 ps
+over each return so that halving the step moves no delay or width by more
+than 7 ps (design note 6.6). The figures in the following table and the
+plot in section 12 come from ``make walk-table`` on commit ff2feab.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Pulse threshold, 0.25 uA steps (uA)
+     - 5.5
+     - 5.5
+     - 5.75
+     - 5.5
+     - 5.5
+   * - Double-pulse resolution, two 10 uA returns (ns)
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+   * - Delay at 10 uA (ns)
+     - 2.542
+     - 2.701
+     - 2.904
+     - 2.253
+     - 2.496
+   * - Delay at 2 mA (ns)
+     - 0.890
+     - 1.041
+     - 1.102
+     - 0.738
+     - 0.846
+   * - Raw walk, 10 uA to 2 mA (ns)
+     - 1.651
+     - 1.660
+     - 1.802
+     - 1.514
+     - 1.650
+   * - Width at 10 uA (ns)
+     - 4.285
+     - 4.461
+     - 4.277
+     - 4.173
+     - 4.354
+   * - Width at 206 uA (ns)
+     - 6.966
+     - 7.116
+     - 7.220
+     - 6.597
+     - 7.067
+   * - Width at 2 mA (ns)
+     - 7.855
+     - 8.392
+     - 8.200
+     - 7.631
+     - 7.485
+
+The width rises with the peak from the least firing return to 206 uA at
+every corner, dips at 301 uA where M1 cuts off, and stays within about
+0.4 ns above 938 uA (design note 6.4). It measures the peak over 10 uA to
+206 uA only.
+
+7.4 Walk correction
+~~~~~~~~~~~~~~~~~~~
+
+The delay is corrected from STOP's width over 10 uA to 206.48 uA. The
+correction of the following table, made at tt from the walk bench's set A
+and written by ``make walk-table`` on commit ff2feab
+(``doc/walk_correction.txt``), is subtracted from the measured delay and is
+linear in the width between its points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Peak (uA)
+     - Width (ns)
+     - Delay (ns)
+     - Correction (ns)
+   * - 10.00
+     - 4.285
+     - 2.542
+     - 1.357
+   * - 21.32
+     - 5.252
+     - 1.945
+     - 0.760
+   * - 45.44
+     - 5.958
+     - 1.599
+     - 0.414
+   * - 96.86
+     - 6.542
+     - 1.358
+     - 0.173
+   * - 206.48
+     - 6.966
+     - 1.185
+     - 0.000
+
+The residual walk, peak to peak over the range, is given in the following
+table from the same run. The first row uses each corner's own set A on its
+set B, as the walk_residual row does. The other two apply the tt table, to
+set B and to every return of the range, and count the widths that lie
+beyond the table's ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Residual walk (ns)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Own correction, set B
+     - 0.017
+     - 0.019
+     - 0.025
+     - 0.012
+     - 0.019
+   * - tt table, set B
+     - 0.017
+     - 0.045
+     - 0.004
+     - 0.045
+     - 0.024
+   * - tt table, every return
+     - 0.017
+     - 0.069
+     - 0.020
+     - 0.045
+     - 0.024
+   * - Widths beyond the tt table
+     - 0
+     - 1
+     - 3
+     - 1
+     - 1
+
+A table made at tt therefore serves every corner within 0.07 ns, about
+1 cm of range. Above 206 uA the width no longer tracks the peak, and 0.31 ns
+of walk (tt) is left for the amplitude store to correct.
+
+7.5 Drift of a stored code
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A stored code is as good as the offset's drift since its search. The drift
+of the dark trip code was taken from the offset bench over its 30
+mismatch samples at tt, each sample against itself at 27 C and 1.8 V
+(``make drift`` on commit 68eab60). The figures are given in the following
+table, in codes of 0.5 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - Condition
+     - Mean
+     - Sigma
+     - Largest
+     - Largest (uA)
+   * - -40 C
+     - +0.24
+     - 0.57
+     - +1.39
+     - +0.69
+   * - 85 C
+     - -0.33
+     - 0.39
+     - -1.02
+     - -0.51
+   * - 1.62 V
+     - +0.55
+     - 0.18
+     - +0.96
+     - +0.48
+   * - 1.98 V
+     - -0.49
+     - 0.11
+     - -0.76
+     - -0.38
+
+The worst sample moves by 0.0104 uA per kelvin from 27 C to -40 C and by
+2.7 uA per volt from 1.8 V to 1.62 V, and the drift is smaller towards
+85 C and 1.98 V. Added to the worst calibrated error of 0.47 uA (section
+5), a stored code stays within 1 uA of its threshold over the whole
+temperature range only in the mean, not for every channel. The system must
+therefore wake with REUSE low, and search again, once the temperature has
+moved by more than 20 K or the supply by more than 0.1 V since the last
+search, which together give at most 0.48 uA of drift at the worst
+sample's rate.
+
+8 Calibration statistics
 ------------------------
 
 The spread of the calibration comes from the two runs in the following
@@ -432,37 +721,35 @@ decisions of one search.
      - Mean
      - Sigma
      - Result
-   * - Dark trip code at tt, ``make mismatch``, commit e3d176a
+   * - Dark trip code at tt, offset runs of ``make mismatch``, commit 68eab60
      - 200
-     - 27.97
-     - 4.29
-     - 14.51 to 40.56, no CAL_FAIL
-   * - Dark trip code at ff_hot, same run
+     - 28.19
+     - 4.36
+     - 15.41 to 39.35, no CAL_FAIL
+   * - Dark trip code at ff_hot, same runs
      - 200
-     - 26.32
-     - 3.97
-     - 13.19 to 37.71, no CAL_FAIL
-   * - Threshold error at ss_cold, same run (uA)
+     - 26.40
+     - 4.07
+     - 14.23 to 37.49, no CAL_FAIL
+   * - Threshold error at ss_cold, threshold runs of ``make mismatch``, commit f851283 (uA)
      - 30
-     - 0.152
-     - 0.096
-     - at most 0.321 uA
+     - 0.181
+     - 0.117
+     - at most 0.460 uA
    * - CODE of the model at ss_hot with noise, ``make calibration``, commit 971c947
      - 200
      - 37.995
      - 0.07
      - 38 in 199 wakes, 37 in one
 
-The mismatch run used the offset bench's former bisection, which agrees
-with the present search within 0.09 code. The valid trip codes 1 to 53 lie
-6.1 sigma from the mean at tt. The model's calibrations ran at its own
+The valid trip codes 1 to 53 lie 5.9 sigma from the mean at tt. The model's calibrations ran at its own
 offset, whose dark trip point lay at code 28.39, with the
 noise of the block runs' ``.noise`` at ss_hot (11.9 pA per root hertz at the
 detector and 20.7 nV per root hertz at the comparator input). The one low
 code needed noise of 0.39 LSB at the decision of code 28. The histogram in
-section 11 shows the mismatch runs.
+section 12 shows the mismatch runs.
 
-8 Channel model
+9 Channel model
 ---------------
 
 The real-number model ``model/gratia_channel.sv`` holds the analog chain as
@@ -524,7 +811,7 @@ model contains the following parts.
      - every node discharged and CMP low while PD is high
      -
 
-The fitted parameters at tt in run 8 include C_IN of 0.53 pF, GM_M1 of
+The fitted parameters at tt in run 9 include C_IN of 0.53 pF, GM_M1 of
 2.1 mS with a booster gain of 59 and a time constant of 1.25 ns, R_LOAD of
 1676 ohm, A_POST of 3.97 behind 6.9 kohm and 25 fF, a comparator input of
 11 fF behind 2.1 kohm, an LSB of 0.5045 uA, a half-unit cell of 0.197 uA
@@ -532,15 +819,16 @@ and bank lines of 1.4995 uA and 2.9990 uA. The model's bandwidth agrees
 with the transistors' within 1.8 % at tt and 5.3 % at ss_cold (README,
 section 2.6).
 
-9 Calibration logic
--------------------
+10 Calibration logic
+--------------------
 
 cal_ctrl (``rtl/cal_ctrl.sv``) is synthesisable SystemVerilog. It is
-checked by three benches: the logic bench around the model (93 cases, no
-failed check in run 8), a reset test in Icarus (no output bit unknown after
-reset) and the stock OpenROAD flow on sky130_fd_sc_hd. The flow's results
-in run 8 are listed in the following table. Each corner is timed alone
-with 5 % early and late derates.
+checked by three benches: the logic bench around the model (102 cases, the
+stored-code wakes among them, no failed check in run 9), a reset test in
+Icarus (RST_N low with every flop unknown, and no output bit unknown after
+it) and the stock OpenROAD flow on sky130_fd_sc_hd. The flow's results in
+run 9 are listed in the following table. Each corner is timed alone with
+5 % early and late derates.
 
 .. list-table::
    :header-rows: 1
@@ -551,13 +839,17 @@ with 5 % early and late derates.
      - Fast (ff_n40C_1v95)
      - Reported
    * - Setup slack (ns)
-     - 13.03
-     - 14.16
-     - 13.03
+     - 12.37
+     - 13.92
+     - 12.37
    * - Hold slack (ns)
-     - 0.297
-     - 0.090
-     - 0.090
+     - 0.220
+     - 0.100
+     - 0.100
+   * - Recovery checks from RST_N
+     - 9
+     - 9
+     -
    * - Detailed-route and antenna violations
      -
      -
@@ -565,12 +857,12 @@ with 5 % early and late derates.
    * - Standard cells
      -
      -
-     - 282
+     - 323
 
-The setup figure is set by the 25 ns bound on EN to ARMED, and register
-paths have more slack.
+The setup figure is set by the 25 ns bound on EN and RST_N to ARMED, and
+register paths have more slack.
 
-10 Faults caught by sign-off
+11 Faults caught by sign-off
 ----------------------------
 
 The sign-off run plants each fault below in a copy of the project and
@@ -594,11 +886,15 @@ requires the named check to fail. The configuration of the drawn core
    * - six_bit_sum
      - the sum of the trip code and 10 formed in 6 bits
      - logic_sequence row (logic bench)
+   * - stored_code_cleared_on_sleep
+     - the stored trip code cleared when EN falls, so every REUSE wake
+       searches
+     - logic_sequence row (logic bench)
    * - replica_well_on_vss
      - the replica M1's p-well tied to VSS in the layout
      - LVS of the drawn core
 
-11 Plots
+12 Plots
 --------
 
 The plots below are drawn by ``gratia/plots.py`` from the runs that each
@@ -607,18 +903,24 @@ caption names.
 .. figure:: transimpedance.png
 
    Transimpedance from the detector current to VP - VN at the five corners
-   (run 5, CI sign-off of commit 54367c1).
+   (run 9, CI sign-off of commit f851283).
 
 .. figure:: channel_transient.png
 
    Channel transient at tt from EN rising through wake, search and arming
-   to STOP for a 10 uA return (``make channel`` on commit 54367c1).
+   to STOP for a 10 uA return (``make channel`` on commit fe6a764).
+
+.. figure:: walk.png
+
+   STOP's delay and width against the return's peak at the five corners,
+   with the range of the walk correction (``make walk-table`` on commit
+   ff2feab).
 
 .. figure:: trip_code_histogram.png
 
-   Dark trip code over 200 mismatch samples at tt and at ff_hot
-   (``make mismatch``, commit e3d176a).
+   Dark trip code over 200 mismatch samples at tt and at ff_hot (the
+   offset runs of ``make mismatch`` on commit 68eab60).
 
 .. figure:: afe_core.png
 
-   Layout of the drawn core (``make picture``).
+   Layout of the drawn core (``make picture`` on commit 355762d).

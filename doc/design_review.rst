@@ -425,8 +425,9 @@ the table says so.
      - Minor
      - Every picture was drawn again from the present drawing and runs,
        and each names its run in its caption.
-     - ``make picture``, ``make channel``, ``make plots`` and
-       ``make walk-table``, on the commits that the captions name.
+     - ``make picture``, ``make channel`` and ``make walk-table``, and
+       ``gratia/plots.py`` on the folders of run 9 and of the offset runs
+       of ``make mismatch``, on the commits that the captions name.
    * - F19
      - The walk bench's 1 ns maximum step moved the delays of the strongest
        returns by up to 60 ps, against a residual row of 0.2 ns.

@@ -6,8 +6,12 @@ An inverter-feedback regulated-cascode (RGC) TIA with a MOS load and its
 matched dark replica feed a resistor-loaded post-amplifier and a
 continuous-time comparator with hysteresis. The threshold is a current, set
 at the replica's input by a 6-bit DAC of 0.5 uA, and the calibration logic
-finds the dark trip code at every wake and adds 5 uA, or one of three
-higher thresholds up to 9.5 uA, to it.
+finds the dark trip code at a wake and adds 5 uA, or one of three
+higher thresholds up to 9.5 uA, to it. It keeps the code of its last good
+search through power-down, so a wake with REUSE high arms in 0.575 us
+without a search. STOP stays high while the return lies above the falling
+trip point, and its width corrects the walk of its leading edge up to
+206 uA.
 
 ## 1 Block diagram
 
@@ -21,7 +25,7 @@ higher thresholds up to 9.5 uA, to it.
  [dac]+[ped]----+ | replica |       +---------+       +--------------------------+
    ^ DAC[9:0],    +---------+                         | cal_ctrl (SystemVerilog) |<-- EN, CLK, CAL_SKIP, THR[1:0]
    | BANK[1:0]                                        |                          |--> ARMED, CODE, CAL_FAIL
-   +--------------------------------------------------|                          |
+   +--------------------------------------------------|                          |<-- RST_N, REUSE
                                                       +--------------------------+
  IBIAS --> [bias] --> NSINK, PINV, VLOAD, VCLAMP, NTAIL, ICMP, IDAC; PD from cal_ctrl
 ```
@@ -36,17 +40,19 @@ fixed-seed mismatch samples at each corner, and the offset rows 30. The
 model row compares the real-number model, fitted to block runs at each
 corner, with the whole chain's own transistor run (section 2.6). The logic
 rows run cal_ctrl around the model fitted at tt and alone in Icarus, and
-the flow rows come from the stock OpenROAD flow. In run 8 both
+the flow rows come from the stock OpenROAD flow. In run 9 both
 configurations end in `SIGNOFF PASS`, and every row is met, the stretch
-row overload_recovery included. The run took 2,249 s, over the 30 minutes
-that CI aims at. `signoff/pending` lists that, what is not built yet (the
-pixel, the stored-code wake and the walk correction), and the range over
-which STOP's width follows the peak (section 2.7).
+row overload_recovery included. Its benches took 16,365 run-seconds, over
+the 14,400 (30 minutes on 8 cores) that CI aims at, and the run took
+2,556 s of wall time. `signoff/pending` lists that, what is not built yet
+(the pixel, the range and intensity stores and the walk correction above
+206 uA), and the range over which STOP's width follows the peak (section
+2.7).
 
 ### 2.1 Drawn core
 
 The core is drawn by `layout/afe_core.py` from the kit's Magic device
-generators, and covers 30,237 um2 (afe_core.area_um2 of run 8 below), of
+generators, and covers 30,237 um2 (afe_core.area_um2 of run 9 below), of
 which the booster's switched bias resistors added 1,600 um2. The
 loads of the two TIAs are interleaved finger by finger, their input sinks
 and booster devices in units of two fingers (ABBA), each row with a dummy at
@@ -57,15 +63,15 @@ half devices.
 ![Layout of afe_core](doc/afe_core.png)
 
 <!-- results begin: written by gratia/report.py -->
-The rows below are the figures of run 8 (`bash .ci/run` on a clean clone of commit 7144093 with an empty HOME, 2026-12-21, 2249 s wall on 8 cores in all). Each cell is the worst value at that corner.
+The rows below are the figures of run 9 (`bash .ci/run` on a clean clone of commit f851283 with an empty HOME, 2026-12-21, 2556 s wall on 8 cores in all). Each cell is the worst value at that corner.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | transimpedance | ac.zt_dbohm | ≥ 66 | dBohm | 76.38 | 78.3 | 78.09 | 75.28 | 74.89 |
 | bandwidth | ac.bw_mhz | ≥ 220 | MHz | 376.8 | 342.6 | 322.2 | 430.8 | 398.7 |
 | noise | noise.in_rms_ua | ≤ 0.3 | uA | 0.1809 | 0.1567 | 0.1864 | 0.1706 | 0.1984 |
-| threshold_error | threshold.error_ua | ≤ 1 | uA | 0.3097 (worst of 8) | 0.268 (worst of 8) | 0.2113 (worst of 8) | 0.4562 (worst of 8) | 0.4743 (worst of 8) |
-| threshold_error_uncalibrated | threshold.error_uncal_ua | printed (stretch) | uA | 3.336 (worst of 8) | 4.628 (worst of 8) | 3.633 (worst of 8) | 2.836 (worst of 8) | 1.936 (worst of 8) |
+| threshold_error | threshold.error_ua | ≤ 1 | uA | 0.316 (worst of 8) | 0.4599 (worst of 8) | 0.3959 (worst of 8) | 0.356 (worst of 8) | 0.372 (worst of 8) |
+| threshold_error_uncalibrated | threshold.error_uncal_ua | printed (stretch) | uA | 4.7 (worst of 8) | 5.504 (worst of 8) | 4.6 (worst of 8) | 4.7 (worst of 8) | 3.4 (worst of 8) |
 | function_typical | channel.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | – | – | – | – |
 | function | channel.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | 1 | 1 | 1 | 1 |
 | dark | channel.stop_edges_dark | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 |
@@ -76,18 +82,18 @@ The rows below are the figures of run 8 (`bash .ci/run` on a clean clone of comm
 | wake_time | channel.wake_us | ≤ 1.5 | us | 1.175 | 1.175 | 1.175 | 1.175 | 1.175 |
 | startup | startup.settle_ns | ≤ 300 | ns | 228.7 | 212.9 | 255.4 | 167.7 | 184.3 |
 | active_power | power.active_mw | ≤ 5.4 | mW | 2.88 | – | – | – | – |
-| sleep_current | power.sleep_ua | ≤ 2 | uA | – | – | – | – | 1.113 |
+| sleep_current | power.sleep_ua | ≤ 2 | uA | – | – | – | – | 1.114 |
 | model_bandwidth | model.bw_error_pct | ≤ 10 | % | 1.84 | 5.27 | 2.351 | 1.912 | 0.06132 |
 | logic_bench | logic.failures | ≤ 0 |  | 0 | – | – | – | – |
 | logic_reset | reset.unknown_outputs | ≤ 0 |  | 0 | – | – | – | – |
-| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 13.03 | – | – | – | – |
-| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.0905 | – | – | – | – |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 12.37 | – | – | – | – |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.0997 | – | – | – | – |
 | flow_violations | flow.route_violations | ≤ 0 |  | 0 | – | – | – | – |
 | sleep_clamp | overload.sleep_in_margin_mv | ≥ 0 | mV | 823.5 | 523.5 | 573.2 | 1052 | 1119 |
 | booster_current | tia_op.inverter_ua | ≥ 100 | uA | 194.1 | 149.2 | 176.9 | 201.4 | 217.7 |
 | offset_sigma | offset.trip_code | ≤ 6 |  | 3.936 | 4.394 | 3.535 | 4.323 | 3.618 |
 | offset_mean | offset.trip_code | ≥ 24 and ≤ 30 |  | 28.13 | 29.75 | 29.11 | 27.01 | 26.26 |
-| hysteresis | threshold.hysteresis_ua | ≥ 1.6 | uA | 2.1 (worst of 8) | 1.716 (worst of 8) | 2.044 (worst of 8) | 1.937 (worst of 8) | 2.306 (worst of 8) |
+| hysteresis | threshold.hysteresis_ua | ≥ 1.6 | uA | 2.104 (worst of 8) | 1.688 (worst of 8) | 2.008 (worst of 8) | 1.96 (worst of 8) | 2.312 (worst of 8) |
 | decision_bandwidth | ac.decision_bw_mhz | ≥ 220 | MHz | 300.1 | 288.7 | 256.3 | 348.1 | 302 |
 | calibration_fail_flag | channel_fail.cal_fail | ≥ 1 |  | 1 | – | – | – | – |
 | calibration_fail_code | channel_fail.code | ≥ 63 and ≤ 63 |  | 63 | – | – | – | – |
@@ -95,10 +101,20 @@ The rows below are the figures of run 8 (`bash .ci/run` on a clean clone of comm
 | calibration_fail_stop | channel_fail.stop_edges | ≤ 0 |  | 0 | – | – | – | – |
 | skip_dark | channel_skip.stop_edges_dark | ≤ 0 |  | 0 | 0 | – | – | – |
 | skip_function | channel_skip.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | 1 | – | – | – |
-| threshold_error_high | threshold_high.error_ua | ≤ 1 | uA | 0.3439 (worst of 8) | 0.3655 (worst of 8) | – | – | – |
+| threshold_error_high | threshold_high.error_ua | ≤ 1 | uA | 0.38 (worst of 8) | 0.7159 (worst of 8) | – | – | – |
 | threshold_bank | model.bank_error_ua | ≤ 0.005 | uA | 0.001554 | – | – | – | – |
-| pulse_threshold | walk.pulse_threshold_ua | ≤ 6 | uA | 5.5 | 5.5 | 6 | 5.5 | 5.5 |
+| pulse_threshold | walk.pulse_threshold_ua | ≤ 6 | uA | 5.5 | 5.5 | 5.75 | 5.5 | 5.5 |
 | double_pulse_resolution | walk.double_pulse_ns | ≤ 10 | ns | 6 | 6 | 6 | 6 | 6 |
+| walk_residual | walk.residual_walk_ns | ≤ 0.2 | ns | 0.01774 | 0.01825 | 0.02644 | 0.0118 | 0.01847 |
+| threshold_select_00 | threshold_select.error_00_ua | ≤ 1 | uA | 0.164 | – | – | – | – |
+| threshold_select_01 | threshold_select.error_01_ua | ≤ 1 | uA | 0.164 | – | – | – | – |
+| threshold_select_10 | threshold_select.error_10_ua | ≤ 1 | uA | 0.164 | – | – | – | – |
+| threshold_select_11 | threshold_select.error_11_ua | ≤ 1 | uA | 0.164 | – | – | – | – |
+| reuse_wake_time | reuse.wake_us | ≤ 0.6 | us | 0.5754 | 0.5754 | 0.5754 | 0.5754 | 0.5754 |
+| reuse_code | reuse.code_change | ≥ 0 and ≤ 0 |  | 0 | 0 | 0 | 0 | 0 |
+| reuse_wake_transient | reuse.transient_margin_ns | ≥ 0 | ns | 341.1 | 313.9 | 323.2 | 360.5 | 450 |
+| reuse_dark | reuse.stop_edges_dark | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 |
+| reuse_function | reuse.stop_edges_pulse | ≥ 1 and ≤ 1 |  | 1 | 1 | 1 | 1 | 1 |
 | logic_sequence | logic.sequence_failures | ≤ 0 |  | 0 | – | – | – | – |
 
 The same run printed the following figures for the design review, as a range over the mismatch samples where there are any.
@@ -115,70 +131,76 @@ The same run printed the following figures for the design review, as a range ove
 | tia_op.pi_margin_v | R3 | V | 0.3621 | 0.08587 | 0.1259 | 0.6094 | 0.6443 |
 | tia_op.pair_margin_v | R3 | V | 0.715 | 0.7184 | 0.6436 | 0.8096 | 0.734 |
 | tia_op.tail_margin_v | R3 | V | 0.463 | 0.3269 | 0.2548 | 0.6718 | 0.6173 |
-| threshold.dark_trip_code | R5 |  | 24 to 33 | 24 to 36 | 25 to 34 | 22 to 32 | 23 to 30 |
-| threshold.error_signed_ua | R4 | uA | -0.3097 to 0.264 | -0.2512 to 0.268 | -0.1657 to 0.2113 | -0.2617 to 0.4562 | -0.2137 to 0.4743 |
+| threshold.dark_trip_code | R5 |  | 21 to 35 | 23 to 37 | 23 to 35 | 20 to 35 | 20 to 33 |
+| threshold.error_signed_ua | R4 | uA | -0.316 to 0.2962 | -0.4599 to 0.1481 | -0.3959 to 0.1641 | -0.2172 to 0.356 | -0.204 to 0.372 |
 | power.sleep_vibias_v | R9 | V | 0.003909 | not run | not run | not run | 0.003819 |
-| threshold.code | F2, F3 |  | 34 to 43 | 34 to 46 | 35 to 44 | 32 to 42 | 33 to 40 |
+| threshold.code | F2, F3 |  | 31 to 45 | 33 to 47 | 33 to 45 | 30 to 45 | 30 to 43 |
 | channel.code | F2, F3 |  | 38 | 39 | 39 | 37 | 36 |
-| threshold.first_sample_ns | F3, G4 | ns | 949.7 to 949.8 | 949.7 to 949.8 | 949.6 to 949.7 | 949.7 to 949.8 | 949.7 to 949.8 |
-| channel.first_sample_ns | F3, G4 | ns | 374.7 | 374.8 | 374.7 | 374.8 | 374.7 |
-| threshold.trip_fall_ua | F4 | uA | 2.16 to 2.803 | 2.42 to 3.242 | 2.562 to 2.99 | 2.046 to 3.202 | 2.318 to 2.83 |
+| threshold.first_sample_ns | F3, G4 | ns | 949.6 | 949.7 to 949.7 | 949.6 to 949.6 | 949.6 to 949.6 | 949.5 to 949.6 |
+| channel.first_sample_ns | F3, G4 | ns | 374.7 | 374.8 | 374.7 | 374.8 | 374.8 |
+| threshold.trip_fall_ua | F4 | uA | 2.004 to 3.044 | 2.324 to 3.332 | 2.228 to 2.996 | 2.136 to 3.204 | 2.052 to 2.756 |
 | noise.decision_in_rms_ua | F4, F5 | uA | 0.3066 | 0.2551 | 0.292 | 0.3028 | 0.3402 |
-| threshold.cmp_margin_v | F7 | V | 0.54 | 0.486 | 0.486 | 0.594 | 0.594 |
+| threshold.cmp_margin_v | F7 | V | 0.0008744 to 0.54 | 0.486 | 0.486 | 0.594 | 0.594 |
 | channel.cmp_margin_v | F7 | V | 0.54 | 0.486 | 0.486 | 0.594 | 0.594 |
 | startup.pd_in_v | F8 | V | 2.455e-07 | 2.918e-08 | 1.548e-06 | 2.889e-08 | 2.17e-05 |
 | startup.pd_inr_v | F8 | V | 4.759e-07 | 2.083e-07 | 1.933e-06 | 1.834e-07 | 2.746e-05 |
 | offset.lsb_ua | F1 | uA | 0.4878 to 0.523 | 0.4762 to 0.5178 | 0.4842 to 0.5146 | 0.4922 to 0.5327 | 0.4988 to 0.5294 |
-| threshold_high.error_signed_ua | Q4, Q5 | uA | -0.3257 to 0.3439 | -0.3655 to 0.2681 | not run | not run | not run |
-| threshold_high.dark_trip_code | P5 |  | 24 to 33 | 24 to 36 | not run | not run | not run |
+| threshold_high.error_signed_ua | Q4, Q5 | uA | -0.38 to 0.292 | -0.7159 to 0.05206 | not run | not run | not run |
+| threshold_high.dark_trip_code | P5 |  | 21 to 35 | 23 to 37 | not run | not run | not run |
 | offset.segment_ua | Q1 | uA | 3.903 to 4.184 | 3.81 to 4.142 | 3.873 to 4.117 | 3.937 to 4.261 | 3.99 to 4.235 |
 | walk.width_rising_to_ua | F10 | uA | 206.5 | 206.5 | 206.5 | 206.5 | 206.5 |
-| walk.width_2ma_ns | F10 | ns | 7.891 | 8.429 | 8.231 | 7.661 | 7.513 |
-| walk.raw_walk_ns | F13 | ns | 1.706 | 1.695 | 1.864 | 1.567 | 1.699 |
+| walk.width_2ma_ns | F10 | ns | 7.855 | 8.392 | 8.2 | 7.631 | 7.485 |
+| walk.raw_walk_ns | F13 | ns | 1.651 | 1.66 | 1.802 | 1.514 | 1.65 |
 
 Each bench took the following time in that run, as wall seconds of its runs with eight running at once. Each ngspice run is one thread, and the flow runs on four.
 
 | Bench | Runs | Seconds in all | Longest run (s) |
 |---|---|---|---|
-| ac | 5 | 51 | 11 |
-| channel | 5 | 816 | 179 |
-| channel_fail | 1 | 94 | 94 |
-| channel_skip | 2 | 211 | 108 |
-| flow | 1 | 190 | 190 |
-| logic | 1 | 182 | 182 |
-| model | 5 | 135 | 28 |
-| noise | 5 | 57 | 12 |
-| offset | 150 | 2144 | 30 |
-| overload | 5 | 464 | 106 |
-| power | 2 | 129 | 68 |
+| ac | 5 | 77 | 18 |
+| channel | 5 | 954 | 208 |
+| channel_fail | 1 | 112 | 112 |
+| channel_skip | 2 | 258 | 130 |
+| flow | 1 | 289 | 289 |
+| logic | 1 | 320 | 320 |
+| model | 5 | 285 | 131 |
+| noise | 5 | 79 | 18 |
+| offset | 150 | 3106 | 38 |
+| overload | 5 | 641 | 133 |
+| power | 2 | 181 | 91 |
 | reset | 1 | 1 | 1 |
-| startup | 5 | 168 | 41 |
-| step | 5 | 210 | 45 |
-| threshold | 40 | 6498 | 191 |
-| threshold_high | 16 | 1359 | 96 |
-| tia_op | 5 | 3 | 1 |
-| walk | 5 | 1684 | 369 |
-| all | | 14395 | |
+| reuse | 5 | 1124 | 239 |
+| startup | 5 | 254 | 55 |
+| step | 5 | 259 | 56 |
+| threshold | 40 | 4154 | 172 |
+| threshold_high | 16 | 1016 | 89 |
+| threshold_select | 1 | 216 | 216 |
+| tia_op | 5 | 5 | 1 |
+| walk | 5 | 3033 | 634 |
+| all | | 16365 | |
 <!-- results end -->
 
 Run 4 (commit bfe569c) took 1404 s, and a repeat of it on commit d3bb4e5
 took 1791 s with the same figures, so the wall time of a CI run on this
 machine varies by about a quarter. Run 5 added the model, logic, reset and
-flow benches and two faults, and took 1225 s, because the offset bench
-now needs half its former CPU time (design note 6.1). Run 7 (commit
-616e7dd) added the walk and threshold_high benches and failed the
-hysteresis row at one sample (design note 3.10). Run 8, of commit 7144093,
-passed in 2,249 s. Its transient runs each took about a third longer than
-in run 5, and the threshold bench alone took 6,498 of its 14,395
-run-seconds, so CI now misses its 30-minute aim (`ci_time` in
-`signoff/pending`).
+flow benches and two faults, and took 1225 s. Run 7 (commit 616e7dd)
+added the walk and threshold_high benches and failed the hysteresis row at
+one sample (design note 3.10). Run 8, of commit 7144093, passed in 2,249 s
+and 14,395 run-seconds. Run 9, of commit f851283, added the reuse and
+threshold_select benches and the converged walk bench, and cut the
+threshold bench's time (design note 6.7). It passed in 2,556 s and 16,365
+run-seconds. The eleven benches that did not change took 5,926
+run-seconds against 4,347 in run 8 (17 % to 51 % longer each, offset 3,106
+against 2,144), so the machine ran about 36 % slower, and at run 8's pace
+run 9 would have needed about 12,000 run-seconds. The aim
+is counted as the time table gives it, so `ci_time` stays in
+`signoff/pending`.
 
 The core's own configuration, `signoff/afe_core.toml`, holds the drawn core
 to its bandwidth alone, and requires zero DRC errors in the kit's KLayout
 deck and in Magic, and an LVS match with netgen.
 
 <!-- core begin: written by gratia/report.py -->
-The rows below are the figures of the same run 8. Each cell is the worst value at that corner.
+The rows below are the figures of the same run 9. Each cell is the worst value at that corner.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -275,22 +297,23 @@ The main figures of commit e3d176a are listed below.
 
 ### 2.4 Mismatch
 
-`make mismatch` on commit e3d176a (2026-12-20, the circuit of run 2) ran the
-offset bench over 200 fixed-seed samples at tt and at ff_hot, and the
-threshold bench over 30 samples at ss_cold. No sample raised CAL_FAIL. The
-dark trip code is the fractional code at which the dark channel trips, and
-CAL_FAIL needs a code under 1 or over 53.
+The offset bench ran over 200 fixed-seed samples at tt and at ff_hot on
+commit 68eab60, and the threshold bench over 30 samples at ss_cold on
+commit f851283, as `make mismatch` runs them (2026-12-21). No sample raised
+CAL_FAIL. The dark trip code is the fractional code at which the dark
+channel trips, and CAL_FAIL needs a code under 1 or over 53. The first 8
+threshold samples are those of run 9.
 
 | Run | Figure | Samples | Mean | Sigma | Least | Greatest | CAL_FAIL |
 |---|---|---|---|---|---|---|---|
-| offset, tt | dark trip code | 200 | 27.97 | 4.29 | 14.51 | 40.56 | none |
-| offset, ff_hot | dark trip code | 200 | 26.32 | 3.97 | 13.19 | 37.71 | none |
-| threshold, ss_cold | dark trip code | 30 | 28.77 | 4.91 | 21 | 45 | none |
-| threshold, ss_cold | threshold error (uA) | 30 | 0.152 | 0.096 | 0.029 | 0.321 | |
-| threshold, ss_cold | hysteresis (uA) | 30 | 2.05 | 0.21 | 1.67 | 2.54 | |
+| offset, tt | dark trip code | 200 | 28.19 | 4.36 | 15.41 | 39.35 | none |
+| offset, ff_hot | dark trip code | 200 | 26.40 | 4.07 | 14.23 | 37.49 | none |
+| threshold, ss_cold | dark trip code | 30 | 29.53 | 4.65 | 21 | 37 | none |
+| threshold, ss_cold | threshold error (uA) | 30 | 0.181 | 0.117 | 0.004 | 0.460 | |
+| threshold, ss_cold | hysteresis (uA) | 30 | 2.17 | 0.24 | 1.69 | 2.72 | |
 
-The nearer end of the valid codes lies 6.1 sigma from the mean at tt and
-6.4 sigma at ff_hot.
+The nearer end of the valid codes lies 5.9 sigma from the mean at tt and
+6.2 sigma at ff_hot.
 
 ### 2.5 Cold wake and settled bias
 
@@ -299,7 +322,13 @@ the threshold bench from settled bias, 950 ns after PD falls, with the clock
 stopped in between. Without mismatch the two reach the same code at every
 corner (`signoff sim signoff/gratia.toml threshold --samples 0` at each
 corner on commit e3d176a, beside the channel runs of run 2). At every search
-sample CMP sat at least 0.486 V outside the bridge's undefined band.
+sample CMP sat at least 0.486 V outside the bridge's undefined band. In run
+9 one draw broke that margin: in threshold sample 1 at tt, CMP sat only
+0.9 mV outside the band at one sample, because the DAC's trial put the
+channel within a small fraction of an LSB of its trip. The search still
+reached code 45, and the threshold error of that sample stayed within the
+row. Such a sample decides on noise in silicon, and the model's noisy
+calibrations (section 2.6) moved CODE by at most one code.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -315,7 +344,7 @@ alone at each corner, fits the parameters of `model/gratia_channel.sv` to
 them, simulates the model's impulse response in Icarus, and compares its
 bandwidth with the whole chain's ac run at the same corner. The fit error
 is the rms relative error of the fitted RGC input impedance and TIA
-transfer from 20 MHz to 3 GHz. The figures below are those of run 8.
+transfer from 20 MHz to 3 GHz. The figures below are those of run 9, which repeat run 8's.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -325,17 +354,23 @@ transfer from 20 MHz to 3 GHz. The figures below are those of run 8.
 | model transimpedance (dBohm) | 76.46 | 78.29 | 78.16 | 75.34 | 75.02 |
 | RGC fit error (%) | 3.2 | 3.3 | 3.7 | 2.7 | 3.5 |
 
-The logic bench fits the model at tt from its own block runs and runs 93
+The logic bench fits the model at tt from its own block runs and runs 102
 cases of `benches/logic/logic_tb.sv` in Verilator. Eighty sweep the dark
 trip code over one LSB in steps of 0.05 LSB, twenty at each threshold
-setting, where the armed error ran from -0.238 uA to +0.242 uA at every
-setting in run 8. Six take the dark trip codes 0, 1, 53, 54, 58 and 63, and
+setting, where the armed error ran from -0.244 uA to +0.236 uA at every
+setting in run 9. Six take the dark trip codes 0, 1, 53, 54, 58 and 63, and
 the rest cover CAL_SKIP, EN dropped during the search, EN dropped while
-armed, and THR changed while armed, which takes effect only at the next
-wake. Monitors check that ARMED never rises within one cycle of a DAC,
-bank or HYST_EN change and always falls before PD rises. No check failed
-in run 8. The reset test holds EN low for three clock edges with
-every flop unknown, and no output bit was unknown from then on.
+armed, THR changed while armed, which takes effect only at the next wake,
+and the stored-code wakes: REUSE after a good search, after RST_N, after a
+CAL_FAIL and after EN dropped during a search, THR changed between REUSE
+wakes, and CAL_SKIP with REUSE high. Monitors check that ARMED never rises
+within one cycle of a DAC, bank or HYST_EN change and always falls before
+PD rises. No check failed in run 9. The reset test holds RST_N low with
+every flop unknown, and no output bit was unknown from then on, through a
+search, a sleep, a REUSE wake and a CAL_SKIP wake. The model bench also
+gives STOP's width in the armed model at tt: 4.14 ns at 10 uA and 6.31 ns
+at 206 uA in run 9, against the walk bench's 4.29 ns and 6.97 ns (design
+note 7.3).
 
 `make calibration` (commit 971c947) fitted the model at ss_hot, turned on
 its noise (11.9 pA per root hertz at the detector and 20.7 nV per root
@@ -354,12 +389,15 @@ that the port budgets count from the built tree. The constraints give a
 20 MHz clock, 10 ns input and output budgets, a buf_2 driver on every
 input, 5 fF on every output, and 5 % early and late derates. EN is
 asynchronous, so its paths have no hold check, and its path to ARMED is
-bounded at 25 ns. The tie cell is padded by one site at each legalisation,
+bounded at 25 ns. RST_N has the same bound and keeps its recovery check,
+and REUSE is sampled like CAL_SKIP. The tie cell is padded by one site at each legalisation,
 to avoid an npc.2 spacing error. OpenSTA then times the routed netlist with
-its parasitics, one corner at a time. In run 8 the routed design held 282
-cells, the worst setup slack was 13.03 ns (the EN to ARMED bound at the
-slow corner), the worst hold slack 0.090 ns (fast corner), and the routed
-design had no detailed-route or antenna violation. The flow's own `make lvs` was not run, because it fails
+its parasitics, one corner at a time. In run 9 the routed design held 323
+cells, the worst setup slack was 12.37 ns (the bound to ARMED at the slow
+corner), the worst hold slack 0.100 ns (fast corner; 0.088 ns in the
+flow's own session), nine recovery checks from RST_N were timed at each
+corner, and the routed design had no detailed-route or antenna
+violation. The flow's own `make lvs` was not run, because it fails
 as installed.
 
 ### 2.7 Overload, pulse response and threshold select
@@ -372,40 +410,74 @@ ss_hot in run 5, and the startup row improved at the same time.
 
 The walk bench (`benches/walk.sp`) wakes the channel with a search, stops
 the clock once ARMED is high, and sends 39 returns of 3.8 ns FWHM: nine
-from 5 uA to 9 uA in 0.5 uA steps for the pulse threshold, seven pairs of
+from 5 uA to 7 uA in 0.25 uA steps for the pulse threshold, seven pairs of
 10 uA returns 4 ns to 12 ns apart for the double-pulse resolution, and
 sixteen returns from 6.85 uA to 2 mA in two interleaved sets for the walk
-and STOP's width. Each run writes every return's delay and width to
-`walk_table.txt` in its folder. One run at tt took 218 s of CPU time when
-the bench was timed (commit 9a1d571). Its figures in run 8 are given in the
-following table.
+and STOP's width. A breakpoint every 100 ps over each walk return, with a
+1 ns step elsewhere, holds every delay and width within 7 ps of a run at
+half that step (`make walk-step` at tt and ss_hot on commit 11c0602, design
+note 6.6). Each run writes every return's delay and width to
+`walk_table.txt` in its folder. One run took 459 s at tt and 449 s at
+ss_cold with two running at once (commit c416942), so the bench's time-out
+is 20 minutes. Its figures from `make walk-table` on commit ff2feab are
+given in the following table.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| pulse threshold (uA) | 5.5 | 5.5 | 6.0 | 5.5 | 5.5 |
+| pulse threshold (uA) | 5.5 | 5.5 | 5.75 | 5.5 | 5.5 |
 | double-pulse resolution (ns) | 6 | 6 | 6 | 6 | 6 |
-| STOP delay, 10 uA (ns) | 2.56 | 2.72 | 2.93 | 2.27 | 2.51 |
-| STOP delay, 2 mA (ns) | 0.85 | 1.02 | 1.06 | 0.71 | 0.81 |
-| raw walk, 10 uA to 2 mA (ns) | 1.71 | 1.70 | 1.86 | 1.57 | 1.70 |
-| STOP width, 10 uA (ns) | 4.27 | 4.45 | 4.26 | 4.18 | 4.34 |
-| STOP width, 206 uA (ns) | 6.92 | 7.06 | 7.17 | 6.57 | 7.02 |
-| STOP width, 301 uA (ns) | 5.76 | 6.08 | 6.16 | 5.82 | 5.96 |
-| STOP width, 2 mA (ns) | 7.89 | 8.43 | 8.23 | 7.66 | 7.51 |
+| STOP delay, 10 uA (ns) | 2.54 | 2.70 | 2.90 | 2.25 | 2.50 |
+| STOP delay, 2 mA (ns) | 0.89 | 1.04 | 1.10 | 0.74 | 0.85 |
+| raw walk, 10 uA to 2 mA (ns) | 1.65 | 1.66 | 1.80 | 1.51 | 1.65 |
+| residual walk, 10 uA to 206 uA (ns) | 0.018 | 0.018 | 0.026 | 0.012 | 0.019 |
+| STOP width, 10 uA (ns) | 4.29 | 4.46 | 4.28 | 4.17 | 4.35 |
+| STOP width, 206 uA (ns) | 6.97 | 7.12 | 7.22 | 6.60 | 7.07 |
+| STOP width, 301 uA (ns) | 5.72 | 6.05 | 6.13 | 5.82 | 5.95 |
+| STOP width, 2 mA (ns) | 7.86 | 8.39 | 8.20 | 7.63 | 7.49 |
 
-The pulse threshold was 6.5 uA to 7.0 uA before the comparator's second
-stage was made faster (design note 3.9). STOP's width rises with the peak
-from the least firing return to 206 uA at every corner, and not beyond
-(design note 6.4, and `stop_width` in `signoff/pending`).
+The walk correction is made from set A's delay against STOP's width over
+10 uA to 206.48 uA and applied to set B of the same run. The residual walk,
+peak to peak over set B, is held by the project row walk_residual at
+0.2 ns. `make walk-table` also writes the correction table made at tt,
+`doc/walk_correction.txt` (generated by `gratia/walk.py`), with its
+residual at the other corners (0.004 ns to 0.069 ns), and draws
+`doc/walk.png`. STOP's width rises with the peak from the least firing
+return to 206 uA at every corner, and not beyond (design note 6.4, and
+`stop_width` in `signoff/pending`), so the walk above 206 uA is left for
+the amplitude store (`walk_correction` in `signoff/pending`).
 
 THR[1:0] adds 0, 1.5, 3 or 4.5 uA to the 5 uA threshold from a bank of nine
 DAC units that turns on with HYST_EN (design note 2.8). The DAC block run
-of the model bench holds the bank's error at tt to 0.0016 uA in run 8. The
-highest setting has its own bench, `threshold_high`, which took 96.8 s of
-CPU time a run when it was timed (commit 09c3a94). In run 8 its error
-against 9.5 uA ran from -0.326 uA to +0.344 uA at tt and from -0.366 uA to
-+0.268 uA at ss_cold over 8 samples each. The offset bench now reads no
-device by name, and its 150 runs took 1,455 s of CPU time against 1,401 s
-for the former search on the same samples (design note 6.1).
+of the model bench holds the bank's error at tt. The highest setting has
+its own bench, `threshold_high`, at tt and ss_cold over 8 samples, and the
+`threshold_select` bench calibrates the whole channel once at each of the
+four settings in one run at tt. On commit 59a1fe4 every setting's trip
+point lay 0.164 uA above its target. The threshold benches restore
+ngspice's trtol of 7, which ngspice lowers to 1 whenever XSPICE devices are
+present, and use KLU. Over one run a corner this took 44 % off their CPU
+time, with every code unchanged, the calibrated trip points within
+0.014 uA of the former deck and the nominal one within 0.072 uA (design
+note 6.7).
+
+### 2.8 Stored-code wake
+
+cal_ctrl keeps the dark trip code of its last good search through
+power-down. A wake with REUSE high loads that code plus 10 after the wake
+wait, so EN to ARMED takes 12 clock edges (0.575 us) in place of 24. RST_N
+alone clears the store, a CAL_FAIL empties it, and CAL_SKIP keeps its
+nominal code and takes precedence. The reuse bench searches, sleeps for
+1 us and wakes with REUSE high at every corner, and then sends one 10 uA
+return after a dark microsecond. The logic bench's stored-code cases run
+around the model, and the planted fault `stored_code_cleared_on_sleep`
+must fail them.
+
+`make drift` runs the offset bench's 30 samples at tt over -40 C, 27 C and
+85 C and over 1.62 V, 1.8 V and 1.98 V, and compares each sample with
+itself at 27 C and 1.8 V. On commit 68eab60 the worst sample moved by
++1.39 codes (0.69 uA) at -40 C, -1.02 codes at 85 C, +0.96 codes at 1.62 V
+and -0.76 codes at 1.98 V, with means of +0.24, -0.33, +0.55 and -0.49
+codes. The datasheet (section 7.5) turns this into the rule for when a
+stored code must be searched again.
 
 ## 3 Use
 
@@ -423,13 +495,21 @@ make check
 as ngspice 45, Verilator, Icarus Verilog, Magic, netgen, the stock
 OpenROAD flow in `$FLOW_HOME` and the klayout Python module
 (`$PYTHON_EXE`). Only a last line of `SIGNOFF PASS` from `signoff run` is
-sign-off. While rows stand in `signoff/pending`, its verdict is
-`SIGNOFF OPEN`. Longer runs sit outside CI: `make crossings` runs every
-bench once at the crossings of the ranges, `make mismatch` runs the dark
-offset over 200 samples and the threshold over 30, `make calibration` runs
-200 noisy calibrations of the model at ss_hot, `make flow` runs the
-OpenROAD flow alone, and `make plots` draws the datasheet's plots from the
-last `make check` and `make mismatch`.
+sign-off. A failed item that stands in `signoff/pending` gives
+`SIGNOFF OPEN` instead of `SIGNOFF FAIL`. The longer runs outside CI are
+the make targets in the following table.
+
+| Target | Run |
+|---|---|
+| `make crossings` | every bench once at the crossings of the ranges |
+| `make mismatch` | the dark offset over 200 samples at tt and ff_hot, and the threshold over 30 at ss_cold |
+| `make drift` | the dark offset's 30 samples at tt over temperature and over supply |
+| `make walk-step` | the walk bench at its step and at half of it, at tt and ss_hot, failing at a change of 10 ps |
+| `make walk-table` | the walk bench at five corners, the correction table and `doc/walk.png` |
+| `make calibration` | 200 noisy calibrations of the model at ss_hot |
+| `make flow` | the OpenROAD flow of cal_ctrl alone |
+| `make picture` | `doc/afe_core.png` from the drawn core |
+| `make plots` | the transimpedance and histogram plots from the last `make check` and `make mismatch` |
 
 ## 4 Contents
 
@@ -443,8 +523,8 @@ The project is laid out as follows.
 | model | real-number SystemVerilog model of the channel and its impulse-response testbench |
 | benches | ngspice decks of the sign-off benches and cal_ctrl.inc around the logic; `model/` holds the block decks that fit the model, `logic/` the testbenches of cal_ctrl around it and alone |
 | flow | OpenROAD flow configuration, constraints and run script of cal_ctrl |
-| gratia | Python measurements that the benches run after ngspice, the model fit and its benches, the mismatch spread, the plots and the results tables |
+| gratia | Python measurements that the benches run after ngspice, the model fit and its benches, the mismatch spread, the drift, the walk step check and correction table, the plots and the results tables |
 | signoff | sign-off configurations of the channel and the drawn core, locked limits and the pending list |
 | sweeps | configurations of the crossings run and of the model's noisy calibrations |
 | tests | unit tests, the Icarus testbench of cal_ctrl, test inputs in `cases/` and the planted faults |
-| doc | datasheet, design review table, design notes, the plots and the layout picture |
+| doc | datasheet, design review table, design notes, the walk correction table, the plots and the layout picture |
