@@ -412,6 +412,10 @@ so HYST_EN rises one edge after the code and ARMED one edge after that.
 7 Ranging
 ---------
 
+Every figure in this section comes from transistor runs of the whole
+channel, with the core extracted and the other blocks simulated from their
+schematics, and the logic in d_cosim.
+
 7.1 Wakes
 ~~~~~~~~~
 
