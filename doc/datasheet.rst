@@ -412,9 +412,11 @@ so HYST_EN rises one edge after the code and ARMED one edge after that.
 7 Ranging
 ---------
 
-Every figure in this section comes from transistor runs of the whole
-channel, with the core extracted and the other blocks simulated from their
-schematics, and the logic in d_cosim.
+Every figure in this section comes from transistor runs of the channel,
+with the core extracted and the other blocks simulated from their
+schematics. The wakes, trip points and walk are transients with the logic
+in d_cosim, the drift comes from DC operating points, and the bank currents
+come from the DAC block alone.
 
 7.1 Wakes
 ~~~~~~~~~
