@@ -16,7 +16,8 @@ from gratia.waves import MeasureError, print_figures
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "logic"
 CAL_CTRL = ROOT / "rtl" / "cal_ctrl.sv"
-VERILATOR_FLAGS = ["--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
+VERILATOR_FLAGS = ["--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                   f"-I{ROOT / 'model'}"]
 LOGIC_FIGURES = ("cases", "error_low_ua", "error_high_ua", "quantisation_failures", "sequence_failures", "failures")
 CODE_LINE = re.compile(r"^code = (\d+) armed = ([01]) cal_fail = ([01])$")
 
@@ -62,7 +63,7 @@ def code_spread(text, count):
 
 def icarus(folder, top, sources):
     image = folder / f"{top}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources)],
+    subprocess.run(["iverilog", "-g2012", f"-I{ROOT / 'model'}", "-s", top, "-o", str(image), *map(str, sources)],
                    check=True, capture_output=True, text=True, timeout=300)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=1800)
     if result.returncode != 0:

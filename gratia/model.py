@@ -250,7 +250,8 @@ def model_stop_widths(folder):
     image = folder / "stop_width.vvp"
     record = folder / "stop_width.dat"
     sources = [folder / "channel_params.sv", MODEL, RECEIVER, CAL_CTRL, STOP_WIDTH_BENCH]
-    subprocess.run(["iverilog", "-g2012", "-s", "stop_width_tb", "-o", str(image), *map(str, sources)],
+    subprocess.run(["iverilog", "-g2012", f"-I{MODEL.parent}", "-s", "stop_width_tb", "-o", str(image),
+                    *map(str, sources)],
                    check=True, capture_output=True, text=True, timeout=300)
     result = subprocess.run(["vvp", "-n", str(image), f"+out={record}"], capture_output=True, text=True,
                             timeout=1200)

@@ -44,19 +44,7 @@ module stop_width_tb;
         if (recording)
             $fdisplay(file, "stop %.1f %0d", $realtime, stop);
 
-    // 3.8 ns FWHM, 1 ns rise from 10 to 90 %, in 10 ps steps
-    task automatic return_pulse(input real peak);
-        for (int step = 0; step <= 505; step++) begin
-            if (step < 125)
-                i_det = peak * step / 125.0;
-            else if (step < 380)
-                i_det = peak;
-            else
-                i_det = peak * (505 - step) / 125.0;
-            #10;
-        end
-        i_det = 0.0;
-    endtask
+    `include "detector_return.svh"
 
     initial begin
         string path;

@@ -105,20 +105,7 @@ module logic_tb;
         return I_OFFSET + I_PEDESTAL - V_OFFSET_SEARCH / TRANSIMPEDANCE - I_LSB * trip;
     endfunction
 
-    // 5 uA above the target (10 uA at THR 00), 3.8 ns FWHM, 1 ns rise, in
-    // 10 ps steps
-    task automatic return_pulse(input real peak);
-        for (int step = 0; step <= 505; step++) begin
-            if (step < 125)
-                i_det = peak * step / 125.0;
-            else if (step < 380)
-                i_det = peak;
-            else
-                i_det = peak * (505 - step) / 125.0;
-            #10;
-        end
-        i_det = 0.0;
-    endtask
+    `include "detector_return.svh"
 
     function automatic real target(input logic [1:0] setting);
         return THRESHOLD + BANK_STEP * setting;
@@ -154,6 +141,17 @@ module logic_tb;
         repeat (4) @(posedge clk);
         if (!pd)
             fail("PD low four cycles after EN fell");
+    endtask
+
+    // a wake at dark trip code TRIP that EN ends 14 edges in, mid-search
+    task automatic dropped_search(input real trip);
+        cases++;
+        i_inr = inr_for_trip(trip);
+        cal_skip = 1'b0;
+        @(posedge clk);
+        #10000 en = 1'b1;
+        repeat (14) @(posedge clk);
+        sleep();
     endtask
 
     // One wake at dark trip code TRIP and threshold setting thr. A valid code
@@ -324,13 +322,7 @@ module logic_tb;
         thr = 2'b00;
 
         // EN dropped mid-search, then a full wake
-        cases++;
-        i_inr = inr_for_trip(30.5);
-        cal_skip = 1'b0;
-        @(posedge clk);
-        #10000 en = 1'b1;
-        repeat (14) @(posedge clk);
-        sleep();
+        dropped_search(30.5);
         calibrate(30.5, 1'b0, 1'b0, "wake after a dropped search");
 
         // EN dropped while armed, between clock edges
@@ -360,13 +352,7 @@ module logic_tb;
         reuse_wake(28.5, 38, 1'b1, 1'b0, "REUSE after CAL_FAIL");
 
         // EN dropped mid-search keeps the last good code
-        cases++;
-        i_inr = inr_for_trip(33.5);
-        cal_skip = 1'b0;
-        @(posedge clk);
-        #10000 en = 1'b1;
-        repeat (14) @(posedge clk);
-        sleep();
+        dropped_search(33.5);
         reuse_wake(28.5, 38, 1'b0, 1'b0, "REUSE after a dropped search");
 
         // CAL_SKIP wins over REUSE
