@@ -520,7 +520,7 @@ The project is laid out as follows.
 | cells | one SPICE subcircuit a block: tia, clamp, postamp, comparator, dac, bias, afe_core, channel |
 | layout | klayout.db script that draws afe_core from the kit's Magic device generators, and its picture |
 | rtl | cal_ctrl and its d_cosim wrapper |
-| model | real-number SystemVerilog model of the channel and its impulse-response testbench |
+| model | real-number SystemVerilog model of the channel, its impulse-response and STOP-width testbenches, and the detector return that the testbenches share |
 | benches | ngspice decks of the sign-off benches and cal_ctrl.inc around the logic; `model/` holds the block decks that fit the model, `logic/` the testbenches of cal_ctrl around it and alone |
 | flow | OpenROAD flow configuration, constraints and run script of cal_ctrl |
 | gratia | Python measurements that the benches run after ngspice, the model fit and its benches, the mismatch spread, the drift, the walk step check and correction table, the plots and the results tables |
