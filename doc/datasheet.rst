@@ -166,7 +166,7 @@ slow corners and their low values at the fast ones.
 ----------------------------
 
 The figures below are the least, typical (tt) and greatest values over the
-five corners of run 9, the CI sign-off run of commit f851283. The core is
+five corners of run 9, the CI sign-off run of commit f851283, which run 10 (commit 4d9ac73) repeated with the same figures. The core is
 simulated from its drawn layout, extracted for capacitance only, and the
 comparator, DAC, bias block and logic interface from their schematics, so
 "extracted" in the source column means that netlist. Figures taken over
