@@ -190,11 +190,12 @@ threshold_select benches and the converged walk bench, and cut the
 threshold bench's time (design note 6.7). It passed in 2,556 s and 16,365
 run-seconds. The eleven benches that did not change took 5,926
 run-seconds against 4,347 in run 8, so the machine ran about 36 % slower
-that hour. Run 10, of commit 4d9ac73, which shares the model's detector
-return between its testbenches and changes nothing else that runs, gave
-the same figures in 2,210 s and 14,366 run-seconds, 0.2 % inside the aim.
-The run-seconds of the same commit therefore vary by more than a tenth
-with the machine's load, and the aim holds with no margin.
+that hour. Run 10, of commit 4d9ac73, differs only in that the model's
+testbenches share one detector return, with the include path that their
+builds need. It gave the same figures in 2,210 s and 14,366 run-seconds,
+0.2 % inside the aim. The run-seconds of the same benches therefore vary
+by more than a tenth with the machine's load, and the aim holds with no
+margin.
 
 The core's own configuration, `signoff/afe_core.toml`, holds the drawn core
 to its bandwidth alone, and requires zero DRC errors in the kit's KLayout
