@@ -76,7 +76,8 @@ cal_ctrl through kit buffers (sky130_fd_sc_hd__buf_2).
    * - IBIAS
      - input
      - analog
-     - 10 uA reference current into the pin
+     - 10 uA reference current into the pin; held at VSS in power-down, so
+       capacitance on its line lengthens the bias start-up (section 4)
    * - CLK
      - input
      - logic
@@ -104,7 +105,8 @@ cal_ctrl through kit buffers (sky130_fd_sc_hd__buf_2).
    * - STOP
      - output
      - logic
-     - rises once for each return above the threshold while ARMED
+     - rises once for each return above the threshold while ARMED; driven by
+       one sky130_fd_sc_hd__and2_1, and timed into 5 fF (section 4)
    * - ARMED
      - output
      - logic
@@ -146,11 +148,21 @@ slow corners and their low values at the fast ones.
      - 27
      - 85
      - C
-   * - IBIAS
+   * - IBIAS, from an ideal source
      -
      - 10
      -
      - uA
+   * - Capacitance on the IBIAS line outside the channel
+     -
+     - 0
+     -
+     - pF
+   * - Load on STOP
+     -
+     - 5
+     -
+     - fF
    * - CLK frequency
      -
      - 20
@@ -161,6 +173,16 @@ slow corners and their low values at the fast ones.
      - 1
      -
      - pF
+
+Two figures depend on the last rows of the table. PD holds IBIAS at VSS, so
+at a wake the 10 uA must first charge any capacitance on the IBIAS line to
+the reference diode's gate voltage before the bias lines can settle, and
+the bias start-up of section 5 is longer by that time. The wake wait of
+section 6 is a fixed count of clock cycles and does not lengthen with it,
+and the sign-off runs put no capacitance on the line. STOP is driven by
+one sky130_fd_sc_hd__and2_1, whose delay grows with its load, so the STOP
+latency of section 5 and the delays of section 7.3 hold into 5 fF and are
+longer into a larger load, such as the input of a buffer and its wire.
 
 5 Electrical characteristics
 ----------------------------
@@ -274,7 +296,7 @@ analysis and its devices are silent in a transient.
      - 0.75
      - %
      - extracted
-   * - Bias start-up to 1 % of every line
+   * - Bias start-up to 1 % of every line, ideal IBIAS source
      - 168
      - 229
      - 255
@@ -292,13 +314,13 @@ analysis and its devices are silent in a transient.
      - 0.575
      - us
      - extracted, logic in d_cosim
-   * - STOP latency, 10 uA return
+   * - STOP latency, 10 uA return, into 5 fF
      - 2.26
      - 2.57
      - 2.91
      - ns
      - extracted
-   * - STOP latency, 2 mA return
+   * - STOP latency, 2 mA return, into 5 fF
      - 0.71
      - 0.84
      - 1.03
@@ -349,8 +371,8 @@ analysis and its devices are silent in a transient.
 
 The STOP latency runs from the start of the return, whose current reaches
 its peak 1.25 ns later at 10 uA and 1 ns later at 2 mA, to STOP at half the
-supply. The walk bench takes its returns with the clock stopped once ARMED
-is high. STOP's width rises with the peak from the least firing return to
+supply, with 5 fF on STOP. The walk bench takes its returns with the clock
+stopped once ARMED is high. STOP's width rises with the peak from the least firing return to
 206 uA at every corner, which is the range over which it measures the
 peak (design note 6.4). The threshold settings of THR, the walk
 correction and the drift of a stored code are given in section 7.
@@ -375,8 +397,9 @@ EN rises are listed in the following table, in cycles of the 20 MHz clock.
      - PD falls on the third clock edge after EN
    * - Wake wait
      - 6
-     - bias lines and TIA outputs settle (at most 255 ns to 1 %), with the
-       booster's bias resistors bypassed
+     - bias lines and TIA outputs settle (at most 255 ns to 1 % with IBIAS
+       from an ideal source, and longer with capacitance on the IBIAS
+       line), with the booster's bias resistors bypassed
    * - Search
      - 12
      - six bits from code 32 down, the trial code set on a rising edge and
@@ -510,8 +533,8 @@ and ss_cold, is given in section 5.
 STOP rises a delay after the start of a return that falls as the peak
 grows, and stays high while the signal lies above the falling trip point.
 The walk bench sends 16 returns of 3.8 ns FWHM from 6.85 uA to 2 mA, in two
-interleaved sets, into the armed channel, with a breakpoint every 100 ps
-over each return so that halving the step moves no delay or width by more
+interleaved sets, into the armed channel with 5 fF on STOP, with a
+breakpoint every 100 ps over each return so that halving the step moves no delay or width by more
 than 7 ps (design note 6.6). The figures in the following table and the
 plot in section 12 come from ``make walk-table`` on commit ff2feab.
 
@@ -537,13 +560,13 @@ plot in section 12 come from ``make walk-table`` on commit ff2feab.
      - 6
      - 6
      - 6
-   * - Delay at 10 uA (ns)
+   * - Delay at 10 uA, STOP into 5 fF (ns)
      - 2.542
      - 2.701
      - 2.904
      - 2.253
      - 2.496
-   * - Delay at 2 mA (ns)
+   * - Delay at 2 mA, STOP into 5 fF (ns)
      - 0.890
      - 1.041
      - 1.102

@@ -19,7 +19,7 @@ simulation, and G1 to G5 from a reading of the work plan for the drawn core.
 F10 to F13 come from a review of the signed-off channel by simulation, P1 to
 P5 from a reading of the plan for the pixel and the modes, and Q1 to Q5 from
 a reading of the work plan for them. F14 to F19 come from a review of the
-settled circuits by simulation. Where the covering run does not exist yet,
+settled circuits by simulation, and F20 from a review of the datasheet. Where the covering run does not exist yet,
 the table says so.
 
 .. list-table::
@@ -437,3 +437,10 @@ the table says so.
        more than 7 ps, and none within 10 uA to 206 uA by more than 2 ps
        (design note 6.6).
      - ``make walk-step`` at tt and ss_hot, recorded in design note 6.6.
+   * - F20
+     - The datasheet hid the STOP load and IBIAS source behind its latency
+       and start-up figures.
+     - Minor
+     - Its section 4 names 5 fF on STOP and an ideal IBIAS source; the
+       dependent rows say so.
+     - Every bench's STOP load and IBIAS source.
