@@ -76,8 +76,7 @@ cal_ctrl through kit buffers (sky130_fd_sc_hd__buf_2).
    * - IBIAS
      - input
      - analog
-     - 10 uA reference current into the pin; held at VSS in power-down, so
-       capacitance on its line lengthens the bias start-up (section 4)
+     - 10 uA reference current into the pin
    * - CLK
      - input
      - logic
@@ -105,8 +104,7 @@ cal_ctrl through kit buffers (sky130_fd_sc_hd__buf_2).
    * - STOP
      - output
      - logic
-     - rises once for each return above the threshold while ARMED; driven by
-       one sky130_fd_sc_hd__and2_1, and timed into 5 fF (section 4)
+     - rises once for each return above the threshold while ARMED
    * - ARMED
      - output
      - logic
@@ -177,12 +175,11 @@ slow corners and their low values at the fast ones.
 Two figures depend on the last rows of the table. PD holds IBIAS at VSS, so
 at a wake the 10 uA must first charge any capacitance on the IBIAS line to
 the reference diode's gate voltage before the bias lines can settle, and
-the bias start-up of section 5 is longer by that time. The wake wait of
-section 6 is a fixed count of clock cycles and does not lengthen with it,
-and the sign-off runs put no capacitance on the line. STOP is driven by
-one sky130_fd_sc_hd__and2_1, whose delay grows with its load, so the STOP
-latency of section 5 and the delays of section 7.3 hold into 5 fF and are
-longer into a larger load, such as the input of a buffer and its wire.
+the bias start-up of section 5 is longer by that time, while the wake wait
+of section 6 is a fixed count of clock cycles and does not lengthen. STOP
+is driven by one sky130_fd_sc_hd__and2_1, whose delay grows with its load,
+so the STOP latency of section 5 and the delays of section 7.3 hold into
+5 fF and are longer into a larger load, such as a buffer input and its wire.
 
 5 Electrical characteristics
 ----------------------------
@@ -371,8 +368,8 @@ analysis and its devices are silent in a transient.
 
 The STOP latency runs from the start of the return, whose current reaches
 its peak 1.25 ns later at 10 uA and 1 ns later at 2 mA, to STOP at half the
-supply, with 5 fF on STOP. The walk bench takes its returns with the clock
-stopped once ARMED is high. STOP's width rises with the peak from the least firing return to
+supply. The walk bench takes its returns with the clock stopped once ARMED
+is high. STOP's width rises with the peak from the least firing return to
 206 uA at every corner, which is the range over which it measures the
 peak (design note 6.4). The threshold settings of THR, the walk
 correction and the drift of a stored code are given in section 7.
@@ -533,8 +530,8 @@ and ss_cold, is given in section 5.
 STOP rises a delay after the start of a return that falls as the peak
 grows, and stays high while the signal lies above the falling trip point.
 The walk bench sends 16 returns of 3.8 ns FWHM from 6.85 uA to 2 mA, in two
-interleaved sets, into the armed channel with 5 fF on STOP, with a
-breakpoint every 100 ps over each return so that halving the step moves no delay or width by more
+interleaved sets, into the armed channel, with a breakpoint every 100 ps
+over each return so that halving the step moves no delay or width by more
 than 7 ps (design note 6.6). The figures in the following table and the
 plot in section 12 come from ``make walk-table`` on commit ff2feab.
 
